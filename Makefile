@@ -7,12 +7,15 @@ CONFIG := signoff/rinboostsram.toml
 export TMPDIR ?= /tmp
 
 -include rtl.mk
+-include energy.mk
+-include layout.mk
+-include powerup.mk
 
 .PHONY: all build generated check-generated unit signoff pending test sim tables clean
 
 all: build
 
-build: seq-vvp seq-netlist
+build: seq-vvp seq-netlist core-gds
 
 # Files generated from scripts and committed: remake them, or check that they are current.
 generated:
@@ -36,6 +39,7 @@ sim: build
 # the 24 GB of the machines CI runs on.
 signoff: build
 	signoff run -j 6 $(CONFIG)
+	signoff run -j 6 signoff/core.toml
 
 pending:
 	@echo "== signoff/pending: what is not met yet =="

@@ -1,34 +1,33 @@
 leakage: whole rinboostsram in power-down, standby current from VDD and VDD2
-* In power-down from the start (PD high, RST_N low), so the periphery never wakes; VDDP and the
-* bitlines start at 0 V and the array holds a checkerboard (.ic). All other pins low through kit
-* buffers. The run lasts 3 us; bench/leakage_post.py averages I(VDD) + I(VDD2) over
-* [0.27, 0.3] us and [2.7, 3.0] us (a window 10x later, DR-10) and prints leak_na_per_bit from
-* the later one, leak_change_pct between them, VDDP's level and slope at the end, and the worst
-* distance from a rail of the always-on gates' inputs that come from the VDDP domain (DR-8): the
-* row decoder's x_i (inputs of the VDD word-line drivers) and each sense amplifier's OUTT/OUTF
-* (inputs of the Q latch).
+* ==============================================================================================
+* leakage.sp  standby current in power-down equilibrium
+* ==============================================================================================
 .param vdd2 = 1.8
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/bench/macro_dut.spice
-* The sequencer's synthesised netlist on the kit's transistor cells, on VDDP beside the cosim view
-* (which draws no current), fed the same pins and RSTB: its leakage drains VDDP as the real
-* sequencer's would (build/seq/rbs_seq_gates.spice, made by 'make seq-netlist')
 .include $ROOT/build/seq/rbs_seq_gates.spice
-xshadow clk xdut.rstb ce we a0 a1 a2 a3
+
+* --- sequencer leakage ------------------------------------------------------------------------
+* The cosim view draws nothing: the synthesised netlist on the kit's cells sits beside it on
+* VDDP, fed the same pins, so that its leakage drains VDDP as the real one's.
+xshadow clk xdut.rstb xdut.pre ce we a0 a1 a2 a3
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 + bm0 bm1 bm2 bm3 bm4 bm5 bm6 bm7 bm8 bm9 bm10 bm11 bm12 bm13 bm14 bm15
 + sh_ar0 sh_ar1 sh_ar2 sh_ar3 sh_dr0 sh_dr1 sh_dr2 sh_dr3 sh_dr4 sh_dr5 sh_dr6 sh_dr7
 + sh_dr8 sh_dr9 sh_dr10 sh_dr11 sh_dr12 sh_dr13 sh_dr14 sh_dr15 sh_bmr0 sh_bmr1 sh_bmr2
 + sh_bmr3 sh_bmr4 sh_bmr5 sh_bmr6 sh_bmr7 sh_bmr8 sh_bmr9 sh_bmr10 sh_bmr11 sh_bmr12 sh_bmr13
-+ sh_bmr14 sh_bmr15 sh_act sh_rd sh_wr sh_boost sh_rdy xdut.vddp vss rbs_seq_gates
-* supplies on from the start: the operating point is the power-down state (PD high, RST_N low),
-* with no power-up transient to charge VDDP
++ sh_bmr14 sh_bmr15 sh_rd sh_wr sh_rdy xdut.vddp vss rbs_seq_gates
+
+* --- supplies ---------------------------------------------------------------------------------
+* on from the start: the operating point is the power-down state (PD high, RST_N low)
 vvdd  vdd  0 {vdd}
 vvdd2 vdd2 0 {vdd2}
 vlo lo 0 0
 vhi hi 0 {vdd}
-* start at the power-down equilibrium (DR-10): VDDP and every bitline discharged, as after a long
-* power-down (at ff_hot VDDP decays over ~10 us; the two windows below show what is left)
+
+* --- power-down equilibrium -------------------------------------------------------------------
+* VDDP and every bitline start discharged, as after a long power-down (at ff_hot VDDP decays
+* over ~10 us; two windows 10x apart show what is left)
 .ic v(xdut.vddp)=0
 .ic v(xdut.bl0)=0 v(xdut.blb0)=0 v(xdut.bl1)=0 v(xdut.blb1)=0 v(xdut.bl2)=0 v(xdut.blb2)=0 v(xdut.bl3)=0 v(xdut.blb3)=0
 .ic v(xdut.bl4)=0 v(xdut.blb4)=0 v(xdut.bl5)=0 v(xdut.blb5)=0 v(xdut.bl6)=0 v(xdut.blb6)=0 v(xdut.bl7)=0 v(xdut.blb7)=0
@@ -116,35 +115,46 @@ rsrc_bm15 lo drv_bm15 100
 xdrv_bm15 drv_bm15 vss vss vdrv vdrv bm15 sky130_fd_sc_hd__buf_2
 rsrc_pd hi drv_pd 100
 xdrv_pd drv_pd vss vss vdrv vdrv pd sky130_fd_sc_hd__buf_2
-* array data: checkerboard
-.ic v(xdut.xcore.xr0c0.d)=0 v(xdut.xcore.xr0c0.db)={vdd} v(xdut.xcore.xr0c1.d)={vdd} v(xdut.xcore.xr0c1.db)=0 v(xdut.xcore.xr0c2.d)=0 v(xdut.xcore.xr0c2.db)={vdd} v(xdut.xcore.xr0c3.d)={vdd} v(xdut.xcore.xr0c3.db)=0 v(xdut.xcore.xr0c4.d)=0 v(xdut.xcore.xr0c4.db)={vdd} v(xdut.xcore.xr0c5.d)={vdd} v(xdut.xcore.xr0c5.db)=0 v(xdut.xcore.xr0c6.d)=0 v(xdut.xcore.xr0c6.db)={vdd} v(xdut.xcore.xr0c7.d)={vdd} v(xdut.xcore.xr0c7.db)=0 v(xdut.xcore.xr0c8.d)=0 v(xdut.xcore.xr0c8.db)={vdd} v(xdut.xcore.xr0c9.d)={vdd} v(xdut.xcore.xr0c9.db)=0 v(xdut.xcore.xr0c10.d)=0 v(xdut.xcore.xr0c10.db)={vdd} v(xdut.xcore.xr0c11.d)={vdd} v(xdut.xcore.xr0c11.db)=0 v(xdut.xcore.xr0c12.d)=0 v(xdut.xcore.xr0c12.db)={vdd} v(xdut.xcore.xr0c13.d)={vdd} v(xdut.xcore.xr0c13.db)=0 v(xdut.xcore.xr0c14.d)=0 v(xdut.xcore.xr0c14.db)={vdd} v(xdut.xcore.xr0c15.d)={vdd} v(xdut.xcore.xr0c15.db)=0
-.ic v(xdut.xcore.xr1c0.d)={vdd} v(xdut.xcore.xr1c0.db)=0 v(xdut.xcore.xr1c1.d)=0 v(xdut.xcore.xr1c1.db)={vdd} v(xdut.xcore.xr1c2.d)={vdd} v(xdut.xcore.xr1c2.db)=0 v(xdut.xcore.xr1c3.d)=0 v(xdut.xcore.xr1c3.db)={vdd} v(xdut.xcore.xr1c4.d)={vdd} v(xdut.xcore.xr1c4.db)=0 v(xdut.xcore.xr1c5.d)=0 v(xdut.xcore.xr1c5.db)={vdd} v(xdut.xcore.xr1c6.d)={vdd} v(xdut.xcore.xr1c6.db)=0 v(xdut.xcore.xr1c7.d)=0 v(xdut.xcore.xr1c7.db)={vdd} v(xdut.xcore.xr1c8.d)={vdd} v(xdut.xcore.xr1c8.db)=0 v(xdut.xcore.xr1c9.d)=0 v(xdut.xcore.xr1c9.db)={vdd} v(xdut.xcore.xr1c10.d)={vdd} v(xdut.xcore.xr1c10.db)=0 v(xdut.xcore.xr1c11.d)=0 v(xdut.xcore.xr1c11.db)={vdd} v(xdut.xcore.xr1c12.d)={vdd} v(xdut.xcore.xr1c12.db)=0 v(xdut.xcore.xr1c13.d)=0 v(xdut.xcore.xr1c13.db)={vdd} v(xdut.xcore.xr1c14.d)={vdd} v(xdut.xcore.xr1c14.db)=0 v(xdut.xcore.xr1c15.d)=0 v(xdut.xcore.xr1c15.db)={vdd}
-.ic v(xdut.xcore.xr2c0.d)=0 v(xdut.xcore.xr2c0.db)={vdd} v(xdut.xcore.xr2c1.d)={vdd} v(xdut.xcore.xr2c1.db)=0 v(xdut.xcore.xr2c2.d)=0 v(xdut.xcore.xr2c2.db)={vdd} v(xdut.xcore.xr2c3.d)={vdd} v(xdut.xcore.xr2c3.db)=0 v(xdut.xcore.xr2c4.d)=0 v(xdut.xcore.xr2c4.db)={vdd} v(xdut.xcore.xr2c5.d)={vdd} v(xdut.xcore.xr2c5.db)=0 v(xdut.xcore.xr2c6.d)=0 v(xdut.xcore.xr2c6.db)={vdd} v(xdut.xcore.xr2c7.d)={vdd} v(xdut.xcore.xr2c7.db)=0 v(xdut.xcore.xr2c8.d)=0 v(xdut.xcore.xr2c8.db)={vdd} v(xdut.xcore.xr2c9.d)={vdd} v(xdut.xcore.xr2c9.db)=0 v(xdut.xcore.xr2c10.d)=0 v(xdut.xcore.xr2c10.db)={vdd} v(xdut.xcore.xr2c11.d)={vdd} v(xdut.xcore.xr2c11.db)=0 v(xdut.xcore.xr2c12.d)=0 v(xdut.xcore.xr2c12.db)={vdd} v(xdut.xcore.xr2c13.d)={vdd} v(xdut.xcore.xr2c13.db)=0 v(xdut.xcore.xr2c14.d)=0 v(xdut.xcore.xr2c14.db)={vdd} v(xdut.xcore.xr2c15.d)={vdd} v(xdut.xcore.xr2c15.db)=0
-.ic v(xdut.xcore.xr3c0.d)={vdd} v(xdut.xcore.xr3c0.db)=0 v(xdut.xcore.xr3c1.d)=0 v(xdut.xcore.xr3c1.db)={vdd} v(xdut.xcore.xr3c2.d)={vdd} v(xdut.xcore.xr3c2.db)=0 v(xdut.xcore.xr3c3.d)=0 v(xdut.xcore.xr3c3.db)={vdd} v(xdut.xcore.xr3c4.d)={vdd} v(xdut.xcore.xr3c4.db)=0 v(xdut.xcore.xr3c5.d)=0 v(xdut.xcore.xr3c5.db)={vdd} v(xdut.xcore.xr3c6.d)={vdd} v(xdut.xcore.xr3c6.db)=0 v(xdut.xcore.xr3c7.d)=0 v(xdut.xcore.xr3c7.db)={vdd} v(xdut.xcore.xr3c8.d)={vdd} v(xdut.xcore.xr3c8.db)=0 v(xdut.xcore.xr3c9.d)=0 v(xdut.xcore.xr3c9.db)={vdd} v(xdut.xcore.xr3c10.d)={vdd} v(xdut.xcore.xr3c10.db)=0 v(xdut.xcore.xr3c11.d)=0 v(xdut.xcore.xr3c11.db)={vdd} v(xdut.xcore.xr3c12.d)={vdd} v(xdut.xcore.xr3c12.db)=0 v(xdut.xcore.xr3c13.d)=0 v(xdut.xcore.xr3c13.db)={vdd} v(xdut.xcore.xr3c14.d)={vdd} v(xdut.xcore.xr3c14.db)=0 v(xdut.xcore.xr3c15.d)=0 v(xdut.xcore.xr3c15.db)={vdd}
-.ic v(xdut.xcore.xr4c0.d)=0 v(xdut.xcore.xr4c0.db)={vdd} v(xdut.xcore.xr4c1.d)={vdd} v(xdut.xcore.xr4c1.db)=0 v(xdut.xcore.xr4c2.d)=0 v(xdut.xcore.xr4c2.db)={vdd} v(xdut.xcore.xr4c3.d)={vdd} v(xdut.xcore.xr4c3.db)=0 v(xdut.xcore.xr4c4.d)=0 v(xdut.xcore.xr4c4.db)={vdd} v(xdut.xcore.xr4c5.d)={vdd} v(xdut.xcore.xr4c5.db)=0 v(xdut.xcore.xr4c6.d)=0 v(xdut.xcore.xr4c6.db)={vdd} v(xdut.xcore.xr4c7.d)={vdd} v(xdut.xcore.xr4c7.db)=0 v(xdut.xcore.xr4c8.d)=0 v(xdut.xcore.xr4c8.db)={vdd} v(xdut.xcore.xr4c9.d)={vdd} v(xdut.xcore.xr4c9.db)=0 v(xdut.xcore.xr4c10.d)=0 v(xdut.xcore.xr4c10.db)={vdd} v(xdut.xcore.xr4c11.d)={vdd} v(xdut.xcore.xr4c11.db)=0 v(xdut.xcore.xr4c12.d)=0 v(xdut.xcore.xr4c12.db)={vdd} v(xdut.xcore.xr4c13.d)={vdd} v(xdut.xcore.xr4c13.db)=0 v(xdut.xcore.xr4c14.d)=0 v(xdut.xcore.xr4c14.db)={vdd} v(xdut.xcore.xr4c15.d)={vdd} v(xdut.xcore.xr4c15.db)=0
-.ic v(xdut.xcore.xr5c0.d)={vdd} v(xdut.xcore.xr5c0.db)=0 v(xdut.xcore.xr5c1.d)=0 v(xdut.xcore.xr5c1.db)={vdd} v(xdut.xcore.xr5c2.d)={vdd} v(xdut.xcore.xr5c2.db)=0 v(xdut.xcore.xr5c3.d)=0 v(xdut.xcore.xr5c3.db)={vdd} v(xdut.xcore.xr5c4.d)={vdd} v(xdut.xcore.xr5c4.db)=0 v(xdut.xcore.xr5c5.d)=0 v(xdut.xcore.xr5c5.db)={vdd} v(xdut.xcore.xr5c6.d)={vdd} v(xdut.xcore.xr5c6.db)=0 v(xdut.xcore.xr5c7.d)=0 v(xdut.xcore.xr5c7.db)={vdd} v(xdut.xcore.xr5c8.d)={vdd} v(xdut.xcore.xr5c8.db)=0 v(xdut.xcore.xr5c9.d)=0 v(xdut.xcore.xr5c9.db)={vdd} v(xdut.xcore.xr5c10.d)={vdd} v(xdut.xcore.xr5c10.db)=0 v(xdut.xcore.xr5c11.d)=0 v(xdut.xcore.xr5c11.db)={vdd} v(xdut.xcore.xr5c12.d)={vdd} v(xdut.xcore.xr5c12.db)=0 v(xdut.xcore.xr5c13.d)=0 v(xdut.xcore.xr5c13.db)={vdd} v(xdut.xcore.xr5c14.d)={vdd} v(xdut.xcore.xr5c14.db)=0 v(xdut.xcore.xr5c15.d)=0 v(xdut.xcore.xr5c15.db)={vdd}
-.ic v(xdut.xcore.xr6c0.d)=0 v(xdut.xcore.xr6c0.db)={vdd} v(xdut.xcore.xr6c1.d)={vdd} v(xdut.xcore.xr6c1.db)=0 v(xdut.xcore.xr6c2.d)=0 v(xdut.xcore.xr6c2.db)={vdd} v(xdut.xcore.xr6c3.d)={vdd} v(xdut.xcore.xr6c3.db)=0 v(xdut.xcore.xr6c4.d)=0 v(xdut.xcore.xr6c4.db)={vdd} v(xdut.xcore.xr6c5.d)={vdd} v(xdut.xcore.xr6c5.db)=0 v(xdut.xcore.xr6c6.d)=0 v(xdut.xcore.xr6c6.db)={vdd} v(xdut.xcore.xr6c7.d)={vdd} v(xdut.xcore.xr6c7.db)=0 v(xdut.xcore.xr6c8.d)=0 v(xdut.xcore.xr6c8.db)={vdd} v(xdut.xcore.xr6c9.d)={vdd} v(xdut.xcore.xr6c9.db)=0 v(xdut.xcore.xr6c10.d)=0 v(xdut.xcore.xr6c10.db)={vdd} v(xdut.xcore.xr6c11.d)={vdd} v(xdut.xcore.xr6c11.db)=0 v(xdut.xcore.xr6c12.d)=0 v(xdut.xcore.xr6c12.db)={vdd} v(xdut.xcore.xr6c13.d)={vdd} v(xdut.xcore.xr6c13.db)=0 v(xdut.xcore.xr6c14.d)=0 v(xdut.xcore.xr6c14.db)={vdd} v(xdut.xcore.xr6c15.d)={vdd} v(xdut.xcore.xr6c15.db)=0
-.ic v(xdut.xcore.xr7c0.d)={vdd} v(xdut.xcore.xr7c0.db)=0 v(xdut.xcore.xr7c1.d)=0 v(xdut.xcore.xr7c1.db)={vdd} v(xdut.xcore.xr7c2.d)={vdd} v(xdut.xcore.xr7c2.db)=0 v(xdut.xcore.xr7c3.d)=0 v(xdut.xcore.xr7c3.db)={vdd} v(xdut.xcore.xr7c4.d)={vdd} v(xdut.xcore.xr7c4.db)=0 v(xdut.xcore.xr7c5.d)=0 v(xdut.xcore.xr7c5.db)={vdd} v(xdut.xcore.xr7c6.d)={vdd} v(xdut.xcore.xr7c6.db)=0 v(xdut.xcore.xr7c7.d)=0 v(xdut.xcore.xr7c7.db)={vdd} v(xdut.xcore.xr7c8.d)={vdd} v(xdut.xcore.xr7c8.db)=0 v(xdut.xcore.xr7c9.d)=0 v(xdut.xcore.xr7c9.db)={vdd} v(xdut.xcore.xr7c10.d)={vdd} v(xdut.xcore.xr7c10.db)=0 v(xdut.xcore.xr7c11.d)=0 v(xdut.xcore.xr7c11.db)={vdd} v(xdut.xcore.xr7c12.d)={vdd} v(xdut.xcore.xr7c12.db)=0 v(xdut.xcore.xr7c13.d)=0 v(xdut.xcore.xr7c13.db)={vdd} v(xdut.xcore.xr7c14.d)={vdd} v(xdut.xcore.xr7c14.db)=0 v(xdut.xcore.xr7c15.d)=0 v(xdut.xcore.xr7c15.db)={vdd}
-.ic v(xdut.xcore.xr8c0.d)=0 v(xdut.xcore.xr8c0.db)={vdd} v(xdut.xcore.xr8c1.d)={vdd} v(xdut.xcore.xr8c1.db)=0 v(xdut.xcore.xr8c2.d)=0 v(xdut.xcore.xr8c2.db)={vdd} v(xdut.xcore.xr8c3.d)={vdd} v(xdut.xcore.xr8c3.db)=0 v(xdut.xcore.xr8c4.d)=0 v(xdut.xcore.xr8c4.db)={vdd} v(xdut.xcore.xr8c5.d)={vdd} v(xdut.xcore.xr8c5.db)=0 v(xdut.xcore.xr8c6.d)=0 v(xdut.xcore.xr8c6.db)={vdd} v(xdut.xcore.xr8c7.d)={vdd} v(xdut.xcore.xr8c7.db)=0 v(xdut.xcore.xr8c8.d)=0 v(xdut.xcore.xr8c8.db)={vdd} v(xdut.xcore.xr8c9.d)={vdd} v(xdut.xcore.xr8c9.db)=0 v(xdut.xcore.xr8c10.d)=0 v(xdut.xcore.xr8c10.db)={vdd} v(xdut.xcore.xr8c11.d)={vdd} v(xdut.xcore.xr8c11.db)=0 v(xdut.xcore.xr8c12.d)=0 v(xdut.xcore.xr8c12.db)={vdd} v(xdut.xcore.xr8c13.d)={vdd} v(xdut.xcore.xr8c13.db)=0 v(xdut.xcore.xr8c14.d)=0 v(xdut.xcore.xr8c14.db)={vdd} v(xdut.xcore.xr8c15.d)={vdd} v(xdut.xcore.xr8c15.db)=0
-.ic v(xdut.xcore.xr9c0.d)={vdd} v(xdut.xcore.xr9c0.db)=0 v(xdut.xcore.xr9c1.d)=0 v(xdut.xcore.xr9c1.db)={vdd} v(xdut.xcore.xr9c2.d)={vdd} v(xdut.xcore.xr9c2.db)=0 v(xdut.xcore.xr9c3.d)=0 v(xdut.xcore.xr9c3.db)={vdd} v(xdut.xcore.xr9c4.d)={vdd} v(xdut.xcore.xr9c4.db)=0 v(xdut.xcore.xr9c5.d)=0 v(xdut.xcore.xr9c5.db)={vdd} v(xdut.xcore.xr9c6.d)={vdd} v(xdut.xcore.xr9c6.db)=0 v(xdut.xcore.xr9c7.d)=0 v(xdut.xcore.xr9c7.db)={vdd} v(xdut.xcore.xr9c8.d)={vdd} v(xdut.xcore.xr9c8.db)=0 v(xdut.xcore.xr9c9.d)=0 v(xdut.xcore.xr9c9.db)={vdd} v(xdut.xcore.xr9c10.d)={vdd} v(xdut.xcore.xr9c10.db)=0 v(xdut.xcore.xr9c11.d)=0 v(xdut.xcore.xr9c11.db)={vdd} v(xdut.xcore.xr9c12.d)={vdd} v(xdut.xcore.xr9c12.db)=0 v(xdut.xcore.xr9c13.d)=0 v(xdut.xcore.xr9c13.db)={vdd} v(xdut.xcore.xr9c14.d)={vdd} v(xdut.xcore.xr9c14.db)=0 v(xdut.xcore.xr9c15.d)=0 v(xdut.xcore.xr9c15.db)={vdd}
-.ic v(xdut.xcore.xr10c0.d)=0 v(xdut.xcore.xr10c0.db)={vdd} v(xdut.xcore.xr10c1.d)={vdd} v(xdut.xcore.xr10c1.db)=0 v(xdut.xcore.xr10c2.d)=0 v(xdut.xcore.xr10c2.db)={vdd} v(xdut.xcore.xr10c3.d)={vdd} v(xdut.xcore.xr10c3.db)=0 v(xdut.xcore.xr10c4.d)=0 v(xdut.xcore.xr10c4.db)={vdd} v(xdut.xcore.xr10c5.d)={vdd} v(xdut.xcore.xr10c5.db)=0 v(xdut.xcore.xr10c6.d)=0 v(xdut.xcore.xr10c6.db)={vdd} v(xdut.xcore.xr10c7.d)={vdd} v(xdut.xcore.xr10c7.db)=0 v(xdut.xcore.xr10c8.d)=0 v(xdut.xcore.xr10c8.db)={vdd} v(xdut.xcore.xr10c9.d)={vdd} v(xdut.xcore.xr10c9.db)=0 v(xdut.xcore.xr10c10.d)=0 v(xdut.xcore.xr10c10.db)={vdd} v(xdut.xcore.xr10c11.d)={vdd} v(xdut.xcore.xr10c11.db)=0 v(xdut.xcore.xr10c12.d)=0 v(xdut.xcore.xr10c12.db)={vdd} v(xdut.xcore.xr10c13.d)={vdd} v(xdut.xcore.xr10c13.db)=0 v(xdut.xcore.xr10c14.d)=0 v(xdut.xcore.xr10c14.db)={vdd} v(xdut.xcore.xr10c15.d)={vdd} v(xdut.xcore.xr10c15.db)=0
-.ic v(xdut.xcore.xr11c0.d)={vdd} v(xdut.xcore.xr11c0.db)=0 v(xdut.xcore.xr11c1.d)=0 v(xdut.xcore.xr11c1.db)={vdd} v(xdut.xcore.xr11c2.d)={vdd} v(xdut.xcore.xr11c2.db)=0 v(xdut.xcore.xr11c3.d)=0 v(xdut.xcore.xr11c3.db)={vdd} v(xdut.xcore.xr11c4.d)={vdd} v(xdut.xcore.xr11c4.db)=0 v(xdut.xcore.xr11c5.d)=0 v(xdut.xcore.xr11c5.db)={vdd} v(xdut.xcore.xr11c6.d)={vdd} v(xdut.xcore.xr11c6.db)=0 v(xdut.xcore.xr11c7.d)=0 v(xdut.xcore.xr11c7.db)={vdd} v(xdut.xcore.xr11c8.d)={vdd} v(xdut.xcore.xr11c8.db)=0 v(xdut.xcore.xr11c9.d)=0 v(xdut.xcore.xr11c9.db)={vdd} v(xdut.xcore.xr11c10.d)={vdd} v(xdut.xcore.xr11c10.db)=0 v(xdut.xcore.xr11c11.d)=0 v(xdut.xcore.xr11c11.db)={vdd} v(xdut.xcore.xr11c12.d)={vdd} v(xdut.xcore.xr11c12.db)=0 v(xdut.xcore.xr11c13.d)=0 v(xdut.xcore.xr11c13.db)={vdd} v(xdut.xcore.xr11c14.d)={vdd} v(xdut.xcore.xr11c14.db)=0 v(xdut.xcore.xr11c15.d)=0 v(xdut.xcore.xr11c15.db)={vdd}
-.ic v(xdut.xcore.xr12c0.d)=0 v(xdut.xcore.xr12c0.db)={vdd} v(xdut.xcore.xr12c1.d)={vdd} v(xdut.xcore.xr12c1.db)=0 v(xdut.xcore.xr12c2.d)=0 v(xdut.xcore.xr12c2.db)={vdd} v(xdut.xcore.xr12c3.d)={vdd} v(xdut.xcore.xr12c3.db)=0 v(xdut.xcore.xr12c4.d)=0 v(xdut.xcore.xr12c4.db)={vdd} v(xdut.xcore.xr12c5.d)={vdd} v(xdut.xcore.xr12c5.db)=0 v(xdut.xcore.xr12c6.d)=0 v(xdut.xcore.xr12c6.db)={vdd} v(xdut.xcore.xr12c7.d)={vdd} v(xdut.xcore.xr12c7.db)=0 v(xdut.xcore.xr12c8.d)=0 v(xdut.xcore.xr12c8.db)={vdd} v(xdut.xcore.xr12c9.d)={vdd} v(xdut.xcore.xr12c9.db)=0 v(xdut.xcore.xr12c10.d)=0 v(xdut.xcore.xr12c10.db)={vdd} v(xdut.xcore.xr12c11.d)={vdd} v(xdut.xcore.xr12c11.db)=0 v(xdut.xcore.xr12c12.d)=0 v(xdut.xcore.xr12c12.db)={vdd} v(xdut.xcore.xr12c13.d)={vdd} v(xdut.xcore.xr12c13.db)=0 v(xdut.xcore.xr12c14.d)=0 v(xdut.xcore.xr12c14.db)={vdd} v(xdut.xcore.xr12c15.d)={vdd} v(xdut.xcore.xr12c15.db)=0
-.ic v(xdut.xcore.xr13c0.d)={vdd} v(xdut.xcore.xr13c0.db)=0 v(xdut.xcore.xr13c1.d)=0 v(xdut.xcore.xr13c1.db)={vdd} v(xdut.xcore.xr13c2.d)={vdd} v(xdut.xcore.xr13c2.db)=0 v(xdut.xcore.xr13c3.d)=0 v(xdut.xcore.xr13c3.db)={vdd} v(xdut.xcore.xr13c4.d)={vdd} v(xdut.xcore.xr13c4.db)=0 v(xdut.xcore.xr13c5.d)=0 v(xdut.xcore.xr13c5.db)={vdd} v(xdut.xcore.xr13c6.d)={vdd} v(xdut.xcore.xr13c6.db)=0 v(xdut.xcore.xr13c7.d)=0 v(xdut.xcore.xr13c7.db)={vdd} v(xdut.xcore.xr13c8.d)={vdd} v(xdut.xcore.xr13c8.db)=0 v(xdut.xcore.xr13c9.d)=0 v(xdut.xcore.xr13c9.db)={vdd} v(xdut.xcore.xr13c10.d)={vdd} v(xdut.xcore.xr13c10.db)=0 v(xdut.xcore.xr13c11.d)=0 v(xdut.xcore.xr13c11.db)={vdd} v(xdut.xcore.xr13c12.d)={vdd} v(xdut.xcore.xr13c12.db)=0 v(xdut.xcore.xr13c13.d)=0 v(xdut.xcore.xr13c13.db)={vdd} v(xdut.xcore.xr13c14.d)={vdd} v(xdut.xcore.xr13c14.db)=0 v(xdut.xcore.xr13c15.d)=0 v(xdut.xcore.xr13c15.db)={vdd}
-.ic v(xdut.xcore.xr14c0.d)=0 v(xdut.xcore.xr14c0.db)={vdd} v(xdut.xcore.xr14c1.d)={vdd} v(xdut.xcore.xr14c1.db)=0 v(xdut.xcore.xr14c2.d)=0 v(xdut.xcore.xr14c2.db)={vdd} v(xdut.xcore.xr14c3.d)={vdd} v(xdut.xcore.xr14c3.db)=0 v(xdut.xcore.xr14c4.d)=0 v(xdut.xcore.xr14c4.db)={vdd} v(xdut.xcore.xr14c5.d)={vdd} v(xdut.xcore.xr14c5.db)=0 v(xdut.xcore.xr14c6.d)=0 v(xdut.xcore.xr14c6.db)={vdd} v(xdut.xcore.xr14c7.d)={vdd} v(xdut.xcore.xr14c7.db)=0 v(xdut.xcore.xr14c8.d)=0 v(xdut.xcore.xr14c8.db)={vdd} v(xdut.xcore.xr14c9.d)={vdd} v(xdut.xcore.xr14c9.db)=0 v(xdut.xcore.xr14c10.d)=0 v(xdut.xcore.xr14c10.db)={vdd} v(xdut.xcore.xr14c11.d)={vdd} v(xdut.xcore.xr14c11.db)=0 v(xdut.xcore.xr14c12.d)=0 v(xdut.xcore.xr14c12.db)={vdd} v(xdut.xcore.xr14c13.d)={vdd} v(xdut.xcore.xr14c13.db)=0 v(xdut.xcore.xr14c14.d)=0 v(xdut.xcore.xr14c14.db)={vdd} v(xdut.xcore.xr14c15.d)={vdd} v(xdut.xcore.xr14c15.db)=0
-.ic v(xdut.xcore.xr15c0.d)={vdd} v(xdut.xcore.xr15c0.db)=0 v(xdut.xcore.xr15c1.d)=0 v(xdut.xcore.xr15c1.db)={vdd} v(xdut.xcore.xr15c2.d)={vdd} v(xdut.xcore.xr15c2.db)=0 v(xdut.xcore.xr15c3.d)=0 v(xdut.xcore.xr15c3.db)={vdd} v(xdut.xcore.xr15c4.d)={vdd} v(xdut.xcore.xr15c4.db)=0 v(xdut.xcore.xr15c5.d)=0 v(xdut.xcore.xr15c5.db)={vdd} v(xdut.xcore.xr15c6.d)={vdd} v(xdut.xcore.xr15c6.db)=0 v(xdut.xcore.xr15c7.d)=0 v(xdut.xcore.xr15c7.db)={vdd} v(xdut.xcore.xr15c8.d)={vdd} v(xdut.xcore.xr15c8.db)=0 v(xdut.xcore.xr15c9.d)=0 v(xdut.xcore.xr15c9.db)={vdd} v(xdut.xcore.xr15c10.d)={vdd} v(xdut.xcore.xr15c10.db)=0 v(xdut.xcore.xr15c11.d)=0 v(xdut.xcore.xr15c11.db)={vdd} v(xdut.xcore.xr15c12.d)={vdd} v(xdut.xcore.xr15c12.db)=0 v(xdut.xcore.xr15c13.d)=0 v(xdut.xcore.xr15c13.db)={vdd} v(xdut.xcore.xr15c14.d)={vdd} v(xdut.xcore.xr15c14.db)=0 v(xdut.xcore.xr15c15.d)=0 v(xdut.xcore.xr15c15.db)={vdd}
+
+* --- VDDP capacitance fixture (bench only) ----------------------------------------------------
+* After the late window a kit PMOS from the driver rail feeds VDDP about 2 uA, measured by its
+* own 0 V source: VDDP's slope before and after gives its capacitance, hence the share of the
+* figure that VDDP's decay still supplies (C dV/dt). Gate at VDD2 before, so it leaks nothing.
+vcg cg 0 PWL(0 {vdd2} 3.0u {vdd2} 3.002u 0)
+vcfix vdrv cfix 0
+xcfix xdut.vddp cg cfix vdrv sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* --- array data: checkerboard -----------------------------------------------------------------
+.ic v(xdut.xcore.xr0c0_d)=0 v(xdut.xcore.xr0c0_db)={vdd} v(xdut.xcore.xr0c1_d)={vdd} v(xdut.xcore.xr0c1_db)=0 v(xdut.xcore.xr0c2_d)=0 v(xdut.xcore.xr0c2_db)={vdd} v(xdut.xcore.xr0c3_d)={vdd} v(xdut.xcore.xr0c3_db)=0 v(xdut.xcore.xr0c4_d)=0 v(xdut.xcore.xr0c4_db)={vdd} v(xdut.xcore.xr0c5_d)={vdd} v(xdut.xcore.xr0c5_db)=0 v(xdut.xcore.xr0c6_d)=0 v(xdut.xcore.xr0c6_db)={vdd} v(xdut.xcore.xr0c7_d)={vdd} v(xdut.xcore.xr0c7_db)=0 v(xdut.xcore.xr0c8_d)=0 v(xdut.xcore.xr0c8_db)={vdd} v(xdut.xcore.xr0c9_d)={vdd} v(xdut.xcore.xr0c9_db)=0 v(xdut.xcore.xr0c10_d)=0 v(xdut.xcore.xr0c10_db)={vdd} v(xdut.xcore.xr0c11_d)={vdd} v(xdut.xcore.xr0c11_db)=0 v(xdut.xcore.xr0c12_d)=0 v(xdut.xcore.xr0c12_db)={vdd} v(xdut.xcore.xr0c13_d)={vdd} v(xdut.xcore.xr0c13_db)=0 v(xdut.xcore.xr0c14_d)=0 v(xdut.xcore.xr0c14_db)={vdd} v(xdut.xcore.xr0c15_d)={vdd} v(xdut.xcore.xr0c15_db)=0
+.ic v(xdut.xcore.xr1c0_d)={vdd} v(xdut.xcore.xr1c0_db)=0 v(xdut.xcore.xr1c1_d)=0 v(xdut.xcore.xr1c1_db)={vdd} v(xdut.xcore.xr1c2_d)={vdd} v(xdut.xcore.xr1c2_db)=0 v(xdut.xcore.xr1c3_d)=0 v(xdut.xcore.xr1c3_db)={vdd} v(xdut.xcore.xr1c4_d)={vdd} v(xdut.xcore.xr1c4_db)=0 v(xdut.xcore.xr1c5_d)=0 v(xdut.xcore.xr1c5_db)={vdd} v(xdut.xcore.xr1c6_d)={vdd} v(xdut.xcore.xr1c6_db)=0 v(xdut.xcore.xr1c7_d)=0 v(xdut.xcore.xr1c7_db)={vdd} v(xdut.xcore.xr1c8_d)={vdd} v(xdut.xcore.xr1c8_db)=0 v(xdut.xcore.xr1c9_d)=0 v(xdut.xcore.xr1c9_db)={vdd} v(xdut.xcore.xr1c10_d)={vdd} v(xdut.xcore.xr1c10_db)=0 v(xdut.xcore.xr1c11_d)=0 v(xdut.xcore.xr1c11_db)={vdd} v(xdut.xcore.xr1c12_d)={vdd} v(xdut.xcore.xr1c12_db)=0 v(xdut.xcore.xr1c13_d)=0 v(xdut.xcore.xr1c13_db)={vdd} v(xdut.xcore.xr1c14_d)={vdd} v(xdut.xcore.xr1c14_db)=0 v(xdut.xcore.xr1c15_d)=0 v(xdut.xcore.xr1c15_db)={vdd}
+.ic v(xdut.xcore.xr2c0_d)=0 v(xdut.xcore.xr2c0_db)={vdd} v(xdut.xcore.xr2c1_d)={vdd} v(xdut.xcore.xr2c1_db)=0 v(xdut.xcore.xr2c2_d)=0 v(xdut.xcore.xr2c2_db)={vdd} v(xdut.xcore.xr2c3_d)={vdd} v(xdut.xcore.xr2c3_db)=0 v(xdut.xcore.xr2c4_d)=0 v(xdut.xcore.xr2c4_db)={vdd} v(xdut.xcore.xr2c5_d)={vdd} v(xdut.xcore.xr2c5_db)=0 v(xdut.xcore.xr2c6_d)=0 v(xdut.xcore.xr2c6_db)={vdd} v(xdut.xcore.xr2c7_d)={vdd} v(xdut.xcore.xr2c7_db)=0 v(xdut.xcore.xr2c8_d)=0 v(xdut.xcore.xr2c8_db)={vdd} v(xdut.xcore.xr2c9_d)={vdd} v(xdut.xcore.xr2c9_db)=0 v(xdut.xcore.xr2c10_d)=0 v(xdut.xcore.xr2c10_db)={vdd} v(xdut.xcore.xr2c11_d)={vdd} v(xdut.xcore.xr2c11_db)=0 v(xdut.xcore.xr2c12_d)=0 v(xdut.xcore.xr2c12_db)={vdd} v(xdut.xcore.xr2c13_d)={vdd} v(xdut.xcore.xr2c13_db)=0 v(xdut.xcore.xr2c14_d)=0 v(xdut.xcore.xr2c14_db)={vdd} v(xdut.xcore.xr2c15_d)={vdd} v(xdut.xcore.xr2c15_db)=0
+.ic v(xdut.xcore.xr3c0_d)={vdd} v(xdut.xcore.xr3c0_db)=0 v(xdut.xcore.xr3c1_d)=0 v(xdut.xcore.xr3c1_db)={vdd} v(xdut.xcore.xr3c2_d)={vdd} v(xdut.xcore.xr3c2_db)=0 v(xdut.xcore.xr3c3_d)=0 v(xdut.xcore.xr3c3_db)={vdd} v(xdut.xcore.xr3c4_d)={vdd} v(xdut.xcore.xr3c4_db)=0 v(xdut.xcore.xr3c5_d)=0 v(xdut.xcore.xr3c5_db)={vdd} v(xdut.xcore.xr3c6_d)={vdd} v(xdut.xcore.xr3c6_db)=0 v(xdut.xcore.xr3c7_d)=0 v(xdut.xcore.xr3c7_db)={vdd} v(xdut.xcore.xr3c8_d)={vdd} v(xdut.xcore.xr3c8_db)=0 v(xdut.xcore.xr3c9_d)=0 v(xdut.xcore.xr3c9_db)={vdd} v(xdut.xcore.xr3c10_d)={vdd} v(xdut.xcore.xr3c10_db)=0 v(xdut.xcore.xr3c11_d)=0 v(xdut.xcore.xr3c11_db)={vdd} v(xdut.xcore.xr3c12_d)={vdd} v(xdut.xcore.xr3c12_db)=0 v(xdut.xcore.xr3c13_d)=0 v(xdut.xcore.xr3c13_db)={vdd} v(xdut.xcore.xr3c14_d)={vdd} v(xdut.xcore.xr3c14_db)=0 v(xdut.xcore.xr3c15_d)=0 v(xdut.xcore.xr3c15_db)={vdd}
+.ic v(xdut.xcore.xr4c0_d)=0 v(xdut.xcore.xr4c0_db)={vdd} v(xdut.xcore.xr4c1_d)={vdd} v(xdut.xcore.xr4c1_db)=0 v(xdut.xcore.xr4c2_d)=0 v(xdut.xcore.xr4c2_db)={vdd} v(xdut.xcore.xr4c3_d)={vdd} v(xdut.xcore.xr4c3_db)=0 v(xdut.xcore.xr4c4_d)=0 v(xdut.xcore.xr4c4_db)={vdd} v(xdut.xcore.xr4c5_d)={vdd} v(xdut.xcore.xr4c5_db)=0 v(xdut.xcore.xr4c6_d)=0 v(xdut.xcore.xr4c6_db)={vdd} v(xdut.xcore.xr4c7_d)={vdd} v(xdut.xcore.xr4c7_db)=0 v(xdut.xcore.xr4c8_d)=0 v(xdut.xcore.xr4c8_db)={vdd} v(xdut.xcore.xr4c9_d)={vdd} v(xdut.xcore.xr4c9_db)=0 v(xdut.xcore.xr4c10_d)=0 v(xdut.xcore.xr4c10_db)={vdd} v(xdut.xcore.xr4c11_d)={vdd} v(xdut.xcore.xr4c11_db)=0 v(xdut.xcore.xr4c12_d)=0 v(xdut.xcore.xr4c12_db)={vdd} v(xdut.xcore.xr4c13_d)={vdd} v(xdut.xcore.xr4c13_db)=0 v(xdut.xcore.xr4c14_d)=0 v(xdut.xcore.xr4c14_db)={vdd} v(xdut.xcore.xr4c15_d)={vdd} v(xdut.xcore.xr4c15_db)=0
+.ic v(xdut.xcore.xr5c0_d)={vdd} v(xdut.xcore.xr5c0_db)=0 v(xdut.xcore.xr5c1_d)=0 v(xdut.xcore.xr5c1_db)={vdd} v(xdut.xcore.xr5c2_d)={vdd} v(xdut.xcore.xr5c2_db)=0 v(xdut.xcore.xr5c3_d)=0 v(xdut.xcore.xr5c3_db)={vdd} v(xdut.xcore.xr5c4_d)={vdd} v(xdut.xcore.xr5c4_db)=0 v(xdut.xcore.xr5c5_d)=0 v(xdut.xcore.xr5c5_db)={vdd} v(xdut.xcore.xr5c6_d)={vdd} v(xdut.xcore.xr5c6_db)=0 v(xdut.xcore.xr5c7_d)=0 v(xdut.xcore.xr5c7_db)={vdd} v(xdut.xcore.xr5c8_d)={vdd} v(xdut.xcore.xr5c8_db)=0 v(xdut.xcore.xr5c9_d)=0 v(xdut.xcore.xr5c9_db)={vdd} v(xdut.xcore.xr5c10_d)={vdd} v(xdut.xcore.xr5c10_db)=0 v(xdut.xcore.xr5c11_d)=0 v(xdut.xcore.xr5c11_db)={vdd} v(xdut.xcore.xr5c12_d)={vdd} v(xdut.xcore.xr5c12_db)=0 v(xdut.xcore.xr5c13_d)=0 v(xdut.xcore.xr5c13_db)={vdd} v(xdut.xcore.xr5c14_d)={vdd} v(xdut.xcore.xr5c14_db)=0 v(xdut.xcore.xr5c15_d)=0 v(xdut.xcore.xr5c15_db)={vdd}
+.ic v(xdut.xcore.xr6c0_d)=0 v(xdut.xcore.xr6c0_db)={vdd} v(xdut.xcore.xr6c1_d)={vdd} v(xdut.xcore.xr6c1_db)=0 v(xdut.xcore.xr6c2_d)=0 v(xdut.xcore.xr6c2_db)={vdd} v(xdut.xcore.xr6c3_d)={vdd} v(xdut.xcore.xr6c3_db)=0 v(xdut.xcore.xr6c4_d)=0 v(xdut.xcore.xr6c4_db)={vdd} v(xdut.xcore.xr6c5_d)={vdd} v(xdut.xcore.xr6c5_db)=0 v(xdut.xcore.xr6c6_d)=0 v(xdut.xcore.xr6c6_db)={vdd} v(xdut.xcore.xr6c7_d)={vdd} v(xdut.xcore.xr6c7_db)=0 v(xdut.xcore.xr6c8_d)=0 v(xdut.xcore.xr6c8_db)={vdd} v(xdut.xcore.xr6c9_d)={vdd} v(xdut.xcore.xr6c9_db)=0 v(xdut.xcore.xr6c10_d)=0 v(xdut.xcore.xr6c10_db)={vdd} v(xdut.xcore.xr6c11_d)={vdd} v(xdut.xcore.xr6c11_db)=0 v(xdut.xcore.xr6c12_d)=0 v(xdut.xcore.xr6c12_db)={vdd} v(xdut.xcore.xr6c13_d)={vdd} v(xdut.xcore.xr6c13_db)=0 v(xdut.xcore.xr6c14_d)=0 v(xdut.xcore.xr6c14_db)={vdd} v(xdut.xcore.xr6c15_d)={vdd} v(xdut.xcore.xr6c15_db)=0
+.ic v(xdut.xcore.xr7c0_d)={vdd} v(xdut.xcore.xr7c0_db)=0 v(xdut.xcore.xr7c1_d)=0 v(xdut.xcore.xr7c1_db)={vdd} v(xdut.xcore.xr7c2_d)={vdd} v(xdut.xcore.xr7c2_db)=0 v(xdut.xcore.xr7c3_d)=0 v(xdut.xcore.xr7c3_db)={vdd} v(xdut.xcore.xr7c4_d)={vdd} v(xdut.xcore.xr7c4_db)=0 v(xdut.xcore.xr7c5_d)=0 v(xdut.xcore.xr7c5_db)={vdd} v(xdut.xcore.xr7c6_d)={vdd} v(xdut.xcore.xr7c6_db)=0 v(xdut.xcore.xr7c7_d)=0 v(xdut.xcore.xr7c7_db)={vdd} v(xdut.xcore.xr7c8_d)={vdd} v(xdut.xcore.xr7c8_db)=0 v(xdut.xcore.xr7c9_d)=0 v(xdut.xcore.xr7c9_db)={vdd} v(xdut.xcore.xr7c10_d)={vdd} v(xdut.xcore.xr7c10_db)=0 v(xdut.xcore.xr7c11_d)=0 v(xdut.xcore.xr7c11_db)={vdd} v(xdut.xcore.xr7c12_d)={vdd} v(xdut.xcore.xr7c12_db)=0 v(xdut.xcore.xr7c13_d)=0 v(xdut.xcore.xr7c13_db)={vdd} v(xdut.xcore.xr7c14_d)={vdd} v(xdut.xcore.xr7c14_db)=0 v(xdut.xcore.xr7c15_d)=0 v(xdut.xcore.xr7c15_db)={vdd}
+.ic v(xdut.xcore.xr8c0_d)=0 v(xdut.xcore.xr8c0_db)={vdd} v(xdut.xcore.xr8c1_d)={vdd} v(xdut.xcore.xr8c1_db)=0 v(xdut.xcore.xr8c2_d)=0 v(xdut.xcore.xr8c2_db)={vdd} v(xdut.xcore.xr8c3_d)={vdd} v(xdut.xcore.xr8c3_db)=0 v(xdut.xcore.xr8c4_d)=0 v(xdut.xcore.xr8c4_db)={vdd} v(xdut.xcore.xr8c5_d)={vdd} v(xdut.xcore.xr8c5_db)=0 v(xdut.xcore.xr8c6_d)=0 v(xdut.xcore.xr8c6_db)={vdd} v(xdut.xcore.xr8c7_d)={vdd} v(xdut.xcore.xr8c7_db)=0 v(xdut.xcore.xr8c8_d)=0 v(xdut.xcore.xr8c8_db)={vdd} v(xdut.xcore.xr8c9_d)={vdd} v(xdut.xcore.xr8c9_db)=0 v(xdut.xcore.xr8c10_d)=0 v(xdut.xcore.xr8c10_db)={vdd} v(xdut.xcore.xr8c11_d)={vdd} v(xdut.xcore.xr8c11_db)=0 v(xdut.xcore.xr8c12_d)=0 v(xdut.xcore.xr8c12_db)={vdd} v(xdut.xcore.xr8c13_d)={vdd} v(xdut.xcore.xr8c13_db)=0 v(xdut.xcore.xr8c14_d)=0 v(xdut.xcore.xr8c14_db)={vdd} v(xdut.xcore.xr8c15_d)={vdd} v(xdut.xcore.xr8c15_db)=0
+.ic v(xdut.xcore.xr9c0_d)={vdd} v(xdut.xcore.xr9c0_db)=0 v(xdut.xcore.xr9c1_d)=0 v(xdut.xcore.xr9c1_db)={vdd} v(xdut.xcore.xr9c2_d)={vdd} v(xdut.xcore.xr9c2_db)=0 v(xdut.xcore.xr9c3_d)=0 v(xdut.xcore.xr9c3_db)={vdd} v(xdut.xcore.xr9c4_d)={vdd} v(xdut.xcore.xr9c4_db)=0 v(xdut.xcore.xr9c5_d)=0 v(xdut.xcore.xr9c5_db)={vdd} v(xdut.xcore.xr9c6_d)={vdd} v(xdut.xcore.xr9c6_db)=0 v(xdut.xcore.xr9c7_d)=0 v(xdut.xcore.xr9c7_db)={vdd} v(xdut.xcore.xr9c8_d)={vdd} v(xdut.xcore.xr9c8_db)=0 v(xdut.xcore.xr9c9_d)=0 v(xdut.xcore.xr9c9_db)={vdd} v(xdut.xcore.xr9c10_d)={vdd} v(xdut.xcore.xr9c10_db)=0 v(xdut.xcore.xr9c11_d)=0 v(xdut.xcore.xr9c11_db)={vdd} v(xdut.xcore.xr9c12_d)={vdd} v(xdut.xcore.xr9c12_db)=0 v(xdut.xcore.xr9c13_d)=0 v(xdut.xcore.xr9c13_db)={vdd} v(xdut.xcore.xr9c14_d)={vdd} v(xdut.xcore.xr9c14_db)=0 v(xdut.xcore.xr9c15_d)=0 v(xdut.xcore.xr9c15_db)={vdd}
+.ic v(xdut.xcore.xr10c0_d)=0 v(xdut.xcore.xr10c0_db)={vdd} v(xdut.xcore.xr10c1_d)={vdd} v(xdut.xcore.xr10c1_db)=0 v(xdut.xcore.xr10c2_d)=0 v(xdut.xcore.xr10c2_db)={vdd} v(xdut.xcore.xr10c3_d)={vdd} v(xdut.xcore.xr10c3_db)=0 v(xdut.xcore.xr10c4_d)=0 v(xdut.xcore.xr10c4_db)={vdd} v(xdut.xcore.xr10c5_d)={vdd} v(xdut.xcore.xr10c5_db)=0 v(xdut.xcore.xr10c6_d)=0 v(xdut.xcore.xr10c6_db)={vdd} v(xdut.xcore.xr10c7_d)={vdd} v(xdut.xcore.xr10c7_db)=0 v(xdut.xcore.xr10c8_d)=0 v(xdut.xcore.xr10c8_db)={vdd} v(xdut.xcore.xr10c9_d)={vdd} v(xdut.xcore.xr10c9_db)=0 v(xdut.xcore.xr10c10_d)=0 v(xdut.xcore.xr10c10_db)={vdd} v(xdut.xcore.xr10c11_d)={vdd} v(xdut.xcore.xr10c11_db)=0 v(xdut.xcore.xr10c12_d)=0 v(xdut.xcore.xr10c12_db)={vdd} v(xdut.xcore.xr10c13_d)={vdd} v(xdut.xcore.xr10c13_db)=0 v(xdut.xcore.xr10c14_d)=0 v(xdut.xcore.xr10c14_db)={vdd} v(xdut.xcore.xr10c15_d)={vdd} v(xdut.xcore.xr10c15_db)=0
+.ic v(xdut.xcore.xr11c0_d)={vdd} v(xdut.xcore.xr11c0_db)=0 v(xdut.xcore.xr11c1_d)=0 v(xdut.xcore.xr11c1_db)={vdd} v(xdut.xcore.xr11c2_d)={vdd} v(xdut.xcore.xr11c2_db)=0 v(xdut.xcore.xr11c3_d)=0 v(xdut.xcore.xr11c3_db)={vdd} v(xdut.xcore.xr11c4_d)={vdd} v(xdut.xcore.xr11c4_db)=0 v(xdut.xcore.xr11c5_d)=0 v(xdut.xcore.xr11c5_db)={vdd} v(xdut.xcore.xr11c6_d)={vdd} v(xdut.xcore.xr11c6_db)=0 v(xdut.xcore.xr11c7_d)=0 v(xdut.xcore.xr11c7_db)={vdd} v(xdut.xcore.xr11c8_d)={vdd} v(xdut.xcore.xr11c8_db)=0 v(xdut.xcore.xr11c9_d)=0 v(xdut.xcore.xr11c9_db)={vdd} v(xdut.xcore.xr11c10_d)={vdd} v(xdut.xcore.xr11c10_db)=0 v(xdut.xcore.xr11c11_d)=0 v(xdut.xcore.xr11c11_db)={vdd} v(xdut.xcore.xr11c12_d)={vdd} v(xdut.xcore.xr11c12_db)=0 v(xdut.xcore.xr11c13_d)=0 v(xdut.xcore.xr11c13_db)={vdd} v(xdut.xcore.xr11c14_d)={vdd} v(xdut.xcore.xr11c14_db)=0 v(xdut.xcore.xr11c15_d)=0 v(xdut.xcore.xr11c15_db)={vdd}
+.ic v(xdut.xcore.xr12c0_d)=0 v(xdut.xcore.xr12c0_db)={vdd} v(xdut.xcore.xr12c1_d)={vdd} v(xdut.xcore.xr12c1_db)=0 v(xdut.xcore.xr12c2_d)=0 v(xdut.xcore.xr12c2_db)={vdd} v(xdut.xcore.xr12c3_d)={vdd} v(xdut.xcore.xr12c3_db)=0 v(xdut.xcore.xr12c4_d)=0 v(xdut.xcore.xr12c4_db)={vdd} v(xdut.xcore.xr12c5_d)={vdd} v(xdut.xcore.xr12c5_db)=0 v(xdut.xcore.xr12c6_d)=0 v(xdut.xcore.xr12c6_db)={vdd} v(xdut.xcore.xr12c7_d)={vdd} v(xdut.xcore.xr12c7_db)=0 v(xdut.xcore.xr12c8_d)=0 v(xdut.xcore.xr12c8_db)={vdd} v(xdut.xcore.xr12c9_d)={vdd} v(xdut.xcore.xr12c9_db)=0 v(xdut.xcore.xr12c10_d)=0 v(xdut.xcore.xr12c10_db)={vdd} v(xdut.xcore.xr12c11_d)={vdd} v(xdut.xcore.xr12c11_db)=0 v(xdut.xcore.xr12c12_d)=0 v(xdut.xcore.xr12c12_db)={vdd} v(xdut.xcore.xr12c13_d)={vdd} v(xdut.xcore.xr12c13_db)=0 v(xdut.xcore.xr12c14_d)=0 v(xdut.xcore.xr12c14_db)={vdd} v(xdut.xcore.xr12c15_d)={vdd} v(xdut.xcore.xr12c15_db)=0
+.ic v(xdut.xcore.xr13c0_d)={vdd} v(xdut.xcore.xr13c0_db)=0 v(xdut.xcore.xr13c1_d)=0 v(xdut.xcore.xr13c1_db)={vdd} v(xdut.xcore.xr13c2_d)={vdd} v(xdut.xcore.xr13c2_db)=0 v(xdut.xcore.xr13c3_d)=0 v(xdut.xcore.xr13c3_db)={vdd} v(xdut.xcore.xr13c4_d)={vdd} v(xdut.xcore.xr13c4_db)=0 v(xdut.xcore.xr13c5_d)=0 v(xdut.xcore.xr13c5_db)={vdd} v(xdut.xcore.xr13c6_d)={vdd} v(xdut.xcore.xr13c6_db)=0 v(xdut.xcore.xr13c7_d)=0 v(xdut.xcore.xr13c7_db)={vdd} v(xdut.xcore.xr13c8_d)={vdd} v(xdut.xcore.xr13c8_db)=0 v(xdut.xcore.xr13c9_d)=0 v(xdut.xcore.xr13c9_db)={vdd} v(xdut.xcore.xr13c10_d)={vdd} v(xdut.xcore.xr13c10_db)=0 v(xdut.xcore.xr13c11_d)=0 v(xdut.xcore.xr13c11_db)={vdd} v(xdut.xcore.xr13c12_d)={vdd} v(xdut.xcore.xr13c12_db)=0 v(xdut.xcore.xr13c13_d)=0 v(xdut.xcore.xr13c13_db)={vdd} v(xdut.xcore.xr13c14_d)={vdd} v(xdut.xcore.xr13c14_db)=0 v(xdut.xcore.xr13c15_d)=0 v(xdut.xcore.xr13c15_db)={vdd}
+.ic v(xdut.xcore.xr14c0_d)=0 v(xdut.xcore.xr14c0_db)={vdd} v(xdut.xcore.xr14c1_d)={vdd} v(xdut.xcore.xr14c1_db)=0 v(xdut.xcore.xr14c2_d)=0 v(xdut.xcore.xr14c2_db)={vdd} v(xdut.xcore.xr14c3_d)={vdd} v(xdut.xcore.xr14c3_db)=0 v(xdut.xcore.xr14c4_d)=0 v(xdut.xcore.xr14c4_db)={vdd} v(xdut.xcore.xr14c5_d)={vdd} v(xdut.xcore.xr14c5_db)=0 v(xdut.xcore.xr14c6_d)=0 v(xdut.xcore.xr14c6_db)={vdd} v(xdut.xcore.xr14c7_d)={vdd} v(xdut.xcore.xr14c7_db)=0 v(xdut.xcore.xr14c8_d)=0 v(xdut.xcore.xr14c8_db)={vdd} v(xdut.xcore.xr14c9_d)={vdd} v(xdut.xcore.xr14c9_db)=0 v(xdut.xcore.xr14c10_d)=0 v(xdut.xcore.xr14c10_db)={vdd} v(xdut.xcore.xr14c11_d)={vdd} v(xdut.xcore.xr14c11_db)=0 v(xdut.xcore.xr14c12_d)=0 v(xdut.xcore.xr14c12_db)={vdd} v(xdut.xcore.xr14c13_d)={vdd} v(xdut.xcore.xr14c13_db)=0 v(xdut.xcore.xr14c14_d)=0 v(xdut.xcore.xr14c14_db)={vdd} v(xdut.xcore.xr14c15_d)={vdd} v(xdut.xcore.xr14c15_db)=0
+.ic v(xdut.xcore.xr15c0_d)={vdd} v(xdut.xcore.xr15c0_db)=0 v(xdut.xcore.xr15c1_d)=0 v(xdut.xcore.xr15c1_db)={vdd} v(xdut.xcore.xr15c2_d)={vdd} v(xdut.xcore.xr15c2_db)=0 v(xdut.xcore.xr15c3_d)=0 v(xdut.xcore.xr15c3_db)={vdd} v(xdut.xcore.xr15c4_d)={vdd} v(xdut.xcore.xr15c4_db)=0 v(xdut.xcore.xr15c5_d)=0 v(xdut.xcore.xr15c5_db)={vdd} v(xdut.xcore.xr15c6_d)={vdd} v(xdut.xcore.xr15c6_db)=0 v(xdut.xcore.xr15c7_d)=0 v(xdut.xcore.xr15c7_db)={vdd} v(xdut.xcore.xr15c8_d)={vdd} v(xdut.xcore.xr15c8_db)=0 v(xdut.xcore.xr15c9_d)=0 v(xdut.xcore.xr15c9_db)={vdd} v(xdut.xcore.xr15c10_d)={vdd} v(xdut.xcore.xr15c10_db)=0 v(xdut.xcore.xr15c11_d)=0 v(xdut.xcore.xr15c11_db)={vdd} v(xdut.xcore.xr15c12_d)={vdd} v(xdut.xcore.xr15c12_db)=0 v(xdut.xcore.xr15c13_d)=0 v(xdut.xcore.xr15c13_db)={vdd} v(xdut.xcore.xr15c14_d)={vdd} v(xdut.xcore.xr15c14_db)=0 v(xdut.xcore.xr15c15_d)=0 v(xdut.xcore.xr15c15_db)={vdd}
+* switch current: channel, drain junction and GIDL of the switch device
+.save @m.xdut.xpwr.xsw.msky130_fd_pr__pfet_01v8[id] @m.xdut.xpwr.xsw.msky130_fd_pr__pfet_01v8[ibd] @m.xdut.xpwr.xsw.msky130_fd_pr__pfet_01v8[igidl] i(vcfix)
 .save v(vdd) v(vdd2) i(vvdd) i(vvdd2) v(xdut.vddp) v(xdut.xdec.x0) v(xdut.xdec.x1) v(xdut.xdec.x2) v(xdut.xdec.x3) v(xdut.xdec.x4) v(xdut.xdec.x5) v(xdut.xdec.x6) v(xdut.xdec.x7)
 + v(xdut.xdec.x8) v(xdut.xdec.x9) v(xdut.xdec.x10) v(xdut.xdec.x11) v(xdut.xdec.x12) v(xdut.xdec.x13) v(xdut.xdec.x14) v(xdut.xdec.x15)
 + v(xdut.xsa0.outt) v(xdut.xsa0.outf) v(xdut.xsa1.outt) v(xdut.xsa1.outf) v(xdut.xsa2.outt) v(xdut.xsa2.outf) v(xdut.xsa3.outt) v(xdut.xsa3.outf)
 + v(xdut.xsa4.outt) v(xdut.xsa4.outf) v(xdut.xsa5.outt) v(xdut.xsa5.outf) v(xdut.xsa6.outt) v(xdut.xsa6.outf) v(xdut.xsa7.outt) v(xdut.xsa7.outf)
 + v(xdut.xsa8.outt) v(xdut.xsa8.outf) v(xdut.xsa9.outt) v(xdut.xsa9.outf) v(xdut.xsa10.outt) v(xdut.xsa10.outf) v(xdut.xsa11.outt) v(xdut.xsa11.outf)
 + v(xdut.xsa12.outt) v(xdut.xsa12.outf) v(xdut.xsa13.outt) v(xdut.xsa13.outf) v(xdut.xsa14.outt) v(xdut.xsa14.outf) v(xdut.xsa15.outt) v(xdut.xsa15.outf)
-.tran 10n 3u
+.tran 10n 3.1u
 .control
 set wr_singlescale
 set wr_vecnames
 run
 linearize
-wrdata leakage.txt v(vdd) v(vdd2) i(vvdd) i(vvdd2) v(xdut.vddp) v(xdut.xdec.x0) v(xdut.xdec.x1) v(xdut.xdec.x2) v(xdut.xdec.x3) v(xdut.xdec.x4) v(xdut.xdec.x5) v(xdut.xdec.x6) v(xdut.xdec.x7) v(xdut.xdec.x8) v(xdut.xdec.x9) v(xdut.xdec.x10) v(xdut.xdec.x11) v(xdut.xdec.x12) v(xdut.xdec.x13) v(xdut.xdec.x14) v(xdut.xdec.x15) v(xdut.xsa0.outt) v(xdut.xsa0.outf) v(xdut.xsa1.outt) v(xdut.xsa1.outf) v(xdut.xsa2.outt) v(xdut.xsa2.outf) v(xdut.xsa3.outt) v(xdut.xsa3.outf) v(xdut.xsa4.outt) v(xdut.xsa4.outf) v(xdut.xsa5.outt) v(xdut.xsa5.outf) v(xdut.xsa6.outt) v(xdut.xsa6.outf) v(xdut.xsa7.outt) v(xdut.xsa7.outf) v(xdut.xsa8.outt) v(xdut.xsa8.outf) v(xdut.xsa9.outt) v(xdut.xsa9.outf) v(xdut.xsa10.outt) v(xdut.xsa10.outf) v(xdut.xsa11.outt) v(xdut.xsa11.outf) v(xdut.xsa12.outt) v(xdut.xsa12.outf) v(xdut.xsa13.outt) v(xdut.xsa13.outf) v(xdut.xsa14.outt) v(xdut.xsa14.outf) v(xdut.xsa15.outt) v(xdut.xsa15.outf)
+wrdata leakage.txt @m.xdut.xpwr.xsw.msky130_fd_pr__pfet_01v8[id] @m.xdut.xpwr.xsw.msky130_fd_pr__pfet_01v8[ibd] @m.xdut.xpwr.xsw.msky130_fd_pr__pfet_01v8[igidl] i(vcfix) v(vdd) v(vdd2) i(vvdd) i(vvdd2) v(xdut.vddp) v(xdut.xdec.x0) v(xdut.xdec.x1) v(xdut.xdec.x2) v(xdut.xdec.x3) v(xdut.xdec.x4) v(xdut.xdec.x5) v(xdut.xdec.x6) v(xdut.xdec.x7) v(xdut.xdec.x8) v(xdut.xdec.x9) v(xdut.xdec.x10) v(xdut.xdec.x11) v(xdut.xdec.x12) v(xdut.xdec.x13) v(xdut.xdec.x14) v(xdut.xdec.x15) v(xdut.xsa0.outt) v(xdut.xsa0.outf) v(xdut.xsa1.outt) v(xdut.xsa1.outf) v(xdut.xsa2.outt) v(xdut.xsa2.outf) v(xdut.xsa3.outt) v(xdut.xsa3.outf) v(xdut.xsa4.outt) v(xdut.xsa4.outf) v(xdut.xsa5.outt) v(xdut.xsa5.outf) v(xdut.xsa6.outt) v(xdut.xsa6.outf) v(xdut.xsa7.outt) v(xdut.xsa7.outf) v(xdut.xsa8.outt) v(xdut.xsa8.outf) v(xdut.xsa9.outt) v(xdut.xsa9.outf) v(xdut.xsa10.outt) v(xdut.xsa10.outf) v(xdut.xsa11.outt) v(xdut.xsa11.outf) v(xdut.xsa12.outt) v(xdut.xsa12.outf) v(xdut.xsa13.outt) v(xdut.xsa13.outf) v(xdut.xsa14.outt) v(xdut.xsa14.outf) v(xdut.xsa15.outt) v(xdut.xsa15.outf)
 .endc
 .end

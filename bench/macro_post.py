@@ -1,21 +1,7 @@
 #!/usr/bin/env python3
-"""Figures of a whole-macro transient (bench/macro.sp and the benches built like it).
-
-Reads macro.txt (ngspice wrdata) and the bench's access table, and prints:
-  errors         bits read wrong, plus bits with no Q edge in their read cycle (DR-5: every read
-                 expects the complement of the Q before it, so every bit must move; the table must
-                 be so ordered, or the script fails), plus accesses taken while RDY was low (their
-                 data are counted as lost). Only the first read, whose Q before is the power-up
-                 state, may leave a bit that already held its word without an edge.
-  access_ns      worst CLK 50 % -> Q 50 % over every bit of every read, both edges
-  access_edges   how many Q edges that worst was taken over
-  wl_pulse_errors, sae_pulse_errors   accesses without exactly one word-line pulse, reads without
-                 exactly one SAE pulse, writes with any (DR-1)
-  pre_c1_overlap_ns   time with precharge on (PREB low) while any recorded C1 > 0.3 V (DR-2)
-  wden_pre_overlap_ns time with WDEN high while precharge is on (DR-2)
-  bl_diff_at_wl_mv    largest |BL-BLB| of any column as the selected WLB crosses 50 %, reads (DR-3)
-  dv_sae_min_mv, dv_sae_max_mv   smallest and largest |BL-BLB| over the bits read, at SAE 50 % (DR-3)
-"""
+# ==============================================================================================
+# macro_post.py  figures of a whole-macro transient
+# ==============================================================================================
 import csv
 import os
 import sys
@@ -26,6 +12,8 @@ from waveforms import crossings, read_wrdata, time_where, value_at  # noqa: E402
 BITS = 16
 ROWS = 16
 C1_ON = 0.3
+REQUEST = ([f"xdut.ar{i}" for i in range(4)] + ["xdut.rd", "xdut.wr"] +
+           [f"xdut.dr{i}" for i in range(BITS)] + [f"xdut.bmr{i}" for i in range(BITS)])
 
 
 def read_accesses(path):
@@ -56,7 +44,7 @@ def figures(w, accesses, period=10e-9):
     vdd = max(w["vdd"])
     half = vdd / 2
     out = {"errors": 0, "access_ns": 0.0, "access_edges": 0, "wl_pulse_errors": 0,
-           "sae_pulse_errors": 0, "bl_diff_at_wl_mv": 0.0}
+           "sae_pulse_errors": 0, "bl_diff_at_wl_mv": 0.0, "bl_swing_max_v": 0.0}
     dv_sae = []
     reads = [a for a in accesses if a["op"] == "R"]
     if not reads:
@@ -98,6 +86,11 @@ def figures(w, accesses, period=10e-9):
             out["bl_diff_at_wl_mv"] = max(out["bl_diff_at_wl_mv"], 1e3 * max(
                 abs(value_at(t, w[f"xdut.bl{c}"], wl[0]) - value_at(t, w[f"xdut.blb{c}"], wl[0]))
                 for c in range(BITS)))
+        for c in range(BITS):
+            bl, blb = w[f"xdut.bl{c}"], w[f"xdut.blb{c}"]
+            top = max(value_at(t, bl, tc), value_at(t, blb, tc))
+            low = min(min(bl[k], blb[k]) for k in range(len(t)) if tc <= t[k] <= t_end)
+            out["bl_swing_max_v"] = max(out["bl_swing_max_v"], top - low)
         if sae_rises:
             ts = sae_rises[0]
             dv_sae += [abs(value_at(t, w[f"xdut.bl{c}"], ts) - value_at(t, w[f"xdut.blb{c}"], ts))
@@ -105,7 +98,7 @@ def figures(w, accesses, period=10e-9):
     out["dv_sae_min_mv"] = 1e3 * min(dv_sae) if dv_sae else 0.0
     out["dv_sae_max_mv"] = 1e3 * max(dv_sae) if dv_sae else 0.0
     t_first = accesses[0]["clk"] - period / 2
-    c1 = [w[n] for n in w if n.startswith("xdut.xcore.") and n.endswith(".c1")]
+    c1 = [w[n] for n in w if n.startswith("xdut.xcore.") and n.endswith("_c1")]
     if not c1:
         raise ValueError("no C1 node recorded")
     pre_on = [p < half for p in w["xdut.preb"]]
@@ -113,18 +106,57 @@ def figures(w, accesses, period=10e-9):
         t, lambda k: pre_on[k] and any(c[k] > C1_ON for c in c1), t_first)
     out["wden_pre_overlap_ns"] = 1e9 * time_where(
         t, lambda k: pre_on[k] and w["xdut.wden"][k] > half, t_first)
+    out.update(request_figures(w, accesses, half, period))
     return out
+
+
+def request_figures(w, accesses, half, period):
+    """Changes of the latched request while any word line is open, and the least time from the
+    last change of the request to the rising edge that takes it."""
+    t = w["time"]
+    wl_open = [any(w[f"xdut.wlb{r}"][k] < half for r in range(ROWS)) for k in range(len(t))]
+    changes = []
+    for n in REQUEST:
+        changes += crossings(t, w[n], half, True) + crossings(t, w[n], half, False)
+    under_wl = 0
+    for tx in changes:
+        k = max(0, min(len(t) - 2, int(_index(t, tx))))
+        if wl_open[k] or wl_open[k + 1]:
+            under_wl += 1
+    margin = float("inf")
+    for a in accesses:
+        tc = clock_edge(w, half, a["clk"])
+        before = [tx for tx in changes if tc - period < tx < tc]
+        if before:
+            margin = min(margin, tc - max(before))
+    return {"req_changes_under_wl": under_wl,
+            "req_setup_min_ns": 1e9 * margin if margin != float("inf") else period * 1e9}
+
+
+def _index(t, tx):
+    """Index k with t[k] <= tx < t[k + 1]."""
+    lo, hi = 0, len(t) - 1
+    while hi - lo > 1:
+        mid = (lo + hi) // 2
+        if t[mid] <= tx:
+            lo = mid
+        else:
+            hi = mid
+    return lo
 
 
 def main(folder, table):
     need = ["time", "clk", "vdd", "rdy", "xdut.sae", "xdut.preb", "xdut.wden"]
     need += [f"q{b}" for b in range(BITS)] + [f"xdut.wlb{r}" for r in range(ROWS)]
     need += [f"xdut.bl{c}" for c in range(BITS)] + [f"xdut.blb{c}" for c in range(BITS)]
+    need += REQUEST
     w = read_wrdata(os.path.join(folder, "macro.txt"), need)
     f = figures(w, read_accesses(table))
-    for k in ("errors", "access_edges", "wl_pulse_errors", "sae_pulse_errors"):
+    for k in ("errors", "access_edges", "wl_pulse_errors", "sae_pulse_errors",
+              "req_changes_under_wl"):
         print(f"{k} = {f[k]}")
-    for k in ("access_ns", "pre_c1_overlap_ns", "wden_pre_overlap_ns"):
+    for k in ("access_ns", "pre_c1_overlap_ns", "wden_pre_overlap_ns", "bl_swing_max_v",
+              "req_setup_min_ns"):
         print(f"{k} = {f[k]:.4f}")
     for k in ("bl_diff_at_wl_mv", "dv_sae_min_mv", "dv_sae_max_mv"):
         print(f"{k} = {f[k]:.2f}")

@@ -1,21 +1,21 @@
-wakeup: whole rinboostsram, power-down with data kept, then wake-up at the worst phase
-* Writes 0x5555 to row 0 and 0xAAAA to row 15 and reads row 15; PD rises in an idle low phase.
-* In power-down the bench discharges VDDP and every bitline to 0 V (DR-10: the state after a long
-* power-down at ff_hot, which a transient can't wait for; at ss_cold VDDP would never drop): a bench
-* fixture of kit NMOS, gated by 'dis', on while PD is high and released 5 ns before PD falls.
-* PD falls 2.1 ns after a rising clock edge (DR-9); reads of row 0 (0x5555: every Q must move)
-* are requested on every edge, then row 15. bench/wakeup_post.py reads wakeup.txt and prints
-* vddp_at_pd_fall_v, c1_pd_max_v (highest recorded C1 while PDA is up, DR-7), wakeup_errors and,
-* only when every word read after wake-up is right, wakeup_ns (PD 50 % to the last Q edge of the
-* first read taken).
+wakeup: whole rinboostsram, power-down with data kept, wake-up at the worst phase
+* ==============================================================================================
+* wakeup.sp  power-down and wake-up, PD late after CLK rise
+* ==============================================================================================
 .param vdd2 = 1.8
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/bench/macro_dut.spice
 .include $ROOT/tests/cases/wakeup_stim.spice
-* supplies: VDD2 leads VDD at power-up (DR-6)
+
+* --- supplies ---------------------------------------------------------------------------------
+* VDD2 leads VDD at power-up
 vvdd  vdd  0 PWL(0 0 0.2n 0 1.2n {vdd})
 vvdd2 vdd2 0 PWL(0 0 1n {vdd2})
-* discharge fixture (bench only): on 76-117 ns, inside the power-down (66.0-122.1 ns)
+
+* --- discharge fixture (bench only) -----------------------------------------------------------
+* VDDP and every bitline are pulled to 0 V inside the power-down and released 5 ns before PD
+* falls: the state after a long power-down at ff_hot, which a transient can't wait for (at
+* ss_cold VDDP would never drop).
 vdis dis 0 PWL(0 0 76n 0 76.2n {vdd} 117n {vdd} 117.2n 0)
 xdis_vddp xdut.vddp dis vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdis_bl0 xdut.bl0 dis vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -50,27 +50,34 @@ xdis_bl14 xdut.bl14 dis vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.
 xdis_blb14 xdut.blb14 dis vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdis_bl15 xdut.bl15 dis vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdis_blb15 xdut.blb15 dis vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* --- weak pull-up on RDY ----------------------------------------------------------------------
+* About 1 uA from the driver rail: RDY stays near 0 V through power-down only while its driver
+* holds it, and floats up within ~20 ns if the driver lets go.
+xwk_rdy rdy vss vdrv vdrv sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* --- record -----------------------------------------------------------------------------------
 .save
-+ v(clk) v(vdd) v(rdy) v(pd) v(xdut.vddp) v(q0)
-+ v(q1) v(q2) v(q3) v(q4) v(q5) v(q6)
-+ v(q7) v(q8) v(q9) v(q10) v(q11) v(q12)
-+ v(q13) v(q14) v(q15) v(xdut.bl0) v(xdut.bl1) v(xdut.bl2)
-+ v(xdut.bl3) v(xdut.bl4) v(xdut.bl5) v(xdut.bl6) v(xdut.bl7) v(xdut.bl8)
-+ v(xdut.bl9) v(xdut.bl10) v(xdut.bl11) v(xdut.bl12) v(xdut.bl13) v(xdut.bl14)
-+ v(xdut.bl15) v(xdut.blb0) v(xdut.blb1) v(xdut.blb2) v(xdut.blb3) v(xdut.blb4)
-+ v(xdut.blb5) v(xdut.blb6) v(xdut.blb7) v(xdut.blb8) v(xdut.blb9) v(xdut.blb10)
-+ v(xdut.blb11) v(xdut.blb12) v(xdut.blb13) v(xdut.blb14) v(xdut.blb15) v(xdut.xcore.xr0c0.c1)
-+ v(xdut.xcore.xr0c1.c1) v(xdut.xcore.xr0c2.c1) v(xdut.xcore.xr0c3.c1) v(xdut.xcore.xr0c4.c1) v(xdut.xcore.xr0c5.c1) v(xdut.xcore.xr0c6.c1)
-+ v(xdut.xcore.xr0c7.c1) v(xdut.xcore.xr0c8.c1) v(xdut.xcore.xr0c9.c1) v(xdut.xcore.xr0c10.c1) v(xdut.xcore.xr0c11.c1) v(xdut.xcore.xr0c12.c1)
-+ v(xdut.xcore.xr0c13.c1) v(xdut.xcore.xr0c14.c1) v(xdut.xcore.xr0c15.c1) v(xdut.xcore.xr15c0.c1) v(xdut.xcore.xr15c1.c1) v(xdut.xcore.xr15c2.c1)
-+ v(xdut.xcore.xr15c3.c1) v(xdut.xcore.xr15c4.c1) v(xdut.xcore.xr15c5.c1) v(xdut.xcore.xr15c6.c1) v(xdut.xcore.xr15c7.c1) v(xdut.xcore.xr15c8.c1)
-+ v(xdut.xcore.xr15c9.c1) v(xdut.xcore.xr15c10.c1) v(xdut.xcore.xr15c11.c1) v(xdut.xcore.xr15c12.c1) v(xdut.xcore.xr15c13.c1) v(xdut.xcore.xr15c14.c1)
-+ v(xdut.xcore.xr15c15.c1)
++ v(clk) v(vdd) v(rdy) v(pd) v(xdut.pda) v(xdut.vddp)
++ i(vvdd) v(q0) v(q1) v(q2) v(q3) v(q4)
++ v(q5) v(q6) v(q7) v(q8) v(q9) v(q10)
++ v(q11) v(q12) v(q13) v(q14) v(q15) v(xdut.bl0)
++ v(xdut.bl1) v(xdut.bl2) v(xdut.bl3) v(xdut.bl4) v(xdut.bl5) v(xdut.bl6)
++ v(xdut.bl7) v(xdut.bl8) v(xdut.bl9) v(xdut.bl10) v(xdut.bl11) v(xdut.bl12)
++ v(xdut.bl13) v(xdut.bl14) v(xdut.bl15) v(xdut.blb0) v(xdut.blb1) v(xdut.blb2)
++ v(xdut.blb3) v(xdut.blb4) v(xdut.blb5) v(xdut.blb6) v(xdut.blb7) v(xdut.blb8)
++ v(xdut.blb9) v(xdut.blb10) v(xdut.blb11) v(xdut.blb12) v(xdut.blb13) v(xdut.blb14)
++ v(xdut.blb15) v(xdut.xcore.xr0c0_c1) v(xdut.xcore.xr0c1_c1) v(xdut.xcore.xr0c2_c1) v(xdut.xcore.xr0c3_c1) v(xdut.xcore.xr0c4_c1)
++ v(xdut.xcore.xr0c5_c1) v(xdut.xcore.xr0c6_c1) v(xdut.xcore.xr0c7_c1) v(xdut.xcore.xr0c8_c1) v(xdut.xcore.xr0c9_c1) v(xdut.xcore.xr0c10_c1)
++ v(xdut.xcore.xr0c11_c1) v(xdut.xcore.xr0c12_c1) v(xdut.xcore.xr0c13_c1) v(xdut.xcore.xr0c14_c1) v(xdut.xcore.xr0c15_c1) v(xdut.xcore.xr15c0_c1)
++ v(xdut.xcore.xr15c1_c1) v(xdut.xcore.xr15c2_c1) v(xdut.xcore.xr15c3_c1) v(xdut.xcore.xr15c4_c1) v(xdut.xcore.xr15c5_c1) v(xdut.xcore.xr15c6_c1)
++ v(xdut.xcore.xr15c7_c1) v(xdut.xcore.xr15c8_c1) v(xdut.xcore.xr15c9_c1) v(xdut.xcore.xr15c10_c1) v(xdut.xcore.xr15c11_c1) v(xdut.xcore.xr15c12_c1)
++ v(xdut.xcore.xr15c13_c1) v(xdut.xcore.xr15c14_c1) v(xdut.xcore.xr15c15_c1)
 .tran 0.1n {t_stop}
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata wakeup.txt v(clk) v(vdd) v(rdy) v(pd) v(xdut.vddp) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xdut.bl0) v(xdut.bl1) v(xdut.bl2) v(xdut.bl3) v(xdut.bl4) v(xdut.bl5) v(xdut.bl6) v(xdut.bl7) v(xdut.bl8) v(xdut.bl9) v(xdut.bl10) v(xdut.bl11) v(xdut.bl12) v(xdut.bl13) v(xdut.bl14) v(xdut.bl15) v(xdut.blb0) v(xdut.blb1) v(xdut.blb2) v(xdut.blb3) v(xdut.blb4) v(xdut.blb5) v(xdut.blb6) v(xdut.blb7) v(xdut.blb8) v(xdut.blb9) v(xdut.blb10) v(xdut.blb11) v(xdut.blb12) v(xdut.blb13) v(xdut.blb14) v(xdut.blb15) v(xdut.xcore.xr0c0.c1) v(xdut.xcore.xr0c1.c1) v(xdut.xcore.xr0c2.c1) v(xdut.xcore.xr0c3.c1) v(xdut.xcore.xr0c4.c1) v(xdut.xcore.xr0c5.c1) v(xdut.xcore.xr0c6.c1) v(xdut.xcore.xr0c7.c1) v(xdut.xcore.xr0c8.c1) v(xdut.xcore.xr0c9.c1) v(xdut.xcore.xr0c10.c1) v(xdut.xcore.xr0c11.c1) v(xdut.xcore.xr0c12.c1) v(xdut.xcore.xr0c13.c1) v(xdut.xcore.xr0c14.c1) v(xdut.xcore.xr0c15.c1) v(xdut.xcore.xr15c0.c1) v(xdut.xcore.xr15c1.c1) v(xdut.xcore.xr15c2.c1) v(xdut.xcore.xr15c3.c1) v(xdut.xcore.xr15c4.c1) v(xdut.xcore.xr15c5.c1) v(xdut.xcore.xr15c6.c1) v(xdut.xcore.xr15c7.c1) v(xdut.xcore.xr15c8.c1) v(xdut.xcore.xr15c9.c1) v(xdut.xcore.xr15c10.c1) v(xdut.xcore.xr15c11.c1) v(xdut.xcore.xr15c12.c1) v(xdut.xcore.xr15c13.c1) v(xdut.xcore.xr15c14.c1) v(xdut.xcore.xr15c15.c1)
+wrdata wakeup.txt v(clk) v(vdd) v(rdy) v(pd) v(xdut.pda) v(xdut.vddp) i(vvdd) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xdut.bl0) v(xdut.bl1) v(xdut.bl2) v(xdut.bl3) v(xdut.bl4) v(xdut.bl5) v(xdut.bl6) v(xdut.bl7) v(xdut.bl8) v(xdut.bl9) v(xdut.bl10) v(xdut.bl11) v(xdut.bl12) v(xdut.bl13) v(xdut.bl14) v(xdut.bl15) v(xdut.blb0) v(xdut.blb1) v(xdut.blb2) v(xdut.blb3) v(xdut.blb4) v(xdut.blb5) v(xdut.blb6) v(xdut.blb7) v(xdut.blb8) v(xdut.blb9) v(xdut.blb10) v(xdut.blb11) v(xdut.blb12) v(xdut.blb13) v(xdut.blb14) v(xdut.blb15) v(xdut.xcore.xr0c0_c1) v(xdut.xcore.xr0c1_c1) v(xdut.xcore.xr0c2_c1) v(xdut.xcore.xr0c3_c1) v(xdut.xcore.xr0c4_c1) v(xdut.xcore.xr0c5_c1) v(xdut.xcore.xr0c6_c1) v(xdut.xcore.xr0c7_c1) v(xdut.xcore.xr0c8_c1) v(xdut.xcore.xr0c9_c1) v(xdut.xcore.xr0c10_c1) v(xdut.xcore.xr0c11_c1) v(xdut.xcore.xr0c12_c1) v(xdut.xcore.xr0c13_c1) v(xdut.xcore.xr0c14_c1) v(xdut.xcore.xr0c15_c1) v(xdut.xcore.xr15c0_c1) v(xdut.xcore.xr15c1_c1) v(xdut.xcore.xr15c2_c1) v(xdut.xcore.xr15c3_c1) v(xdut.xcore.xr15c4_c1) v(xdut.xcore.xr15c5_c1) v(xdut.xcore.xr15c6_c1) v(xdut.xcore.xr15c7_c1) v(xdut.xcore.xr15c8_c1) v(xdut.xcore.xr15c9_c1) v(xdut.xcore.xr15c10_c1) v(xdut.xcore.xr15c11_c1) v(xdut.xcore.xr15c12_c1) v(xdut.xcore.xr15c13_c1) v(xdut.xcore.xr15c14_c1) v(xdut.xcore.xr15c15_c1)
 .endc
 .end

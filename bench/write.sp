@@ -1,26 +1,25 @@
 write: one column under mismatch, write 0 then 1, run past the close of each access
-* 16 rbs_cell on one column with the array's estimated wiring, rbs_hdr (no boost on writes),
-* rbs_colpre, rbs_csdrv, rbs_wdrv, rbs_rowdec and rbs_timer. The sequencer's levels (ACT, WR, A, D,
-* BMR) come from PWL sources through 100 ohm and kit buffers. Row 0 starts holding 1 and is written
-* 0 at 3 ns; row 15 starts holding 0 and is written 1 at 13 ns. bench/write_post.py reads write.txt:
-* write_ns is WLB 50 % to the flipped cell's rising node at 90 % of VDD (and its falling node at
-* 10 %), the worse of the two writes; write_errors counts cells not holding the new value at the end.
+* ==============================================================================================
+* write.sp  one column under mismatch, two writes
+* ==============================================================================================
+* Row 0 holds 1 and is written 0 by the CLK pulse at 3 ns; row 15 holds 0 and is written 1 at
+* 13 ns. The request levels come through 100 ohm and kit buffers.
 .param vdd2 = 1.8
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 vvdd  vdd  0 {vdd}
 vvdd2 vdd2 0 {vdd2}
 vvss  vss  0 0
 * always-on and gated periphery share VDD here (no power-down in this bench)
 vpda src_pda 0 0
-* access 1: ACT 3-8 ns, write 0 into row 0; access 2: ACT 13-18 ns, write 1 into row 15
-vact src_act 0 PWL(0 0 3n 0 3.1n {vdd} 8n {vdd} 8.1n 0 13n 0 13.1n {vdd} 18n {vdd} 18.1n 0)
+* access 1: CLK high 3-8 ns, write 0 into row 0; access 2: CLK high 13-18 ns, write 1 into row 15
+vclk src_clk 0 PWL(0 0 3n 0 3.1n {vdd} 8n {vdd} 8.1n 0 13n 0 13.1n {vdd} 18n {vdd} 18.1n 0)
 vwr  src_wr  0 PWL(0 0 2.5n 0 2.6n {vdd})
 vrd  src_rd  0 0
 vbmr src_bmr 0 PWL(0 0 2.5n 0 2.6n {vdd})
 vd   src_d   0 PWL(0 0 12n 0 12.1n {vdd})
 va   src_a   0 PWL(0 0 12n 0 12.1n {vdd})
-ract src_act in_act 100
-xbact in_act vss vss vdd vdd act sky130_fd_sc_hd__buf_2
+rclk src_clk in_clk 100
+xbclk in_clk vss vss vdd vdd clk sky130_fd_sc_hd__buf_2
 rwr src_wr in_wr 100
 xbwr in_wr vss vss vdd vdd wr sky130_fd_sc_hd__buf_2
 rrd src_rd in_rd 100
@@ -33,10 +32,10 @@ ra src_a in_a 100
 xba in_a vss vss vdd vdd a sky130_fd_sc_hd__buf_2
 rpda src_pda in_pda 100
 xbpda in_pda vss vss vdd vdd pda sky130_fd_sc_hd__buf_2
-xtim act rd wr preb csen wden wlen sae vdd vss rbs_timer
+xtim clk rd wr act boost preb pre csen wden wlen sae vdd vss rbs_timer
 xdec a a a a wlen pda wlb0 wlb1 wlb2 wlb3 wlb4 wlb5 wlb6 wlb7 wlb8 wlb9 wlb10 wlb11 wlb12 wlb13 wlb14 wlb15 vdd vdd vss rbs_rowdec
 xpre bl blb preb vdd rbs_colpre
-xcs csen rd bmr pda cs vdd vdd vss rbs_csdrv
+xcs csen bmr pda cs vdd vss rbs_csdrv
 xwd d bmr wden bl blb vdd vss rbs_wdrv
 * the other 15 columns' loads on the shared lines: 15 more of each row's 16 cells
 xh csup 0 vdd2 vdd vdd2 rbs_hdr
@@ -56,28 +55,28 @@ xc12 bl blb wlb12 cs csup vdd2 vss rbs_cell
 xc13 bl blb wlb13 cs csup vdd2 vss rbs_cell
 xc14 bl blb wlb14 cs csup vdd2 vss rbs_cell
 xc15 bl blb wlb15 cs csup vdd2 vss rbs_cell
-* estimated wiring, as in netlist/rbs_core.spice (scripts/gen_core.py): 48 um vertical lines,
-* and each word line's wire plus the gates of the 15 other cells of its row (P3 and N5, ~1.3 fF each)
-cwbl bl vss 9.6f
-cwblb blb vss 9.6f
-cwcs cs vss 9.6f
-cwcsup csup vss 9.6f
-cwwl0 wlb0 vss 28f
-cwwl1 wlb1 vss 28f
-cwwl2 wlb2 vss 28f
-cwwl3 wlb3 vss 28f
-cwwl4 wlb4 vss 28f
-cwwl5 wlb5 vss 28f
-cwwl6 wlb6 vss 28f
-cwwl7 wlb7 vss 28f
-cwwl8 wlb8 vss 28f
-cwwl9 wlb9 vss 28f
-cwwl10 wlb10 vss 28f
-cwwl11 wlb11 vss 28f
-cwwl12 wlb12 vss 28f
-cwwl13 wlb13 vss 28f
-cwwl14 wlb14 vss 28f
-cwwl15 wlb15 vss 28f
+* wiring of the drawn core's column (extracted bitlines 15.7 fF, vertical lines rounded up), and
+* each word line's 22 fF of wire plus the gates of the 15 other cells of its row (~1.3 fF each)
+cwbl bl vss 16f
+cwblb blb vss 16f
+cwcs cs vss 16f
+cwcsup csup vss 16f
+cwwl0 wlb0 vss 42f
+cwwl1 wlb1 vss 42f
+cwwl2 wlb2 vss 42f
+cwwl3 wlb3 vss 42f
+cwwl4 wlb4 vss 42f
+cwwl5 wlb5 vss 42f
+cwwl6 wlb6 vss 42f
+cwwl7 wlb7 vss 42f
+cwwl8 wlb8 vss 42f
+cwwl9 wlb9 vss 42f
+cwwl10 wlb10 vss 42f
+cwwl11 wlb11 vss 42f
+cwwl12 wlb12 vss 42f
+cwwl13 wlb13 vss 42f
+cwwl14 wlb14 vss 42f
+cwwl15 wlb15 vss 42f
 * initial data: row 0 holds 1, row 15 holds 0, the rows between alternate
 .ic v(xc0.d)={vdd} v(xc0.db)=0 v(xc15.d)=0 v(xc15.db)={vdd}
 .ic v(xc1.d)={vdd} v(xc1.db)=0

@@ -19,8 +19,9 @@ export FAST_LIB_FILES  = $(LIBDIR)/sky130_fd_sc_hd__ff_n40C_1v65.lib
 export CORE_UTILIZATION = 30
 export PLACE_DENSITY    = 0.6
 
-# The block's pins meet the periphery's own buffers: no port buffers in the clock-to-output
-# paths, and no clock latency added to balance the gated tree against the ungated one
-export DONT_BUFFER_PORTS = 1
+# Input ports only are buffered (hold repair delays them); outputs meet the periphery directly
+export BUFFER_PORTS_ARGS = -inputs
+
+# No clock latency added to balance the gated latch enables against the synchroniser's clock
 export CTS_ARGS = -repair_clock_nets -no_insertion_delay \
   -root_buf sky130_fd_sc_hd__clkbuf_8 -buf_list sky130_fd_sc_hd__clkbuf_8

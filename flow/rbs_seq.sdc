@@ -1,25 +1,39 @@
-# rbs_seq timing constraints. The clock-to-output bounds are read from the one constants file
-# that the simulation view also reads (rtl/rbs_seq_delays.spice, path in $::env(RBS_SEQ_DELAYS),
-# set by flow/config.mk): a non-negative slack here proves the simulated delays are bounds.
+# ==============================================================================================
+# rbs_seq.sdc  sequencer constraints
+# ==============================================================================================
 current_design rbs_seq
 
 create_clock -name clk -period 10.0 [get_ports CLK]
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
-# Pins of the block: inputs through a kit buffer, outputs into a few periphery gates
+# --- pins ---------------------------------------------------------------------------------------
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_1 [all_inputs -no_clocks]
 set_load 0.005 [all_outputs]
 
-# Request inputs valid from CLK falling to 1 ns after CLK rising
-set req [get_ports {CE WE A[*] D[*] BM[*]}]
-set_input_delay -max 5.0 -clock clk $req
-set_input_delay -min 1.0 -clock clk $req
-# RSTB is released through the synchroniser; every other register holds its reset value
-# until RDY, so their recovery from RSTB is not a timing path
+# Request pins change at the hold bound after the rising edge that takes them and settle at
+# most 2.2 ns after it
+set request [get_ports {CE WE A[*] D[*] BM[*]}]
+set_input_delay -max 2.2 -clock clk $request
+set_input_delay -min 0.5 -clock clk $request
+
+# PRE, the access closed, rises after CLK falling: CLK to ACT falling plus t_close1, at the
+# slow and fast ends of the periphery
+set_input_delay -max 1.6 -clock clk -clock_fall [get_ports PRE]
+set_input_delay -min 0.4 -clock clk -clock_fall [get_ports PRE]
+
+# RSTB is released through the synchroniser; the latches hold their cleared value until RDY
 set_false_path -from [get_ports RSTB]
 
-# seq_max_<out> and seq_min_<out> (seconds) from the constants file
+# RD and WR must settle 0.1 ns before the next rising edge: the launch gates see CLK through
+# their own inverter, about as slow as the NOR that RD and WR pass first. DR
+# and BMR may come up to 1.0 ns after it: the masked column selects fall once CSEN rises, and
+# the write drivers wait for WDEN, both inside t_bw.
+set_output_delay -max 0.1 -clock clk [get_ports {AR[*] RD WR RDY}]
+set_output_delay -max -1.0 -clock clk [get_ports {DR[*] BMR[*]}]
+set_output_delay -min 0.0 -clock clk [all_outputs]
+
+# --- output delay bounds of the simulation view -------------------------------------------------
 set f [open $::env(RBS_SEQ_DELAYS)]
 while {[gets $f line] >= 0} {
   if {[regexp -nocase {^\s*\.param\s+seq_(max|min)_(\w+)\s*=\s*(\S+)} $line -> kind out value]} {
@@ -28,12 +42,12 @@ while {[gets $f line] >= 0} {
 }
 close $f
 
-foreach {out ports} {AR {AR[*]} DR {DR[*]} BMR {BMR[*]} ACT ACT RD RD WR WR BOOST BOOST RDY RDY} {
+foreach {out ports} {AR {AR[*]} DR {DR[*]} BMR {BMR[*]} RD RD WR WR RDY RDY} {
   foreach kind {max min} {
     if {![info exists bound($kind,$out)]} {
       error "rbs_seq.sdc: no seq_${kind}_[string tolower $out] in $::env(RBS_SEQ_DELAYS)"
     }
   }
-  set_max_delay $bound(max,$out) -from [get_clocks clk] -to [get_ports $ports]
-  set_min_delay $bound(min,$out) -from [get_clocks clk] -to [get_ports $ports]
+  set_max_delay $bound(max,$out) -from [all_inputs] -to [get_ports $ports]
+  set_min_delay $bound(min,$out) -from [all_inputs] -to [get_ports $ports]
 }

@@ -1,150 +1,120 @@
-* rbs_pwr: always-on power-down control and the periphery power switch VDD -> VDDP.
-*
-* Ports: PD     power-down request (pin, 0..VDD)
-*        RST_N  asynchronous reset (pin, active low, 0..VDD)
-*        ACT    access open, from the sequencer (0..VDDP; mid-rail while VDDP collapses)
-*        CLK    clock (pin, 0..VDD)
-*        RDYI   ready from the sequencer (0..VDDP)
-*        PDA    power-down active (0..VDD, always-on): clamps, WLB pull-ups, no-boost, isolation
-*        RSTB   reset of the sequencer = RST_N AND NOT PDA (0..VDD; drives its kit input buffer)
-*        RDY    ready pin = RDYI AND NOT PDA (0..VDD, always-on; 0 in reset and power-down)
-*        VDDP   gated periphery supply (drain of the switch); VDD always-on; VDD2 boost rail
-*               (supply of the switch gate driver only); VSS ground
-*
-* Request latch REQ = PD AND (REQ OR (XA AND CLKB) OR RSTL), XA = NOR(ACT, PDA):
-*  - PD low clears REQ at once (asynchronous wake-up).
-*  - PD high sets REQ only while CLK is low and ACT is low, i.e. in the clock's low phase after
-*    the access has closed. A PD raised after CLK rises, while ACT has not yet risen, waits for
-*    the low phase after that access (ACT falls up to seq_max_act = 3.5 ns after CLK falls, in
-*    rtl/rbs_seq_delays.spice, leaving >= 1.5 ns of the low phase). Setup: PD must be high >= 1 ns before the CLK rise that ends the low
-*    phase in which power-down is to be taken (at ss_cold PDA reaches 50 % 0.56 ns after PD,
-*    or 0.96 ns after ACT falls); a later PD is taken in the next low phase once ACT has fallen.
-*    Inside that window PDA may rise just after CLK rises (up to ~0.7 ns after, at ss_cold),
-*    before ACT: the access is then dropped (PDA holds every WLB high and resets the sequencer
-*    through RSTB) and every word stays old.
-*  - RST_N low with PD high sets REQ regardless of the clock (power-up with PD high and RST_N
-*    low comes up powered down, DR-6); the sequencer is held in reset then, so no access is open.
-*  ACT and RDYI, which collapse with VDDP, only enter gates in which PDA (or PDAB) cuts every
-*  path (XA = NOR(ACT, PDA); RDYN = NAND(RDYI, PDAB)), so no always-on gate draws crowbar current.
-* PDA = REQ OR REQD: rises at once with REQ; falls t_rst after REQ falls (REQD: REQB through an
-*  asymmetric chain whose rise is slow, ~6.3 ns at ss_cold, 2.7 ns at ff_hot, and whose fall is
-*  fast). t_rst covers VDDP to 90 % (1.9 ns ss_cold from 0 V into 10 pF) and the bitlines'
-*  precharge from 0 V.
-* Switch: off = REQ AND E2, E2 = PDA delayed by two inverters; with the level shifter and the
-*  gate driver the switch opens ~1.7 ns (ss_cold) / 1.0 ns (ff_hot) after PDA, once clamps and
-*  isolation have acted. On = NOT REQ OR NOT E1: the switch closes at once when PD falls (~1 ns
-*  ss_cold, 0.5 ns ff_hot). Its gate is driven to VDD2 when off (VGS = +0.3 V).
-*  The VDD2 level shifter has a VDD2-side default toward "off", so with VDD absent the switch
-*  is off; the default draws no current in power-down.
-* Power-down leakage at ff_hot (VDDP settled at 0): switch 0.55 nA, all of rbs_pwr 2.5 nA.
-.subckt rbs_pwr PD RST_N ACT CLK RDYI PDA RSTB RDY VDDP VDD VDD2 VSS
+* ==============================================================================================
+* rbs_pwr.spice  power-down control and periphery switch
+* ==============================================================================================
+* REQ = PD * (REQ + XA * CLKB + RSTL), XA = NOT PREB * NOT PDA. PD low clears REQ at once; PD high
+* sets it only in CLK's low phase once the last access has closed, or at once while RST_N is low
+* (power-up). A PD raised inside a high phase waits for the next low phase.
+* PDA = REQ + REQ delayed on its fall by t_rst (VDDP and bitlines settled before release).
+* Switch off = REQ * E2 (PDA delayed), on = NOT REQ: clamps and isolation act before it opens.
+* Inputs from VDDP (PREB, RDYI) only enter gates in which PDA cuts every path.
+.subckt rbs_pwr PD RST_N PREB CLK RDYI PDA RSTB RDY VDDP VDD VDD2 VSS
 * --- input inverters (VDD): untimed or lightly loaded; PMOS L >= 0.2 for leakage
-XRLN RSTL RST_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XRLP RSTL RST_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCKN CLKB CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCKP CLKB CLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* --- XA = NOR(ACT, PDA): isolation of ACT; series PMOS 1.26 (L = 0.2) so XA rises ~0.25 ns
-* after ACT falls at ss_cold
-XXAN1 XA ACT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XXAN2 XA PDA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XXAP1 XAM PDA VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.2 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-XXAP2 XA ACT XAM VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.2 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XRLN   RSTL  RST_N VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRLP   RSTL  RST_N VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCKN   CLKB  CLK   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCKP   CLKB  CLK   VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* --- XA = NOR(PREB, PDA): the last access has closed (precharge on); PDA isolates PREB, which
+* collapses with VDDP. Series PMOS 1.26 (L = 0.2): XA rises ~0.25 ns after PREB falls at ss_cold
+XXAN1  XA    PREB  VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XXAN2  XA    PDA   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XXAP1  XAM   PDA   VDD   VDD  sky130_fd_pr__pfet_01v8 w=1.26 l=0.2 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XXAP2  XA    PREB  XAM   VDD  sky130_fd_pr__pfet_01v8 w=1.26 l=0.2 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 * --- REQB = NOT(PD.(REQ + XA.CLKB + RSTL)): set stack PD-XA-CLKB at 2.5 um pulls REQB (~25 fF)
 * down in ~0.2 ns at ss_cold; hold (REQ) and reset-set (RSTL) legs untimed at 0.84
-XRN0 REQB PD RN1 VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XRN1 RN1 REQ VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XRN2 RN1 XA RN2 VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XRN3 RN2 CLKB VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XRN4 RN1 RSTL VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XRN0   REQB  PD    RN1   VSS  sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XRN1   RN1   REQ   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XRN2   RN1   XA    RN2   VSS  sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XRN3   RN2   CLKB  VSS   VSS  sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XRN4   RN1   RSTL  VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * PD pull-up: the wake-up edge (REQB up on PD down), 1.26 at L = 0.2 (off in power-down)
-XRP0 REQB PD VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.2 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XRP0   REQB  PD    VDD   VDD  sky130_fd_pr__pfet_01v8 w=1.26 l=0.2 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 * dual pull-up network of the set/hold terms: untimed (only flips while PD is low or during a
 * set, where the NMOS side wins), L = 0.25 for leakage
-XRP1 RP1 RSTL VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XRP2 RP2 XA RP1 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XRP3 RP2 CLKB RP1 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XRP4 REQB REQ RP2 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XRP1   RP1   RSTL  VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XRP2   RP2   XA    RP1   VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XRP3   RP2   CLKB  RP1   VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XRP4   REQB  REQ   RP2   VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * REQ = NOT REQB (latch feedback and switch control)
-XRQN REQ REQB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XRQP REQ REQB VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.2 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XRQN   REQ   REQB  VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XRQP   REQ   REQB  VDD   VDD  sky130_fd_pr__pfet_01v8 w=1.26 l=0.2 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 * --- t_rst chain REQB -> C1..C4 -> REQDB. Each stage has one weak device (odd: NMOS W/L =
 * 0.42/1.0, even: PMOS 0.42/0.5, balanced for ss_cold where pfet_01v8 is ~4x weaker) loaded by an
 * NMOS gate capacitor 1.0 x 1.0 um (~9 fF): ~1.5 ns a stage on the wake-up edge at ss_cold; the
 * strong device of each stage resets the chain in ~0.1 ns on the power-down edge. Weak devices
 * are off in power-down, so the chain draws only junction leakage then.
-XT1N C1 REQB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XT1P C1 REQB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XTC1 VSS C1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XT2N C2 C1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XT2P C2 C1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XTC2 VSS C2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XT3N C3 C2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XT3P C3 C2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XTC3 VSS C3 VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XT4N C4 C3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XT4P C4 C3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XTC4 VSS C4 VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XT1N   C1    REQB  VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XT1P   C1    REQB  VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XTC1   VSS   C1    VSS   VSS  sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XT2N   C2    C1    VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XT2P   C2    C1    VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTC2   VSS   C2    VSS   VSS  sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XT3N   C3    C2    VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XT3P   C3    C2    VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XTC3   VSS   C3    VSS   VSS  sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XT4N   C4    C3    VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XT4P   C4    C3    VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTC4   VSS   C4    VSS   VSS  sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * two small inverters square up the slow C4 edge before the PDA gate
-XS1N RDA C4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XS1P RDA C4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XS2N REQDB RDA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XS2P REQDB RDA VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XS1N   RDA   C4    VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XS1P   RDA   C4    VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XS2N   REQDB RDA   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XS2P   REQDB RDA   VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * --- PDA = NAND(REQB, REQDB): drives ~100 fF (16 SA isolations, clamps, pull-up gates, wire).
 * Pull-up on REQB 8 um: PDA to 50 % ~0.3 ns after REQB falls at ss_cold; NMOS stack 3 um: the
 * wake-up fall is not critical
-XPN1 PDA REQB PX VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XPN2 PX REQDB VSS VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XPP1 PDA REQB VDD VDD sky130_fd_pr__pfet_01v8 w=8.0 l=0.2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XPP2 PDA REQDB VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPN1   PDA   REQB  PX    VSS  sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XPN2   PX    REQDB VSS   VSS  sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XPP1   PDA   REQB  VDD   VDD  sky130_fd_pr__pfet_01v8 w=8.0 l=0.2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPP2   PDA   REQDB VDD   VDD  sky130_fd_pr__pfet_01v8 w=2.0 l=0.2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * --- D1: PDA delayed by two minimum inverters with ~4 fF gate capacitors; together with the
 * level shifter and driver it sets the PDA -> switch-off delay
-XD1N E1 PDA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XD1P E1 PDA VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XDC1 VSS E1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XD2N E2 E1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XD2P E2 E1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XDC2 VSS E2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XD1N   E1    PDA   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XD1P   E1    PDA   VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XDC1   VSS   E1    VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XD2N   E2    E1    VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XD2P   E2    E1    VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XDC2   VSS   E2    VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * --- level shifter VDD -> VDD2. LSA pulled low by REQ.E2 (switch off), LSB by REQB or E1
 * (switch on: REQB acts at once on wake-up). Input NMOS 1.5 against 0.84 cross-coupled PMOS.
-XLNA1 LSA REQ LAX VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XLNA2 LAX E2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XLNB1 LSB REQB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XLNB2 LSB E1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XLPA LSA LSB VDD2 VDD2 sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XLPB LSB LSA VDD2 VDD2 sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XLNA1  LSA   REQ   LAX   VSS  sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XLNA2  LAX   E2    VSS   VSS  sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XLNB1  LSB   REQB  VSS   VSS  sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XLNB2  LSB   E1    VSS   VSS  sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XLPA   LSA   LSB   VDD2  VDD2 sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XLPB   LSB   LSA   VDD2  VDD2 sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * VDD2-side default toward "switch off": with VDD absent all input NMOS are off and this weak
 * always-on PMOS (L = 16, ~1 uA at ff, -40 C) pulls LSB up, which sets SWG = VDD2; it draws
 * ~1 uA while the periphery is on and nothing in power-down (LSB = VDD2). XLDN (gate LSB) then
 * pulls LSA down, so the shifter latches "off" (without it VDD2 rising first left LSA floating and
 * let the switch conduct 1 mA during the ramp at ff); it never draws static current.
-XLDP LSB VSS VDD2 VDD2 sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XLDN LSA LSB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLDP   LSB   VSS   VDD2  VDD2 sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLDN   LSA   LSB   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * --- switch gate pre-driver (VDD2): PMOS 8 um charges the driver's ~40 fF of gate quickly on
 * wake-up; L = 0.2 as it is off in power-down
-XPRN SWX LSB VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPRP SWX LSB VDD2 VDD2 sky130_fd_pr__pfet_01v8 w=8.0 l=0.2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPRN   SWX   LSB   VSS   VSS  sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPRP   SWX   LSB   VDD2  VDD2 sky130_fd_pr__pfet_01v8 w=8.0 l=0.2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * --- switch gate driver (VDD2) into ~1.3 pF: NMOS 18 um closes the switch (SWG to 50 % ~0.3 ns
 * at ss_cold; L = 0.18 as it is off in power-down, 0.2 nA), PMOS 16 um opens it (on in power-down)
-XDRN SWG SWX VSS VSS sky130_fd_pr__nfet_01v8 w=18.0 l=0.18 ad=5.22 as=5.22 pd=36.58 ps=36.58
-XDRP SWG SWX VDD2 VDD2 sky130_fd_pr__pfet_01v8 w=16.0 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XDRN   SWG   SWX   VSS   VSS  sky130_fd_pr__nfet_01v8 w=18.0 l=0.18 ad=5.22 as=5.22 pd=36.58 ps=36.58
+XDRP   SWG   SWX   VDD2  VDD2 sky130_fd_pr__pfet_01v8 w=16.0 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * --- power switch VDD -> VDDP (n-well on VDD). ~12 ohm at VGS = -1.4 V, ss_cold (7.9 kohm.um at
-* L = 0.18): VDDP droops 63 mV (4.5 %) at ss_cold under 4 mA, 0.5 ns pulses plus the 1.4 mA bleeder
-* (10 pF on VDDP). L = 0.18 with the gate at VDD2: 0.5 nA off at ff_hot (at L = 0.15 and VGS = 0
-* the same width would leak ~13 uA)
-XSW VDDP SWG VDD VDD sky130_fd_pr__pfet_01v8 w=600 l=0.18 ad=174 as=174 pd=1200.58 ps=1200.58
+* L = 0.18): the periphery's peaks of a few mA in 0.5 ns pulses droop VDDP by tens of mV, which the
+* decoupling of the periphery's own gates and wiring absorbs. L = 0.18 with the gate at VDD2:
+* 0.5 nA off at ff_hot (at L = 0.15 and VGS = 0 the same width would leak ~13 uA)
+XSW    VDDP  SWG   VDD   VDD  sky130_fd_pr__pfet_01v8 w=600 l=0.18 ad=174 as=174 pd=1200.58 ps=1200.58
 * --- RSTB = NOR(RSTL, PDA): drives one kit input buffer; series PMOS 1.68 (L = 0.2)
-XBN1 RSTB RSTL VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XBN2 RSTB PDA VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XBP1 BM PDA VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.2 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XBP2 RSTB RSTL BM VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.2 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XBN1   RSTB  RSTL  VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XBN2   RSTB  PDA   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XBP1   BM    PDA   VDD   VDD  sky130_fd_pr__pfet_01v8 w=1.68 l=0.2 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XBP2   RSTB  RSTL  BM    VDD  sky130_fd_pr__pfet_01v8 w=1.68 l=0.2 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 * --- RDY = AND(RDYI, PDAB): isolation NAND (RDYI's only path is in series with PDAB) and an
 * output inverter for a kit gate plus wire; PMOS L >= 0.2 (off in power-down)
-XPBN PDAB PDA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPBP PDAB PDA VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XYN1 RDYN RDYI YX VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XYN2 YX PDAB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XYP1 RDYN RDYI VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XYP2 RDYN PDAB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XYON RDY RDYN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XYOP RDY RDYN VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.2 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XPBN   PDAB  PDA   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPBP   PDAB  PDA   VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XYN1   RDYN  RDYI  YX    VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XYN2   YX    PDAB  VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XYP1   RDYN  RDYI  VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XYP2   RDYN  PDAB  VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XYON   RDY   RDYN  VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XYOP   RDY   RDYN  VDD   VDD  sky130_fd_pr__pfet_01v8 w=1.68 l=0.2 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 .ends rbs_pwr

@@ -6,8 +6,8 @@
 
 Every input pin is a PWL source behind a 100 ohm source impedance and a kit buffer
 (sky130_fd_sc_hd__buf_2) powered from the bench's own driver rail vdrv (at VDD), so the macro sees
-real edges and its supplies carry only its own current. Inputs of cycle k change at the clock's
-falling edge before it (half a period of set-up) and hold for a whole period. The files are
+real edges and its supplies carry only its own current. Inputs of cycle k change at the hold
+bound after the rising edge before it and hold for a whole period. The files are
 generated: edit this script, not them."""
 import csv
 import sys
@@ -17,6 +17,7 @@ T = 10.0          # clock period, ns
 T0 = 30.0         # first rising edge that may take an access, ns
 EDGE = 0.2        # source edge, ns
 R_SRC = 100       # source impedance, ohm
+HOLD = 0.5        # request pins change this long after the rising edge that takes them, ns
 ROOT = Path(__file__).resolve().parent.parent
 
 CHECKER = 0x5555  # checkerboard word; its inverse is 0xAAAA
@@ -66,7 +67,74 @@ def wakeup_cycles():
     return cyc, [(t_pd_up, 1), (t_pd_down, 0)], {}
 
 
-SEQUENCES = {"macro": macro_cycles, "energy": energy_cycles, "wakeup": wakeup_cycles}
+def wakeup_early_cycles():
+    """As the wakeup sequence, but PD falls 0.5 ns after a rising edge, so that at ff_hot the
+    periphery returns and PDA falls while CLK is still high. Rows 1-14 hold a checkerboard from
+    the start; after wake-up rows 0, 15, 1 and 14 are read, each word the complement of the one
+    before, so that a row overwritten during the wake-up shows."""
+    cyc = [W(0, CHECKER), W(15, INV), R(15, INV), IDLE]
+    t_pd_up = T0 + len(cyc) * T - T / 2 + 1.0          # low phase of the idle cycle
+    cyc += [IDLE] * 5
+    t_pd_down = T0 + len(cyc) * T + 0.5                 # 0.5 ns after a rising edge
+    cyc += [IDLE] + [R(0, CHECKER)] * 3 + [R(15, INV), R(1, CHECKER), R(14, INV)]
+    background = {r: CHECKER if r % 2 else INV for r in range(1, 15)}
+    return cyc, [(t_pd_up, 1), (t_pd_down, 0)], background
+
+
+def idle_cycles():
+    """No access: PD falls and RST_N rises as at every start, and the array holds a checkerboard
+    from the start (the bench stops the clock)."""
+    return [], [], {r: INV if r % 2 == 0 else CHECKER for r in range(16)}
+
+
+def full_word(addr):
+    """Bit b is the parity of addr & (b + 1); bit 15 repeats bit 14 inverted. Any two of the
+    sixteen words differ in at least 8 bits, and every D, BM and Q bit has its own pattern."""
+    word = sum((bin(addr & (b + 1)).count("1") & 1) << b for b in range(15))
+    return word | (1 - (bin(addr).count("1") & 1)) << 15
+
+
+def full_cycles():
+    """Every address written its own word over the complement background, five of them then
+    overwritten with opposite data under masks that give every column its own mask pattern, with
+    at least one 0 and one 1 (decoder and mask wiring, C-5). All sixteen are read in an order
+    in which every read moves at least 8 Q bits."""
+    words = {a: full_word(a) for a in range(16)}
+    cyc = [W(a, words[a]) for a in range(16)]
+    for addr, mask in zip((3, 6, 9, 12, 15), (0xAAAA, 0xCCCC, 0xF0F0, 0xFF00, 0x5555)):
+        cyc.append(W(addr, words[addr] ^ 0xFFFF, mask))
+        words[addr] ^= mask
+    order = [0, 1, 2, 3, 5, 4, 7, 8, 10, 6, 9, 12, 15, 11, 13, 14]
+    assert all(bin(words[a] ^ words[b]).count("1") >= 8 for a, b in zip(order, order[1:]))
+    cyc += [R(a, words[a]) for a in order]
+    return cyc, [], {a: full_word(a) ^ 0xFFFF for a in range(16)}
+
+
+def powerup_cycles(first_access):
+    """Idle through the power-up benches' rail ramps and their release of PD and RST_N, 28 ns and
+    25 ns before first_access (ns); then rows 0 and 15 get the checkerboard and its inverse, read
+    in an order where every expected word is the complement of the Q before it. No initial state
+    is given: the array powers up as it will."""
+    cyc = [IDLE] * round((first_access - T0) / T)
+    cyc += [W(0, CHECKER), W(15, INV), R(0, CHECKER), R(15, INV),
+            W(0, INV), W(15, CHECKER), R(15, CHECKER), R(0, INV)]
+    return cyc, [], {}
+
+
+def powerup_together_cycles():
+    """Both rails ramp over 10-1010 ns."""
+    return powerup_cycles(1050)
+
+
+def powerup_staggered_cycles():
+    """One rail ramps over 10-1010 ns, the other over 1050-2050 ns."""
+    return powerup_cycles(2090)
+
+
+SEQUENCES = {"macro": macro_cycles, "energy": energy_cycles, "wakeup": wakeup_cycles,
+             "full": full_cycles, "powerup_together": powerup_together_cycles,
+             "powerup_staggered": powerup_staggered_cycles,
+             "wakeup_early": wakeup_early_cycles, "idle": idle_cycles}
 
 
 def pwl(steps, start=0):
@@ -87,7 +155,7 @@ def pin_waves(cycles):
              [f"D{i}" for i in range(16)] + [f"BM{i}" for i in range(16)]}
     table = []
     for k, c in enumerate(cycles):
-        t_set = T0 + k * T - T / 2
+        t_set = T0 + (k - 1) * T + HOLD
         if c is IDLE:
             waves["CE"].append((t_set, 0))
             continue
@@ -101,7 +169,7 @@ def pin_waves(cycles):
                       "mask": f"{mask:04x}" if op == "W" else ""})
         for p, v in bits.items():
             waves[p].append((t_set, v))
-    waves["CE"].append((T0 + len(cycles) * T - T / 2, 0))
+    waves["CE"].append((T0 + (len(cycles) - 1) * T + HOLD, 0))
     return waves, table, T0 + len(cycles) * T + T / 2
 
 
@@ -127,8 +195,8 @@ def write(name):
         nodes = []
         for b in range(16):
             one = (word >> b) & 1
-            nodes.append(f"v(xdut.xcore.xr{r}c{b}.d)={{{one}*vdd}}")
-            nodes.append(f"v(xdut.xcore.xr{r}c{b}.db)={{{1 - one}*vdd}}")
+            nodes.append(f"v(xdut.xcore.xr{r}c{b}_d)={{{one}*vdd}}")
+            nodes.append(f"v(xdut.xcore.xr{r}c{b}_db)={{{1 - one}*vdd}}")
         for k in range(0, len(nodes), 4):
             lines.append(".ic " + " ".join(nodes[k:k + 4]))
     (ROOT / "tests/cases" / f"{name}_stim.spice").write_text("\n".join(lines) + "\n")

@@ -4,8 +4,8 @@
     python3 scripts/plots.py NCURVE_DIR MACRO_DIR
         NCURVE_DIR  an ncurve run folder (nc_a_boost.txt, nc_a_plain.txt)
         MACRO_DIR   a macro run folder (macro.txt) of bench/macro.sp
-    -> docs/ncurve.png   boosted and unboosted read N-curves of rbs_cell
-       docs/read.png     one read of the whole macro: CLK, the word line, SAE, a bitline pair, Q
+    -> doc/ncurve.png   boosted and unboosted read N-curves of rbs_cell
+       doc/read.png     one read of the whole macro: CLK, the word line, SAE, a bitline pair, Q
 
 The PNGs are generated files: the datasheet names the run folders that made them."""
 import os
@@ -60,5 +60,5 @@ def read(folder, out):
 if __name__ == "__main__":
     if len(sys.argv) != 3:
         sys.exit(__doc__)
-    ncurve(sys.argv[1], os.path.join(ROOT, "docs/ncurve.png"))
-    read(sys.argv[2], os.path.join(ROOT, "docs/read.png"))
+    ncurve(sys.argv[1], os.path.join(ROOT, "doc/ncurve.png"))
+    read(sys.argv[2], os.path.join(ROOT, "doc/read.png"))

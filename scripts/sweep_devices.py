@@ -5,7 +5,7 @@ The table keeps every 50 mV of the 10 mV sweep.
 Sweeps sky130_fd_pr__nfet_01v8 and pfet_01v8 (W = 1 um; L = 0.15, 0.25, 0.5 um) in ngspice at the
 typical corner, VDS = 0.75 V, and writes per bias point ID/W, gm/ID and the off-current per um at
 VGS = 0; then the delay of a minimum inverter driving four copies of itself (FO4) at each corner of
-the specification. Output: docs/device_tables.csv, docs/fo4_delays.csv and docs/gmid.png."""
+the specification. Output: doc/device_tables.csv, doc/fo4_delays.csv and doc/gmid.png."""
 import csv
 import os
 import subprocess
@@ -129,9 +129,9 @@ def plot(rows, path):
 
 def main():
     gm = sweep_gmid()
-    write_csv(ROOT / "docs/device_tables.csv", gm, "gm/ID and ID/W, W = 1 um, tt, 27 C, |VDS| = 0.75 V")
-    write_csv(ROOT / "docs/fo4_delays.csv", fo4_delays(), "FO4 delay of a 0.84/0.42 um inverter")
-    plot(gm, ROOT / "docs/gmid.png")
+    write_csv(ROOT / "doc/device_tables.csv", gm, "gm/ID and ID/W, W = 1 um, tt, 27 C, |VDS| = 0.75 V")
+    write_csv(ROOT / "doc/fo4_delays.csv", fo4_delays(), "FO4 delay of a 0.84/0.42 um inverter")
+    plot(gm, ROOT / "doc/gmid.png")
 
 
 if __name__ == "__main__":

@@ -1,4 +1,6 @@
-"""Known answers for the leakage bench's figures, on synthetic records built here."""
+# ==============================================================================================
+# test_leakage_post.py  standby leakage figures, known answers
+# ==============================================================================================
 import pytest
 
 import leakage_post as lp
@@ -6,17 +8,24 @@ import leakage_post as lp
 US = 1e-6
 
 
-def synth(i_vdd=300e-9, i_vdd2=212e-9, early_extra=0.0, vddp_slope=0.0, x3=0.0, outf7=1.5):
+def synth(i_vdd=300e-9, i_vdd2=212e-9, early_extra=0.0, vddp_slope=0.0, x3=0.0, outf7=1.5,
+          c_vddp=5e-12, i_fix=2e-6, fix_leak=0.0, switch=(100e-9, -50e-9, 30e-9)):
     """Constant supply currents (delivered, A; ngspice's i(V) is their negative), with an extra
-    current over the early window, and VDDP = 0.05 V + slope * t."""
-    t = [k * 0.01 * US for k in range(301)]
+    current over the early window, and VDDP = 0.05 V + slope * t. From 3.0 us the fixture feeds
+    i_fix into VDDP's c_vddp. switch: the switch device's id, ibd and igidl."""
+    t = [k * 0.01 * US for k in range(311)]
     w = {"time": t}
     extra = [early_extra if lp.EARLY[0] - 0.02 * US <= x <= lp.EARLY[1] + 0.02 * US else 0.0
              for x in t]
     w["i(vvdd)"] = [-(i_vdd + e) for e in extra]
     w["i(vvdd2)"] = [-i_vdd2] * len(t)
-    w["xdut.vddp"] = [0.05 + vddp_slope * x for x in t]
+    on = [x > 3.0 * US + 1e-15 for x in t]
+    w["i(vcfix)"] = [i_fix if o else fix_leak for o in on]
+    w["xdut.vddp"] = [0.05 + vddp_slope * x + (i_fix / c_vddp * (x - 3.0 * US) if o else 0.0)
+                      for x, o in zip(t, on)]
     w["vdd"] = [1.5] * len(t)
+    for name, value in zip(("id", "ibd", "igidl"), switch):
+        w[f"{lp.SWITCH}[{name}]"] = [value] * len(t)
     for r in range(16):
         w[f"xdut.xdec.x{r}"] = [x3 if r == 3 else 0.001] * len(t)
     for b in range(16):
@@ -63,7 +72,7 @@ def test_swapped_current_sign_fails():
 
 def test_short_record_fails():
     w = synth()
-    n = 100
+    n = 250
     w = {k: v[:n] for k, v in w.items()}
     with pytest.raises(ValueError):
         lp.figures(w)
@@ -87,4 +96,44 @@ def test_always_on_input_distance_from_rail():
 def test_no_always_on_input_fails():
     w = {k: v for k, v in synth().items() if not k.startswith(("xdut.xdec", "xdut.xsa"))}
     with pytest.raises(ValueError):
+        lp.figures(w)
+
+
+def test_switch_current():
+    # 100 nA of channel, 50 nA of drain junction (bulk to drain, negative) and 30 nA of GIDL
+    assert lp.figures(synth())["switch_na"] == pytest.approx(180.0, rel=1e-6)
+    # a forward junction would subtract
+    assert lp.figures(synth(switch=(100e-9, 50e-9, 30e-9)))["switch_na"] == \
+        pytest.approx(80.0, rel=1e-6)
+
+
+def test_vddp_capacitance_and_charge_share():
+    # 5 pF falling 10 mV a microsecond supplies 50 nA of the 512 nA: 9.77 %
+    f = lp.figures(synth(vddp_slope=-0.01 / US))
+    assert f["vddp_c_pf"] == pytest.approx(5.0, rel=1e-3)
+    assert f["cdvdt_pct"] == pytest.approx(50 / 512 * 100, rel=1e-3)
+    # 10 pF and twice the share; a rising VDDP counts as much as a falling one
+    f = lp.figures(synth(vddp_slope=0.01 / US, c_vddp=10e-12))
+    assert f["vddp_c_pf"] == pytest.approx(10.0, rel=1e-3)
+    assert f["cdvdt_pct"] == pytest.approx(100 / 512 * 100, rel=1e-3)
+
+
+def test_settled_vddp_has_no_share():
+    assert lp.figures(synth())["cdvdt_pct"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_fixture_that_does_not_charge_fails():
+    with pytest.raises(ValueError):
+        lp.figures(synth(i_fix=0.0))
+
+
+def test_fixture_leaking_in_the_window_fails():
+    with pytest.raises(ValueError):
+        lp.figures(synth(fix_leak=5e-9))
+
+
+def test_no_switch_current_recorded_fails():
+    w = synth()
+    del w[f"{lp.SWITCH}[igidl]"]
+    with pytest.raises(KeyError):
         lp.figures(w)

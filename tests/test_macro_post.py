@@ -1,4 +1,6 @@
-"""Known answers for the whole-macro figures, on synthetic waveforms built here."""
+# ==============================================================================================
+# test_macro_post.py  whole-macro figures on synthetic waveforms
+# ==============================================================================================
 import pytest
 
 from synthetic import step
@@ -23,7 +25,7 @@ ACCESSES = [
 
 
 def synth(delays=None, dv_sae=0.15, dv_wl=0.002, drop=None, flip=None, rdy_low_at=None,
-          extra_sae=False, late_preb=0.0):
+          extra_sae=False, late_preb=0.0, ar0_edges=()):
     """Waveforms of the three accesses above. delays[(read index, bit)] sets a Q edge's delay
     after the clock (default 2 ns); drop removes a Q edge; flip makes a bit end wrong."""
     delays = delays or {}
@@ -55,14 +57,18 @@ def synth(delays=None, dv_sae=0.15, dv_wl=0.002, drop=None, flip=None, rdy_low_a
     for c in range(16):
         w[f"xdut.bl{c}"] = [VDD] * len(t)
         w[f"xdut.blb{c}"] = [VDD] * len(t)
-        w[f"xdut.xcore.xr0c{c}.c1"] = [0.0] * len(t)
+        w[f"xdut.xcore.xr0c{c}_c1"] = [0.0] * len(t)
+    for n in mp.REQUEST:
+        w[n] = [0.0] * len(t)
+    for e in ar0_edges:
+        w["xdut.ar0"] = [VDD - v if x >= e else v for x, v in zip(t, w["xdut.ar0"])]
     for a in ACCESSES:
         c0 = a["clk"]
         for k, x in enumerate(t):
             w["xdut.preb"][k] = max(w["xdut.preb"][k], pulse(x, c0 + 1.0 * NS, c0 + 6.0 * NS + late_preb, 0, VDD))
             w[f"xdut.wlb{a['addr']}"][k] = min(w[f"xdut.wlb{a['addr']}"][k], pulse(x, c0 + 1.2 * NS, c0 + 5.5 * NS, VDD, 0))
             if a["addr"] == 0:
-                w["xdut.xcore.xr0c0.c1"][k] = max(w["xdut.xcore.xr0c0.c1"][k], pulse(x, c0 + 1.3 * NS, c0 + 5.6 * NS, 0, VDD))
+                w["xdut.xcore.xr0c0_c1"][k] = max(w["xdut.xcore.xr0c0_c1"][k], pulse(x, c0 + 1.3 * NS, c0 + 5.6 * NS, 0, VDD))
             if a["op"] == "W":
                 w["xdut.wden"][k] = max(w["xdut.wden"][k], pulse(x, c0 + 1.1 * NS, c0 + 5.8 * NS, 0, VDD))
             else:
@@ -126,9 +132,9 @@ def test_garbled_and_missing_input(tmp_path):
     with pytest.raises(OSError):
         read_wrdata(str(tmp_path / "absent.txt"))
     w = synth()
-    del w["xdut.xcore.xr0c0.c1"]
+    del w["xdut.xcore.xr0c0_c1"]
     for c in range(1, 16):
-        del w[f"xdut.xcore.xr0c{c}.c1"]
+        del w[f"xdut.xcore.xr0c{c}_c1"]
     with pytest.raises(ValueError):
         mp.figures(w, ACCESSES)
 
@@ -149,3 +155,23 @@ def test_read_order_must_complement():
     bad = ACCESSES + [{"op": "R", "clk": 50 * NS, "addr": 0, "word": 0xAAAA}]
     with pytest.raises(ValueError):
         mp.figures(synth(), bad)
+
+
+def test_bitline_swing():
+    # BL falls from 1.2 ns at dv_sae / 0.6 ns until 6 ns after the edge: 2 mV + 8 x dv_sae
+    assert mp.figures(synth(), ACCESSES)["bl_swing_max_v"] == pytest.approx(1.202, abs=0.01)
+    assert mp.figures(synth(dv_sae=0.05), ACCESSES)["bl_swing_max_v"] == pytest.approx(0.402, abs=0.01)
+
+
+def test_request_change_under_an_open_word_line():
+    # the word line of each access is low from 1.2 to 5.5 ns after its edge
+    f = mp.figures(synth(ar0_edges=[23 * NS]), ACCESSES)
+    assert f["req_changes_under_wl"] == 1
+    f = mp.figures(synth(ar0_edges=[27 * NS, 28.5 * NS]), ACCESSES)
+    assert f["req_changes_under_wl"] == 0
+    assert f["req_setup_min_ns"] == pytest.approx(1.5, abs=0.02)
+
+
+def test_request_settle_takes_the_latest_change():
+    for edges in ([26 * NS, 29 * NS], [29 * NS, 26 * NS]):
+        assert mp.figures(synth(ar0_edges=edges), ACCESSES)["req_setup_min_ns"] == pytest.approx(1.0, abs=0.02)

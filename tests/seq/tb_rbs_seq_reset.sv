@@ -1,20 +1,19 @@
+// ==============================================================================================
+// tb_rbs_seq_reset.sv  reset bench of the sequencer
+// ==============================================================================================
 `timescale 1ns/1ps
-// Reset bench of rbs_seq. Each case starts from unknown inputs and an unknown state, asserts
-// RSTB with CLK low, high or unknown, then releases it in a phase or right on a clock edge
-// (DR-9) with random inputs. Every output is sampled after the reset and in each half cycle
-// after the release: each unknown (X or Z) bit counts. RDY must rise on the first CLK falling
-// edge after the release (or on a falling edge that meets the release), and
-// no access may start before it. Prints "reset_unknowns = N" and "reset_failures = N".
 module tb_rbs_seq_reset;
   localparam real T = 10.0;
 
-  logic CLK, RSTB, CE, WE;
+  logic CLK, RSTB, PRE, CE, WE;
   logic [3:0]  A;
   logic [15:0] D, BM;
-  wire  [40:0] outs;   // AR DR BMR ACT RD WR BOOST RDY
-  rbs_seq u_dut (.CLK, .RSTB, .CE, .WE, .A, .D, .BM, .AR(outs[40:37]), .DR(outs[36:21]),
-                 .BMR(outs[20:5]), .ACT(outs[4]), .RD(outs[3]), .WR(outs[2]), .BOOST(outs[1]),
-                 .RDY(outs[0]));
+  wire  [38:0] outs;   // AR DR BMR RD WR RDY
+  rbs_seq u_dut (.CLK, .RSTB, .PRE, .CE, .WE, .A, .D, .BM, .AR(outs[38:35]), .DR(outs[34:19]),
+                 .BMR(outs[18:3]), .RD(outs[2]), .WR(outs[1]), .RDY(outs[0]));
+
+  // the launch gates of the timer: the access opens on CLK high with RD or WR
+  wire launch_enable = outs[2] | outs[1];
 
   int reset_unknowns = 0, reset_failures = 0;
   int seed = 32'h5eed_0002;
@@ -35,20 +34,26 @@ module tb_rbs_seq_reset;
     {CE, WE, A, D, BM} = {$random(seed), $random(seed)};
   endtask
 
-  // clk_in_reset: level of CLK in reset (0, 1 or x); rel_ns: ns from the last CLK rising
-  // edge before it to the release (0: on the rising edge, 5: on the falling edge)
+  // Every launch enable must be 0, not unknown, as long as RSTB is low
+  always @(launch_enable or RSTB)
+    if (RSTB === 1'b0) #0.01 if (launch_enable !== 1'b0 && RSTB === 1'b0)
+      fail("launch enable not 0 in reset");
+
+  // --- power-up reset -------------------------------------------------------------------------
+  // clk_in_reset: CLK while RSTB is asserted (0, 1 or x); rel_ns: release time after the last
+  // CLK rising edge (0 on the rising edge, 5 on the falling edge)
   task automatic run_case(logic clk_in_reset, real rel_ns);
     realtime t_rel;
-    int  falls = 0;          // CLK falling edges after the release
-    bit  on_edge = 0;        // a falling edge met the release
-    bit  rdy_seen = 0;
+    int falls = 0;
+    bit on_edge = 0, rdy_seen = 0;
     {CE, WE, A, D, BM} = 'x;
-    CLK = 'x; RSTB = 'x;
+    CLK = 'x; RSTB = 'x; PRE = 'x;
     #5 CLK = clk_in_reset;
     #5 RSTB = 0;
     #1 count_unknowns("in reset");
+    PRE = 1;
     CLK = 0;
-    repeat (3) begin         // clock cycles in reset, inputs unknown
+    repeat (3) begin
       #4 CLK = 1; #1 count_unknowns("in reset, CLK high");
       #4 CLK = 0; #1 count_unknowns("in reset, CLK low");
     end
@@ -63,12 +68,11 @@ module tb_rbs_seq_reset;
         else if ($realtime == t_rel) on_edge = 1;
         #(T/2) CLK = 1;
       end
-      begin                  // sample 1 ns before each edge, new inputs 1 ns after it
+      begin
         #(T/2 - 1);
         repeat (24) begin
           count_unknowns("after release");
-          if (!rdy_seen && (outs[4] || outs[3] || outs[2] || outs[1]))
-            fail("access before RDY");
+          if (launch_enable && !outs[0]) fail("access requested without RDY");
           if (!rdy_seen && outs[0]) begin
             rdy_seen = 1;
             if (!(falls == 1 || (on_edge && falls == 0)))
@@ -82,12 +86,35 @@ module tb_rbs_seq_reset;
     if (!rdy_seen) fail("RDY never rose");
   endtask
 
+  // --- reset during an access -----------------------------------------------------------------
+  // An access is launched (CLK high, PRE low); RSTB falls at_ns into the high phase. The launch
+  // enable must drop with it, and the request stays cleared through the following cycles.
+  task automatic access_case(logic write, real at_ns);
+    RSTB = 1; PRE = 1; CLK = 0;
+    {CE, WE, A, D, BM} = {1'b1, write, 4'h9, 16'h1234, 16'hffff};
+    #5 CLK = 1;
+    #5 CLK = 0;              // RDY up
+    #5 CLK = 1;              // the access launches
+    if (launch_enable !== 1'b1) fail("the access did not launch");
+    #0.9 PRE = 0;
+    #(at_ns) RSTB = 0;
+    #0.1 if (launch_enable !== 1'b0) fail("launch enable held through reset");
+    count_unknowns("reset in an access");
+    #(T/2 - 1 - at_ns) CLK = 0;
+    #2 PRE = 1;
+    repeat (2) begin
+      #3 CLK = 1; #1 if (launch_enable !== 1'b0) fail("launch in reset");
+      #4 CLK = 0; #1 count_unknowns("reset after an access");
+    end
+  endtask
+
   initial begin
-    // CLK in reset 0, 1, x; release on the rising edge, in the high phase, on the falling
-    // edge, in the low phase
     for (int i = 0; i < 3; i++)
       for (int j = 0; j < 4; j++)
         run_case(i == 0 ? 1'b0 : i == 1 ? 1'b1 : 1'bx, j * T / 4);
+    for (int w = 0; w < 2; w++)
+      for (int k = 0; k < 3; k++)
+        access_case(w, 0.2 + k * 1.5);
     $display("reset_unknowns = %0d", reset_unknowns);
     $display("reset_failures = %0d", reset_failures);
     $finish;

@@ -1,0 +1,94 @@
+# rinboostsram design notes
+
+Each entry is a design failure met while building the macro, with its cause and fix. Figures
+are from ngspice on the kit's combined models. Entries under "Revision 2" come from
+`signoff sim` runs of the whole macro (first on the schematic core, then on the extracted core)
+and from the sequencer's flow, 2026-12-25; the run folders were under build/ and are not kept,
+and the records under runs/ name them. Entries under "First cut" come from the first cut's run
+R1 and its block benches.
+
+## 1. Revision 2
+
+### 1.1 Launch and request
+
+- **Request latches opened late by PRE.** With every request latch gated by PRE (the access
+  closed), the path PRE → enable gate → the flow's clock tree → latch → RD took about 4.2 ns at
+  the slow Liberty corner, so a request reached the launch gates after the next CLK rising edge
+  when PRE came 1.6 ns after CLK falling. The flow did not show it: PRE enters the latches'
+  enable, a clock pin, so no path is timed from it (a run with PRE declared as a clock showed
+  BMR 0.98 ns late). Fix: AR, RD and WR latch while CLK is low, which cannot open a word line
+  (the launch gates need CLK high and WLEN is low); only D and BM wait for PRE, and they may
+  settle up to 1 ns after CLK rising, inside t_bw. The timer holds CSEN once set until the close
+  and gates the SAE chain with ACT, so a request that moves during the close acts on nothing.
+- **Pin hold of 2.1 ns.** The latches close 2.6 ns after CLK rising at the slow corner (clock
+  tree and enable gate), and the port buffers were off, so the flow's hold repair could not add
+  delay. Fix: input ports buffered; pins settle 2.2 ns after CLK rising at the latest, which
+  leaves setup slack for the hold repair. Pin hold is 0.5 ns.
+- **RDY through the request latch.** RD = RDY · CE · NOT WE passed a gate after the latch and
+  missed the 0.1 ns before CLK rising by 0.07 ns at the slow corner. Fix: RD and WR are latched
+  whole.
+
+### 1.2 Read timing on the drawn core
+
+- **Interim runs without wire loads.** Once gen_core.py stopped writing the estimated wiring
+  (for LVS), the schematic core carried no wire load until the drawn core went in; runs in that
+  window read low energy and high bitline slopes. The estimated core was then kept in a private
+  configuration for comparison until the extracted core replaced it.
+- **No read on the drawn core.** A word-line pulse of three gate delays, right for the schematic,
+  left C1 of the far row at 0.7 V on the extracted core, where the word line carries 22 fF and C1
+  rises ~0.2 ns (tt) to 0.4 ns (ss_cold) after WLB: 64 errors at tt. Fix: the close tap moved
+  along the SAE chain, and SAE moved one close delay behind it.
+- **sf_cold.** With the close tap at x3, every read at sf_cold failed (2.7 mV at SAE): slow NMOS
+  slow the word line's fall and the cell current while the tap chain stays fast. Fix: tap at x5.
+- **Bitline swing over 0.5 V.** The pulse is a count of gate delays while the bitline slope
+  follows the cell current; a pulse short enough for ff_hot is too short for the slow corners.
+  Open: runs/bitline_swing/.
+- **Split at the word line on the drawn core.** 6.6 to 8.6 mV of BL − BLB as WLB crosses 50 %
+  at tt and ff_hot against the 5 mV row, from the unequal coupling of the drawn word line and
+  CS jumper to BL and BLB. Open: the layout's WLB crossing must be made symmetric.
+
+### 1.3 Energy
+
+- **Read energy.** 6.02 pJ in the first cut, 3.47 pJ now on the extracted core against 3 pJ:
+  the column selects idle high, the word line shuts before SAE, and the output stage, precharge,
+  drivers and headers shrank. The drawn core carries more capacitance than the estimate, which
+  cost 0.57 pJ. Open: runs/read_energy/.
+- **Smaller output stage too slow.** A 1.26 µm Q driver with a 0.84 µm SETB stack and no tail
+  precharge let Q rise to only 0.63 V within 2.6 ns of SAE at ss_cold; reverted.
+- **Header change broke DRC.** With the VDD2 header at two 0.75 µm fingers its CSUP rows hold
+  two contacts 0.34 µm apart, under Magic's mcon.2 spacing. Fix: one mcon where the row is too
+  short for two.
+
+### 1.4 Model sets
+
+- **Hold leakage on the two model sets** (`make leakage-models`, runs/leakage_models/): rbs_cell
+  holding a 1 at ff_hot draws 1.017 nA from its cell supply on the combined models that signoff
+  loads and 5.365 nA on the kit's ngspice library (ratio 5.3). The standby row is judged on the
+  former; on the latter the macro would read about 5.5 nA a bit against the 4 nA limit.
+
+## 2. First cut
+
+- **Timer.** Minimum-inverter chains set SAE 1 ns late at ss_cold; NOR/NAND gating with a large
+  final inverter and PMOS-limited stages fixed it. Precharge release and return came from one
+  node; they now come from taps c4 and c14. SAE fired before the word line opened; D_sae now
+  starts at the edge that raises WLEN_raw.
+- **Column select.** With the driver's n-wells on VDD, its PMOS drew 9 to 20 nA a column in
+  power-down at ff_hot; the wells are on VDDP.
+- **Row decoder.** Word-line pull-ups gated by PDA would hold VDDP-supplied devices on backwards;
+  the last WLB stage is on VDD with its input clamped by PDA.
+- **Sense amplifier.** The output path through buffers after the latch was slow; a gated NAND
+  drives the Q pull-up directly. The amplifier loads each bitline with 6.4 fF against 3 fF
+  budgeted, kept for its offset (σ ≈ 11 mV with the 1.8 × 0.25 µm pair).
+- **Boost driver.** The level shifter's default drew too much current; an L = 16 µm PMOS with a
+  latching NMOS replaced it.
+- **Power control.** The t_rst chain missed its window; an asymmetric chain with one weak device
+  a stage gives 6.3 ns at ss_cold and 2.7 ns at ff_hot. Power-down could cancel the access just
+  taken; the request latch sets only in CLK's low phase with the access closed.
+- **Sequencer view.** Icarus clears a register with an asynchronous reset only on the reset's
+  edge, and RSTB is low from the start, so registers stayed unknown; the view gives the model's
+  RSTB one 0.1 ns pulse at the start.
+- **Benches.** The first read found some Q bits already at their word from power-up and counted
+  them as errors; the first read may now leave such a bit without an edge. The wake-up script
+  matched clock edges by rounding and missed them; it takes the CLK crossing within 1 ns. The
+  leakage bench started from a power-up ramp and had not settled; it starts at the power-down
+  equilibrium. Whole-macro runs took 19 to 24 min with SPARSE; KLU takes about 6 min.
