@@ -20,8 +20,7 @@ CI        ``.ci/run`` on a clean clone: the unit tests, the sequencer benches, t
           its date and commit)
 EB        ``make energy-breakdown`` on the extracted core at tt (runs/energy_breakdown/)
 LM        ``make leakage-models`` (runs/leakage_models/)
-PF        ``make powerup-forbidden`` (runs/dr6_forbidden_order/)
-XR        the crossings, once outside CI (runs/crossings/)
+XR        the crossings, once outside CI (runs/crossings/2026-12-25.md)
 ========  ======================================================================================
 
 1. Findings on the plan
@@ -47,14 +46,16 @@ DR-4   read energy left out the sequencer          energy bench carries the synt
 DR-5   a read that never happened could pass       complement read order, a missing Q edge is an    caught                                    CI
                                                    error; fault tests/faults/dead_sae.patch must
                                                    fail function_tt
-DR-6   two-rail power-up undefined                 powerup benches in both allowed orders, rows at  see the rows                              CI, PF
-                                                   ss_cold and ff_hot; the forbidden order as a
-                                                   recorded make target
+DR-6   two-rail power-up undefined                 powerup benches in both allowed orders (bench/   VDD2 first at ss_cold: 230.6 uA into the  --
+                                                   powerup_*.sp); not yet rows: their one run on    absent VDD against 10 uA, errors 0
+                                                   the drawn core misses its current bound; the     (signoff/pending)
+                                                   forbidden order is not run
 DR-7   power-down not ordered against an access    rbs_pwr takes PD in CLK's low phase once         C1 in power-down met; the phase sweep is  CI
                                                    precharge is on; row dr7_c1_in_power_down; the   not built (signoff/pending)
                                                    PD phase sweep is not built
-DR-8   no isolation between VDDP and always-on     isolation gates; rows dr8_always_on_inputs_at_   met                                       CI
-                                                   rail and dr8_rdy_held_low (RDY against a 1 uA
+DR-8   no isolation between VDDP and always-on     isolation gates; rows                            met                                       CI
+                                                   dr8_always_on_inputs_at_rail and
+                                                   dr8_rdy_held_low (RDY against a 1 uA
                                                    pull-up through power-down)
 DR-9   wake-up met 30 ns at one phase only         one-flop synchroniser on CLK falling; wakeup     wakeup met; the phase sweep is not built  CI
                                                    bench with PD at the worst phase; the sweep is
@@ -77,9 +78,9 @@ The second review worked these cases through the plan.
 C-1    PD just after CLK rising cancels an access  the request latch sets only in CLK's low phase   fixed; the PD phase sweep that would      --
                                                    with precharge on                                hold it is not built
 C-2    no address settles before the word line     request latches shut at CLK rising and the       met at every corner                       CI
-                                                   launch gates need CLK high; row r23_request_
-                                                   still_under_word_line with the pins at their
-                                                   hold bound
+                                                   launch gates need CLK high; row
+                                                   r23_request_still_under_word_line with the
+                                                   pins at their hold bound
 C-3    word-line pull-ups fed VDDP backwards       last WLB stage on VDD, its input clamped by PDA  fixed                                     CI
 C-4    no row fails on a small differential        row dr3_dv_at_sae and the sa_offset row          met                                       CI
 C-5    no bench writes every address               full-address bench at tt, row c5_full_address    see the row                               CI
@@ -96,15 +97,17 @@ The review of Revision 2 found these faults.
 R2-1   clock gate with no reset opens row 0 on     ACT and BOOST are transistor gates on CLK with   met at ss_cold and ff_hot                 CI
        wake-up                                     RD and WR cleared by RSTB; wakeup_early bench
                                                    (PD falls 0.5 ns after CLK rising), row
-                                                   r2_1_wakeup_in_clock_high; the Icarus reset test
-                                                   asserts reset in the high phase and in an access
-R2-2   bitline swings fully                        word line shut from the SAE chain before SAE;    missed at ff_hot (signoff/pending)        CI
+                                                   r2_1_wakeup_in_clock_high; the Icarus reset
+                                                   test asserts reset in the high phase and in
+                                                   an access
+R2-2   bitline swings fully                        word line shut from the SAE chain before SAE;    missed, about 1 V (signoff/pending)       CI
                                                    row r22_read_bitline_swing (0.5 V)
 R2-3   launch through the flow's clock tree; low   launch gates in rbs_timer; pins change at the    met                                       CI
        phase too short for PRE                     hold bound in the macro bench; row r23; flow
                                                    rows with PRE's input delay
-R2-4   CS clamp fights its pull-up                 PDA cuts the CS pull-up; row r2_4_trst_vdd_      met                                       CI
-                                                   current (mean VDD current in t_rst, 2 mA)
+R2-4   CS clamp fights its pull-up                 PDA cuts the CS pull-up; row                     met                                       CI
+                                                   r2_4_trst_vdd_current (mean VDD current in
+                                                   t_rst, 2 mA)
 R2-5   CS idling high leaks through P3             P3 at L = 0.25; active-idle leakage printed by   measured                                  CI
                                                    the idle bench
 R2-6   standby margin on one model set             make leakage-models: rbs_cell hold current at    1.02 nA (combined) against 5.37 nA (kit   LM

@@ -59,7 +59,17 @@ R1 and its block benches.
   two contacts 0.34 µm apart, under Magic's mcon.2 spacing. Fix: one mcon where the row is too
   short for two.
 
-### 1.4 Model sets
+### 1.4 Power-up
+
+- **CSUP powered from VDD2 with VDD absent.** A one-block probe of the boost driver and four
+  headers with VDD at 0 showed CSUP following VDD2 (to 1.67 V at ss_cold with a 100 ns VDD2
+  ramp, 0.46 V at ff_hot with a 1 µs ramp): the VDD2-side default of the level shifter loses to
+  its cross-coupled PMOS during the ramp, so the shifter comes up boosting. On the drawn core,
+  VDD2 first at ss_cold with 1 µs ramps pushed 230.6 µA into the absent VDD supply as VDD2 passed
+  1.27 V. Open: the default must hold GHI at VDD2 from the start of the ramp, or the datasheet
+  must bound the ramp time; the power-up benches stay out of CI until then.
+
+### 1.5 Model sets
 
 - **Hold leakage on the two model sets** (`make leakage-models`, runs/leakage_models/): rbs_cell
   holding a 1 at ff_hot draws 1.017 nA from its cell supply on the combined models that signoff
