@@ -27,7 +27,7 @@ vhi hi 0 {vdd}
 
 * --- power-down equilibrium -------------------------------------------------------------------
 * VDDP and every bitline start discharged, as after a long power-down (at ff_hot VDDP decays
-* over ~10 us; two windows 10x apart show what is left)
+* over ~10 us; two windows 10x apart, ending at 0.1 and 1 us, show what is left)
 .ic v(xdut.vddp)=0
 .ic v(xdut.bl0)=0 v(xdut.blb0)=0 v(xdut.bl1)=0 v(xdut.blb1)=0 v(xdut.bl2)=0 v(xdut.blb2)=0 v(xdut.bl3)=0 v(xdut.blb3)=0
 .ic v(xdut.bl4)=0 v(xdut.blb4)=0 v(xdut.bl5)=0 v(xdut.blb5)=0 v(xdut.bl6)=0 v(xdut.blb6)=0 v(xdut.bl7)=0 v(xdut.blb7)=0
@@ -120,7 +120,7 @@ xdrv_pd drv_pd vss vss vdrv vdrv pd sky130_fd_sc_hd__buf_2
 * After the late window a kit PMOS from the driver rail feeds VDDP about 2 uA, measured by its
 * own 0 V source: VDDP's slope before and after gives its capacitance, hence the share of the
 * figure that VDDP's decay still supplies (C dV/dt). Gate at VDD2 before, so it leaks nothing.
-vcg cg 0 PWL(0 {vdd2} 3.0u {vdd2} 3.002u 0)
+vcg cg 0 PWL(0 {vdd2} 1.0u {vdd2} 1.002u 0)
 vcfix vdrv cfix 0
 xcfix xdut.vddp cg cfix vdrv sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
@@ -149,7 +149,7 @@ xcfix xdut.vddp cg cfix vdrv sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1
 + v(xdut.xsa4.outt) v(xdut.xsa4.outf) v(xdut.xsa5.outt) v(xdut.xsa5.outf) v(xdut.xsa6.outt) v(xdut.xsa6.outf) v(xdut.xsa7.outt) v(xdut.xsa7.outf)
 + v(xdut.xsa8.outt) v(xdut.xsa8.outf) v(xdut.xsa9.outt) v(xdut.xsa9.outf) v(xdut.xsa10.outt) v(xdut.xsa10.outf) v(xdut.xsa11.outt) v(xdut.xsa11.outf)
 + v(xdut.xsa12.outt) v(xdut.xsa12.outf) v(xdut.xsa13.outt) v(xdut.xsa13.outf) v(xdut.xsa14.outt) v(xdut.xsa14.outf) v(xdut.xsa15.outt) v(xdut.xsa15.outf)
-.tran 10n 3.1u
+.tran 10n 1.1u
 .control
 set wr_singlescale
 set wr_vecnames

@@ -9,10 +9,10 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from waveforms import read_wrdata  # noqa: E402
 
 BITS = 256
-EARLY = (0.27e-6, 0.30e-6)
-LATE = (2.7e-6, 3.0e-6)
-BEFORE = (2.9e-6, 3.0e-6)       # VDDP's slope with the fixture off
-AFTER = (3.01e-6, 3.05e-6)      # and with it feeding VDDP
+EARLY = (0.09e-6, 0.10e-6)
+LATE = (0.9e-6, 1.0e-6)
+BEFORE = (0.95e-6, 1.0e-6)      # VDDP's slope with the fixture off
+AFTER = (1.01e-6, 1.05e-6)      # and with it feeding VDDP
 SWITCH = "@m.xdut.xpwr.xsw.msky130_fd_pr__pfet_01v8"
 
 

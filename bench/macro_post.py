@@ -2,6 +2,7 @@
 # ==============================================================================================
 # macro_post.py  figures of a whole-macro transient
 # ==============================================================================================
+import bisect
 import csv
 import os
 import sys
@@ -135,14 +136,7 @@ def request_figures(w, accesses, half, period):
 
 def _index(t, tx):
     """Index k with t[k] <= tx < t[k + 1]."""
-    lo, hi = 0, len(t) - 1
-    while hi - lo > 1:
-        mid = (lo + hi) // 2
-        if t[mid] <= tx:
-            lo = mid
-        else:
-            hi = mid
-    return lo
+    return bisect.bisect_right(t, tx) - 1
 
 
 def main(folder, table):

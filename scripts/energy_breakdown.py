@@ -231,7 +231,8 @@ def markdown(table, total, error, command, when, folder):
              f"Tree: {head}" + (f", with local changes in {', '.join(changed)}" if changed else "")
              + ".", "",
              f"Command: `{command}` (run folder {folder}). Corner {CORNER} (1.5 V, VDD2 1.8 V, "
-             "27 C), schematic with estimated wire loads, bench/energy.sp with a 0 V source on "
+             "27 C), rbs_core as signoff/rinboostsram.toml gives it (extracted from its layout "
+             "where it has one) and the other blocks as schematics, bench/energy.sp with a 0 V source on "
              "each family's rails in a copy of the top level, per read over the reads' whole "
              "clock cycles.", "",
              "Energy in pJ per read. The VDDP column is counted at VDDP. The switch's row is "

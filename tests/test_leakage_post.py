@@ -11,17 +11,17 @@ US = 1e-6
 def synth(i_vdd=300e-9, i_vdd2=212e-9, early_extra=0.0, vddp_slope=0.0, x3=0.0, outf7=1.5,
           c_vddp=5e-12, i_fix=2e-6, fix_leak=0.0, switch=(100e-9, -50e-9, 30e-9)):
     """Constant supply currents (delivered, A; ngspice's i(V) is their negative), with an extra
-    current over the early window, and VDDP = 0.05 V + slope * t. From 3.0 us the fixture feeds
+    current over the early window, and VDDP = 0.05 V + slope * t. From 1.0 us the fixture feeds
     i_fix into VDDP's c_vddp. switch: the switch device's id, ibd and igidl."""
-    t = [k * 0.01 * US for k in range(311)]
+    t = [k * 0.005 * US for k in range(221)]
     w = {"time": t}
     extra = [early_extra if lp.EARLY[0] - 0.02 * US <= x <= lp.EARLY[1] + 0.02 * US else 0.0
              for x in t]
     w["i(vvdd)"] = [-(i_vdd + e) for e in extra]
     w["i(vvdd2)"] = [-i_vdd2] * len(t)
-    on = [x > 3.0 * US + 1e-15 for x in t]
+    on = [x > 1.0 * US + 1e-15 for x in t]
     w["i(vcfix)"] = [i_fix if o else fix_leak for o in on]
-    w["xdut.vddp"] = [0.05 + vddp_slope * x + (i_fix / c_vddp * (x - 3.0 * US) if o else 0.0)
+    w["xdut.vddp"] = [0.05 + vddp_slope * x + (i_fix / c_vddp * (x - 1.0 * US) if o else 0.0)
                       for x, o in zip(t, on)]
     w["vdd"] = [1.5] * len(t)
     for name, value in zip(("id", "ibd", "igidl"), switch):
@@ -72,7 +72,7 @@ def test_swapped_current_sign_fails():
 
 def test_short_record_fails():
     w = synth()
-    n = 250
+    n = 150
     w = {k: v[:n] for k, v in w.items()}
     with pytest.raises(ValueError):
         lp.figures(w)
