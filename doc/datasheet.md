@@ -88,7 +88,7 @@ figures on the extracted core are these (runs of 2026-12-25 04:52 to 05:22 UTC).
 | BL − BLB as WLB crosses 50 % (mV) | 6.7 | 4.5 | 7.2 | 5.7 | 3.1 | ≤ 5 (own row, missed) |
 
 Read energy at tt is 3.88 pJ per word against the 3 pJ limit (`signoff sim ... energy --corner
-tt` on the extracted core, 2026-12-25 05:0x UTC); it is open. The energy by block family of the
+tt` on the extracted core, 2026-12-25 05:08 UTC); it is open. The energy by block family of the
 last recorded breakdown, on an earlier timing with a shorter word-line pulse, is in
 runs/energy_breakdown/2026-12-25-0451.md (`make energy-breakdown`).
 

@@ -1,6 +1,6 @@
 # Read energy, attempt 1: Revision 2 launch and idle-high column selects
 
-Run: `signoff sim` of the energy bench at tt, 2026-12-25 03:3x UTC (build/me/en1, en3), and
+Run: `signoff sim` of the energy bench at tt, 2026-12-25 03:19 and 03:35 UTC (build/me/en1, en3), and
 `make energy-breakdown`, 2026-12-25 03:16 UTC (runs/energy_breakdown/2026-12-25-0316.md).
 Schematic: the core without wire loads (en1, breakdown) and with the estimated wire loads (en3).
 

@@ -1,6 +1,6 @@
 # Read energy, attempt 2: smaller output stage, precharge, drivers and VDD2 header
 
-Runs: `signoff sim` of the energy bench at tt, 2026-12-25 04:0x to 04:3x UTC (build/me/en5 on
+Runs: `signoff sim` of the energy bench at tt, 2026-12-25 04:03 and 04:25 UTC (build/me/en5 on
 the schematic with estimated wire loads, build/me/en6 on the extracted core), and
 `make energy-breakdown` on the extracted core, 2026-12-25 04:32 UTC
 (runs/energy_breakdown/2026-12-25-0432.md).

@@ -1,6 +1,6 @@
 # Read energy, attempt 3: headers, launch gates and delay chains
 
-Runs: `signoff sim` of the energy bench at tt, 2026-12-25 04:5x UTC (build/me/en7), and
+Runs: `signoff sim` of the energy bench at tt, 2026-12-25 04:44 UTC (build/me/en7), and
 `make energy-breakdown` on the extracted core, 2026-12-25 04:51 UTC
 (runs/energy_breakdown/2026-12-25-0451.md).
 
@@ -24,7 +24,7 @@ it was put back.
 
 Missed by 0.47 pJ, and this timing failed at sf_cold (runs/bitline_swing/attempt-3.md): with
 the word-line close tap moved from x3 to x7 so that every corner reads, the energy bench gives
-3.88 pJ (build/me/en8, 2026-12-25 05:0x UTC), the figure that stands. What is left is spread over the sense amplifiers (the losing latch node is
+3.88 pJ (build/me/en8, 2026-12-25 05:08 UTC), the figure that stands. What is left is spread over the sense amplifiers (the losing latch node is
 recharged from VDDP on every read), the timer's two delay chains, the boost (the header gate
 lines swing 1.8 V on every read) and the bitline swing, which the word-line pulse sets
 (runs/bitline_swing/). No single lever closes it with this architecture; fewer, longer-channel
