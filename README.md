@@ -55,8 +55,8 @@ what is not met.
 | row | limit | worst | status |
 |---|---|---|---|
 | Read access time, extracted array | at most 6 ns | 5.32 ns at sf_cold (3.68 at ss_cold, 1.42 at ff_hot) | met |
-| Boosted-read SVNM, 30 samples | at least 180 mV | above 600 mV at ff_hot and fs_hot | met |
-| Write time, 20 samples | at most 2 ns | 0.69 ns at ss_cold (nominal) | met |
+| Boosted-read SVNM, 30 samples | at least 180 mV | 512 mV (sf_cold) | met |
+| Write time, 20 samples | at most 2 ns | 0.96 ns (worst sample) | met |
 | Wake-up to first correct read | at most 30 ns | 22.9 ns at sf_cold | met |
 | Read energy per word, tt | at most 3 pJ | 3.88 pJ | missed (pending; three attempts in runs/read_energy/) |
 | Model's bitline differential against the extracted transistors | at most 15 % | | not built (pending) |
