@@ -4,25 +4,13 @@ idle: whole rinboostsram in active idle, clock stopped, PD low
 * ==============================================================================================
 .param vdd2 = 1.8
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include $ROOT/bench/macro_dut.spice
+.include $ROOT/bench/macro_dut_gates.spice
 .include $ROOT/tests/cases/idle_stim.spice
-.include $ROOT/build/seq/rbs_seq_gates.spice
 
 * --- supplies ---------------------------------------------------------------------------------
 * on from the start, so that the array's initial state (checkerboard) holds
 vvdd  vdd  0 {vdd}
 vvdd2 vdd2 0 {vdd2}
-
-* --- sequencer leakage ------------------------------------------------------------------------
-* The cosim view draws nothing: the synthesised netlist on the kit's cells sits beside it on
-* VDDP, fed the same pins, so that its leakage is drawn through the switch as the real one's.
-xshadow clk xdut.rstb xdut.pre ce we a0 a1 a2 a3
-+ d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
-+ bm0 bm1 bm2 bm3 bm4 bm5 bm6 bm7 bm8 bm9 bm10 bm11 bm12 bm13 bm14 bm15
-+ sh_ar0 sh_ar1 sh_ar2 sh_ar3 sh_dr0 sh_dr1 sh_dr2 sh_dr3 sh_dr4 sh_dr5 sh_dr6 sh_dr7
-+ sh_dr8 sh_dr9 sh_dr10 sh_dr11 sh_dr12 sh_dr13 sh_dr14 sh_dr15 sh_bmr0 sh_bmr1 sh_bmr2
-+ sh_bmr3 sh_bmr4 sh_bmr5 sh_bmr6 sh_bmr7 sh_bmr8 sh_bmr9 sh_bmr10 sh_bmr11 sh_bmr12 sh_bmr13
-+ sh_bmr14 sh_bmr15 sh_rd sh_wr sh_rdy xdut.vddp vss rbs_seq_gates
 
 * --- record -----------------------------------------------------------------------------------
 .save

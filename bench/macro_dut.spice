@@ -1,29 +1,8 @@
-* rinboostsram under test, as every whole-macro bench instantiates it: the macro on vdd, vdd2 and
-* vss; the bench's pin drivers and output loads on their own rail vdrv (at VDD), so that the
-* macro's supplies carry only the macro's current. Each output is loaded by a kit inverter.
+* ==============================================================================================
+* macro_dut.spice  macro under test, sequencer as cosim view
+* ==============================================================================================
+* The sequencer runs in d_cosim with the flow's slow-corner delays.
 .include $ROOT/netlist/rbs_macro.spice
-* the sequencer's simulation view (d_cosim; not a listed cell, as it includes files beside it)
+* not a listed cell, as it includes files beside it
 .include $ROOT/netlist/rbs_seq.spice
-vvdrv vdrv 0 {vdd}
-vvss  vss  0 0
-xdut vdd vdd2 vss clk rst_n pd ce we a0 a1 a2 a3
-+ d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
-+ bm0 bm1 bm2 bm3 bm4 bm5 bm6 bm7 bm8 bm9 bm10 bm11 bm12 bm13 bm14 bm15
-+ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 rdy rbs_macro
-xld_rdy rdy vss vss vdrv vdrv ld_rdy sky130_fd_sc_hd__inv_1
-xld_q0 q0 vss vss vdrv vdrv ld_q0 sky130_fd_sc_hd__inv_1
-xld_q1 q1 vss vss vdrv vdrv ld_q1 sky130_fd_sc_hd__inv_1
-xld_q2 q2 vss vss vdrv vdrv ld_q2 sky130_fd_sc_hd__inv_1
-xld_q3 q3 vss vss vdrv vdrv ld_q3 sky130_fd_sc_hd__inv_1
-xld_q4 q4 vss vss vdrv vdrv ld_q4 sky130_fd_sc_hd__inv_1
-xld_q5 q5 vss vss vdrv vdrv ld_q5 sky130_fd_sc_hd__inv_1
-xld_q6 q6 vss vss vdrv vdrv ld_q6 sky130_fd_sc_hd__inv_1
-xld_q7 q7 vss vss vdrv vdrv ld_q7 sky130_fd_sc_hd__inv_1
-xld_q8 q8 vss vss vdrv vdrv ld_q8 sky130_fd_sc_hd__inv_1
-xld_q9 q9 vss vss vdrv vdrv ld_q9 sky130_fd_sc_hd__inv_1
-xld_q10 q10 vss vss vdrv vdrv ld_q10 sky130_fd_sc_hd__inv_1
-xld_q11 q11 vss vss vdrv vdrv ld_q11 sky130_fd_sc_hd__inv_1
-xld_q12 q12 vss vss vdrv vdrv ld_q12 sky130_fd_sc_hd__inv_1
-xld_q13 q13 vss vss vdrv vdrv ld_q13 sky130_fd_sc_hd__inv_1
-xld_q14 q14 vss vss vdrv vdrv ld_q14 sky130_fd_sc_hd__inv_1
-xld_q15 q15 vss vss vdrv vdrv ld_q15 sky130_fd_sc_hd__inv_1
+.include $ROOT/bench/macro_pins.spice

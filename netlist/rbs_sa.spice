@@ -54,9 +54,10 @@ XSP2   SETB  PDAB  VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as
 XQP    Q     SETB  VDD   VDD  sky130_fd_pr__pfet_01v8 w=1.68 l=0.2 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XQN1   Q     OUTF  RX    VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XQN2   RX    PDAB  VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* keeper: the feedback inverter at L = 1.0 is overpowered by the drivers (~10 uA against > 100 uA)
+* keeper: the feedback inverter at L = 2 gives way to the drivers at every corner. At sf_cold
+* (slow PMOS, fast NMOS) L = 1 sank 43 uA against XQP's 44 uA and Q took 2.3 ns to rise.
 XK1N   QK    Q     VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XK1P   QK    Q     VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XK2N   Q     QK    VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XK2P   Q     QK    VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XK2N   Q     QK    VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XK2P   Q     QK    VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends rbs_sa

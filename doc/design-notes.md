@@ -76,6 +76,22 @@ R1 and its block benches.
   loads and 5.365 nA on the kit's ngspice library (ratio 5.3). The standby row is judged on the
   former; on the latter the macro would read about 5.5 nA a bit against the 4 nA limit.
 
+### 1.6 Output latch and benches
+
+- **Q keeper against its driver at sf_cold.** With the feedback inverter of the Q latch at
+  L = 1 µm, its NMOS sank 43 µA against the 44 µA of the Q pull-up at sf_cold (slow PMOS, fast
+  NMOS, −40 C, 1.4 V), so Q took 2.3 ns from SAE to half swing and 23 of 30 mismatch samples of
+  the offset bench did not decide within 2.6 ns. Fix: keeper at L = 2 µm. Every sample decides at
+  every corner (σ 11.6 to 12.1 mV), and the access at sf_cold fell from 5.32 to 3.20 ns on the
+  extracted core (signoff sim runs m_sf_cold, sao_*).
+- **Standby bench too slow on the drawn core.** The leakage bench ran past 100 min for 1.1 µs of
+  power-down. The d_cosim view makes ngspice force its truncation tolerance to 1 and iterate its
+  event-driven nodes at every time point: 32 Newton iterations a point and steps of ~50 ps in a
+  circuit that does not move. Fix: the benches of a held state (leakage, idle) and the power-up
+  benches run the sequencer as its synthesised kit-cell netlist (bench/seq_gates_view.spice);
+  the leakage bench now takes under 5 min at ff_hot, and the sequencer's leakage is that of the
+  real gates on VDDP rather than a shadow copy beside a view whose outputs sat at VDD.
+
 ## 2. First cut
 
 - **Timer.** Minimum-inverter chains set SAE 1 ns late at ss_cold; NOR/NAND gating with a large
