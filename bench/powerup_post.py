@@ -5,9 +5,10 @@
 """Reads powerup.txt and the access table and prints:
   forward_bias_v    largest V(node) - V(VDD2) over the whole run, nodes VDD, VDDP, every CSUP
                     and every CS (p+ diffusions in the VDD2 n-wells)
-  vdd2_to_vdd_ua    largest current pushed into the VDD supply while PD is held high: all that
-                    comes from VDD2 while VDD is absent, and what is left of it once VDD's own
-                    charging current is netted out while VDD ramps
+  vdd2_to_vdd_ua    largest current pushed into the VDD supply while PD is held high and the
+                    host still holds CLK low: all that comes from VDD2 while VDD is absent, and
+                    what is left of it once VDD's own charging current is netted out while VDD
+                    ramps (the clock's first edges switch VDD's own input gates)
   vdd2_backfed_ua   largest current pushed into the VDD2 supply while PD is held high
   errors, word_line_errors   as in the full-address bench, for rows 0 and 15"""
 import os
@@ -34,12 +35,26 @@ def pd_release(w):
     return falls[0]
 
 
+def clock_start(w):
+    """Where CLK leaves 0 V for its first rise through half VDD once VDD is up: the host starts
+    clocking. Its input gates on VDD couple current into VDD from the first millivolts."""
+    t, vdd = w["time"], max(w["vdd"])
+    up = crossings(t, w["vdd"], 0.9 * vdd, True)
+    rises = crossings(t, w["clk"], 0.5 * vdd, True, up[0]) if up else []
+    if not rises:
+        raise ValueError("CLK never rises once VDD is up")
+    k = max(k for k, x in enumerate(t) if x <= rises[0])
+    while k > 0 and w["clk"][k] > 0.02 * vdd:
+        k -= 1
+    return t[k]
+
+
 def figures(w, accesses, period=10e-9):
     check_table(accesses, rows=(0, ROWS - 1))
     t = w["time"]
     out = {"forward_bias_v": max(max(w[n][k] for n in AT_RISK) - w["vdd2"][k]
                                  for k in range(len(t)))}
-    t_end = pd_release(w)
+    t_end = min(pd_release(w), clock_start(w))
     window = [k for k, x in enumerate(t) if x <= t_end]
     # ngspice's supply currents are positive into the source's plus terminal
     out["vdd2_to_vdd_ua"] = 1e6 * max(w["i_vdd"][k] for k in window)

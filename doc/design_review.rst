@@ -21,6 +21,7 @@ CI        ``.ci/run`` on a clean clone: the unit tests, the sequencer benches, t
 EB        ``make energy-breakdown`` on the extracted core at tt (runs/energy_breakdown/)
 LM        ``make leakage-models`` (runs/leakage_models/)
 XR        the crossings, once outside CI (runs/crossings/2026-12-25.md)
+PF        ``make powerup-forbidden``, VDD ahead of VDD2 (runs/dr6_forbidden_order/)
 ========  ======================================================================================
 
 1. Findings on the plan
@@ -46,10 +47,11 @@ DR-4   read energy left out the sequencer          energy bench carries the synt
 DR-5   a read that never happened could pass       complement read order, a missing Q edge is an    caught                                    CI
                                                    error; fault tests/faults/dead_sae.patch must
                                                    fail function_tt
-DR-6   two-rail power-up undefined                 powerup benches in both allowed orders (bench/   VDD2 first at ss_cold: 230.6 uA into the  --
-                                                   powerup_*.sp); not yet rows: their one run on    absent VDD against 10 uA, errors 0
-                                                   the drawn core misses its current bound; the     (signoff/pending)
-                                                   forbidden order is not run
+DR-6   two-rail power-up undefined                 VDD-gated defaults in rbs_pwr and rbs_boostdrv,  forward bias 0.01 V, errors 0; VDD2       CI, PF
+                                                   a MOS capacitor from SWG to VDD2; powerup        first at ss_cold 7.7 uA into the absent
+                                                   benches in both allowed orders                   VDD against 10 uA
+                                                   (bench/powerup_*.sp), rows dr6_* at ss_cold and
+                                                   ff_hot; forbidden order: make powerup-forbidden
 DR-7   power-down not ordered against an access    rbs_pwr takes PD in CLK's low phase once         C1 in power-down met; the phase sweep is  CI
                                                    precharge is on; row dr7_c1_in_power_down; the   not built (signoff/pending)
                                                    PD phase sweep is not built

@@ -24,9 +24,11 @@ XMB    LB    BIB   VSS   VSS  sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.
 XPA    LA    LB    VDD2  VDD2 sky130_fd_pr__pfet_01v8 w=1.0 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * XPB raises LB, which qualifies the GHI fall: LB must be up before GLO is
 XPB    LB    LA    VDD2  VDD2 sky130_fd_pr__pfet_01v8 w=3.0 l=0.2 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* VDD2-side default: with VDD absent, XDP (always on, ~1 uA at ff, -40 C) pulls LA up and XDN then
-* pulls LB down, which forces the whole no-boost state. It draws current only during a read.
-XDP    LA    VSS   VDD2  VDD2 sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* VDD2-side default: with VDD absent XDP, gated by VDD itself, pulls LA up and XDN then pulls LB
+* down, which forces the whole no-boost state. Gated by VSS at L = 16 it lost to XPB on a 100 ns
+* VDD2 ramp and the shifter came up boosting (CSUP at VDD2, 1.7 mA into the absent VDD at ff_hot).
+* With VDD up its gate sits 0.1-0.5 V below its source, so it draws current only during a read.
+XDP    LA    VDD   VDD2  VDD2 sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XDN    LB    LA    VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * --- break-before-make drivers (VDD2) ------------------------------------------------------------
 * GLO = NAND(LA, GHI): the LA pull-up charges the GLO line (~40 fF) in ~0.15 ns at ss_cold; GLO

@@ -82,12 +82,13 @@ XLNB1  LSB   REQB  VSS   VSS  sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0
 XLNB2  LSB   E1    VSS   VSS  sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XLPA   LSA   LSB   VDD2  VDD2 sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XLPB   LSB   LSA   VDD2  VDD2 sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* VDD2-side default toward "switch off": with VDD absent all input NMOS are off and this weak
-* always-on PMOS (L = 16, ~1 uA at ff, -40 C) pulls LSB up, which sets SWG = VDD2; it draws
-* ~1 uA while the periphery is on and nothing in power-down (LSB = VDD2). XLDN (gate LSB) then
-* pulls LSA down, so the shifter latches "off" (without it VDD2 rising first left LSA floating and
-* let the switch conduct 1 mA during the ramp at ff); it never draws static current.
-XLDP   LSB   VSS   VDD2  VDD2 sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* VDD2-side default toward "switch off": with VDD absent all input NMOS are off and XLDP, gated
+* by VDD itself, pulls LSB up once VDD2 passes its threshold, so SWG follows VDD2 through the
+* ramp. Gated by VSS at L = 16 it left the shifter undecided up to 1.26 V at ss_cold, and SWG's
+* late jump pushed 248 uA into the absent VDD through the switch's gate capacitance. With VDD up
+* its gate sits 0.1-0.5 V below its source: 0.12 uA at ff_hot while the periphery is on, nothing
+* in power-down (LSB = VDD2). XLDN (gate LSB) then pulls LSA down, so the shifter latches "off".
+XLDP   LSB   VDD   VDD2  VDD2 sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XLDN   LSA   LSB   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * --- switch gate pre-driver (VDD2): PMOS 8 um charges the driver's ~40 fF of gate quickly on
 * wake-up; L = 0.2 as it is off in power-down
@@ -102,6 +103,10 @@ XDRP   SWG   SWX   VDD2  VDD2 sky130_fd_pr__pfet_01v8 w=16.0 l=0.15 ad=4.64 as=4
 * decoupling of the periphery's own gates and wiring absorbs. L = 0.18 with the gate at VDD2:
 * 0.5 nA off at ff_hot (at L = 0.15 and VGS = 0 the same width would leak ~13 uA)
 XSW    VDDP  SWG   VDD   VDD  sky130_fd_pr__pfet_01v8 w=600 l=0.18 ad=174 as=174 pd=1200.58 ps=1200.58
+* SWG to VDD2 (200 um2 MOS capacitor): with VDD absent the driver conducts only once VDD2 passes
+* ~0.9 V at ss_cold; until then this couples SWG toward VDD2 against the switch's gate capacitance
+* to VDD, so SWG's late catch-up pushes less current into VDD
+XSGC   VDD2  SWG   VDD2  VDD2 sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * --- RSTB = NOR(RSTL, PDA): drives one kit input buffer; series PMOS 1.68 (L = 0.2)
 XBN1   RSTB  RSTL  VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XBN2   RSTB  PDA   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

@@ -114,6 +114,21 @@ def test_current_into_vdd_is_netted_while_vdd_ramps():
     assert pp.figures(synth(header=()), ACCESSES)["vdd2_to_vdd_ua"] == pytest.approx(0.0, abs=1e-6)
 
 
+@pytest.mark.parametrize("at, counted", [(245 * NS, 12.0), (253 * NS, 0.0)])
+def test_current_after_the_first_clock_edge_is_not_counted(at, counted):
+    # CLK first rises at 250 ns, as VDD's ramp ends; PD falls at 262 ns. 32 uA at 245 ns nets
+    # 12 uA against VDD's 20 uA charging current.
+    w = synth(header=((at, 32e-6),))
+    assert pp.figures(w, ACCESSES)["vdd2_to_vdd_ua"] == pytest.approx(counted, abs=0.3)
+
+
+def test_clock_must_start():
+    w = synth()
+    w["clk"] = [0.0] * len(w["time"])
+    with pytest.raises(ValueError):
+        pp.figures(w, ACCESSES)
+
+
 def test_wrong_bit_is_an_error():
     assert pp.figures(synth(wrong=(1, 5)), ACCESSES)["errors"] == 1
 

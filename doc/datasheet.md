@@ -23,8 +23,12 @@ The macro is specified over the following range.
 | temperature | −40 °C | 27 °C | 85 °C |
 | CLK period | 10 ns | | |
 
-VDD2 must rise with or before VDD and never sit more than 0.3 V below it, with PD high and RST_N
-low until both rails are up.
+VDD2 must rise with or before VDD and never sit more than 0.3 V below it, with PD high, RST_N
+low and CLK low until both rails are up. The power-up rows are measured with 1 µs ramps; while
+VDD is absent the periphery switch's gate (about 1.3 pF to VDD) follows VDD2, so a faster VDD2
+ramp pushes proportionally more transient current into VDD. VDD ahead of VDD2 is forbidden: it
+forward-biases the p+ diffusions on VDD in the VDD2 n-wells (recorded by `make
+powerup-forbidden`, runs/dr6_forbidden_order/).
 
 ## 3. Pins
 

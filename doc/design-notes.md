@@ -61,13 +61,27 @@ R1 and its block benches.
 
 ### 1.4 Power-up
 
-- **CSUP powered from VDD2 with VDD absent.** A one-block probe of the boost driver and four
-  headers with VDD at 0 showed CSUP following VDD2 (to 1.67 V at ss_cold with a 100 ns VDD2
-  ramp, 0.46 V at ff_hot with a 1 µs ramp): the VDD2-side default of the level shifter loses to
-  its cross-coupled PMOS during the ramp, so the shifter comes up boosting. On the drawn core,
-  VDD2 first at ss_cold with 1 µs ramps pushed 230.6 µA into the absent VDD supply as VDD2 passed
-  1.27 V. Open: the default must hold GHI at VDD2 from the start of the ramp, or the datasheet
-  must bound the ramp time; the power-up benches stay out of CI until then.
+- **Boost driver came up boosting.** With VDD absent, the level shifter's VDD2-side default (an
+  L = 16 µm PMOS gated by VSS) lost to the shifter's cross-coupled PMOS on a 100 ns VDD2 ramp,
+  so GHI stayed low, CSUP followed VDD2 and 1.7 mA flowed into the absent VDD at ff_hot (block
+  bench of rbs_pwr, rbs_boostdrv and one header pair). Fix: the default PMOS of the boost driver
+  and of rbs_pwr's shifter are gated by VDD itself, so they are fully on while VDD is absent and
+  sit 0.1 to 0.5 V below their source once it is up (0.12 µA at ff_hot, against 0.9 µA for the
+  old default).
+- **Switch gate's late catch-up.** Below about 0.9 V of VDD2 at ss_cold nothing in the switch
+  gate driver conducts, so SWG stays near 0 V and then catches VDD2 up within tens of ns. The
+  switch's ~1.3 pF of gate capacitance to VDD returns that charge into VDD: 248 µA at 1.26 V of
+  VDD2 with the old default, 10.96 µA with the VDD-gated default (whole macro, VDD2 first,
+  ss_cold, 1 µs ramps), against the row's 10 µA. A 200 µm² MOS capacitor from SWG to VDD2 keeps
+  SWG nearer VDD2 before the driver wakes: 7.72 µA (signoff sim run pu4). Wake-up at ss_cold
+  stays 21.3 ns.
+- **Clock edges counted as back-flow.** The first CLK edge once VDD is up couples 40 µA into VDD
+  through the input gates, and the current figure read it as VDD2 back-flow (43 µA at ff_hot).
+  The figure's window now ends where the host starts the clock.
+- **Transistor sequencer in the power-up bench.** With the sequencer's kit-cell netlist in place
+  of the d_cosim view, both reads of row 0 after a VDD2-first power-up at ss_cold returned 0000
+  (row 15 read correctly, every word line fired once). The cause is not found; the synthesised
+  netlist lacks the flow's buffers and hold repair. The power-up benches keep the d_cosim view.
 
 ### 1.5 Model sets
 
