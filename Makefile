@@ -1,6 +1,6 @@
-# rinboostsram: build, benches and tests.
-#   make sim    the macro's main bench (whole macro, typical corner)
-#   make test   everything CI runs: build from source, unit tests, signoff run, pending list
+# ==============================================================================================
+# Makefile  build, benches and tests
+# ==============================================================================================
 SHELL := /bin/bash
 PYTHON ?= python3
 CONFIG := signoff/rinboostsram.toml

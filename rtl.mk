@@ -1,3 +1,6 @@
+# ==============================================================================================
+# rtl.mk  sequencer model and gate netlist builds
+# ==============================================================================================
 # rbs_seq builds: the Icarus model behind the simulation view, and the gate netlist on the
 # kit's transistor cells for the energy bench (DR-4). Run from the project root.
 SEQ_OUT  := build/seq

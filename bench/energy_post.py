@@ -1,4 +1,7 @@
 #!/usr/bin/env python3
+# ==============================================================================================
+# energy_post.py  read energy figures
+# ==============================================================================================
 """Figures of the energy bench (bench/energy.sp): read energy per word from both rails.
 
 Energy drawn from a supply over [t0, t1] is the integral of V * I, with I the current the source

@@ -1,4 +1,7 @@
 ncurve: rbs_cell N-curves (Grossar), boosted and unboosted read
+* ==============================================================================================
+* ncurve.sp  bit-cell N-curves, boosted and unboosted
+* ==============================================================================================
 * Word line on (WLB = 0, so C1 = CS = VDD), bitlines clamped at VDD, the node holding 0 swept
 * from 0 past the cell supply; the current the sweep source injects into the node is the N-curve.
 * Two instances: xa has node D swept, xb node DB, so each run sees both halves of the cell with

@@ -1,4 +1,7 @@
 #!/usr/bin/env python3
+# ==============================================================================================
+# ncurve_post.py  N-curve figures of the bit cell
+# ==============================================================================================
 """N-curve figures of the bit cell (Grossar et al., JSSC 2006; used by Dhanumjaya et al.,
 "Cell stability analysis of conventional 6T dynamic 8T SRAM cell in 45nm technology", section 2).
 

@@ -1,3 +1,6 @@
+# ==============================================================================================
+# waveforms.py  waveform reading and edge finding
+# ==============================================================================================
 """Waveform reading and edge finding shared by the benches' post scripts."""
 import math
 

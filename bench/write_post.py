@@ -1,4 +1,7 @@
 #!/usr/bin/env python3
+# ==============================================================================================
+# write_post.py  write bench figures
+# ==============================================================================================
 """Figures of the write bench (bench/write.sp): one column, row 0 written 0, row 15 written 1.
 
   write_ns      worst over both writes of: the selected WLB's first fall through 50 % to the later of

@@ -1,3 +1,6 @@
+# ==============================================================================================
+# config.mk  sequencer flow configuration, sky130hd
+# ==============================================================================================
 # rbs_seq through the stock OpenROAD flow on sky130hd (run by flow/run.sh)
 RBS_ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))..)
 

@@ -1,3 +1,6 @@
+# ==============================================================================================
+# figures.py  slack and violation figures of the flow
+# ==============================================================================================
 """Figures of the rbs_seq flow run: worst setup and hold slack over the slow and fast corners
 (the flow's final STA, both corners read) and the detailed router's violation count."""
 import json

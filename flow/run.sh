@@ -1,4 +1,7 @@
 #!/usr/bin/env bash
+# ==============================================================================================
+# run.sh  sequencer through the OpenROAD flow
+# ==============================================================================================
 # rbs_seq through the stock OpenROAD flow (sky130hd, corners slow and fast) into build/flow/,
 # then prints the worst setup and hold slack over both corners and the router's violations.
 # Exits non-zero if the flow fails or a figure can't be read.

@@ -1,21 +1,10 @@
-* rbs_rowdec: static 4:16 row decoder with active-low word-line drivers.
-* Ports: A0..A3 word address (VDDP levels), WLEN word-line enable (VDDP), PDA power-down, always-on
-* (0..VDD, 1 = power-down), WLB0..WLB15 active-low word lines (each ~30 fF of wire and 16 cells),
-* VDDP gated periphery supply, VDD always-on supply, VSS.
-* Row i = 4*(A3A2) + (A1A0).
-* Structure (WLEN to WLB: three stages):
-*   1. address inverters (VDDP): complements A0B..A3B.
-*   2. predecoders (VDDP): PAB0..3 = NAND3(WLEN, A1, A0), active-low; WLEN is folded in here, so it
-*      loads only four gates and a changing address can never pulse a word line while WLEN is low.
-*      PBB0..3 = NAND2(A3, A2), active-low.
-*   3. row NOR2 (VDDP): x_i = NOR(PABa, PBBb), active-high. The pull-up side is shared: a PMOS header
-*      VDDP -> VH gated by PDA, four group PMOS VH -> VGb gated by PBBb, then one PMOS per row gated
-*      by PABa. Each x_i has an NMOS clamp to VSS gated by PDA. So PDA = 1 forces every x_i to 0 V
-*      with no path from VDDP, at whatever level VDDP has decayed to: no input of an always-on gate
-*      is left at mid-rail in power-down.
-*   4. WLB driver (VDD, n-well on VDD): inverter x_i -> WLB_i. With x_i clamped low it holds WLB_i at
-*      VDD through power-down. No device connects VDD to a VDDP node (the driver drains are on WLB).
-* VDDP-domain PMOS have their n-well on VDDP; the always-on WLB drivers on VDD.
+* ==============================================================================================
+* rbs_rowdec.spice  static 4:16 row decoder, active-low word lines
+* ==============================================================================================
+* WLEN enters the predecoder NAND3, so a changing address can never pulse a word line while
+* WLEN is low. PDA clamps every row NOR output to VSS with no path from VDDP, whatever level
+* VDDP has decayed to, and the WLB drivers on VDD then hold every word line shut through
+* power-down. No device connects VDD to a VDDP node.
 .subckt rbs_rowdec A0 A1 A2 A3 WLEN PDA WLB0 WLB1 WLB2 WLB3 WLB4 WLB5 WLB6 WLB7 WLB8 WLB9
 + WLB10 WLB11 WLB12 WLB13 WLB14 WLB15 VDDP VDD VSS
 * --- address complements: each drives two predecoder inputs (~5 fF); minimum N, 2x P

@@ -1,10 +1,8 @@
-* rbs_wdrv: write driver of one column.
-* Ports: D write data bit (registered, VDDP levels), BMR the column's bit-write mask bit (1 = write),
-* WDEN write-driver enable (from rbs_timer), BL, BLB the column's bitlines, VDDP gated periphery
-* supply, VSS.
-* While WDEN*BMR: D = 0 pulls BL to VSS, D = 1 pulls BLB to VSS (the precharged line on the other side
-* stays high and floats). Otherwise both pull-downs are off and the driver is high impedance.
-* ENB = NAND(WDEN, BMR); GL = NOR(ENB, D) gates the BL pull-down, GR = NOR(ENB, DB) the BLB one.
+* ==============================================================================================
+* rbs_wdrv.spice  write driver of one column
+* ==============================================================================================
+* While WDEN and BMR are high, D = 0 pulls BL low and D = 1 pulls BLB low; the other line stays
+* precharged and floats. Otherwise the driver is high impedance.
 .subckt rbs_wdrv D BMR WDEN BL BLB VDDP VSS
 * data complement: drives one NOR2 input; minimum
 XPI DB D VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

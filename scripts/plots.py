@@ -1,4 +1,7 @@
 #!/usr/bin/env python3
+# ==============================================================================================
+# plots.py  datasheet plots
+# ==============================================================================================
 """Datasheet plots from signoff's run folders (schematic simulations):
 
     python3 scripts/plots.py NCURVE_DIR MACRO_DIR

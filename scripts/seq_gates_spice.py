@@ -1,3 +1,6 @@
+# ==============================================================================================
+# seq_gates_spice.py  sequencer gate netlist to kit-cell SPICE
+# ==============================================================================================
 """Gate-level rbs_seq (Yosys JSON, cells of sky130_fd_sc_hd) to a SPICE subcircuit of the kit's
 transistor cells: subckt rbs_seq_gates with the RTL's pins, buses as separate ports (index 0
 first), then VPWR VGND. Each cell's ports follow the kit's .subckt line; its supplies and

@@ -1,4 +1,7 @@
 #!/usr/bin/env bash
+# ==============================================================================================
+# seqbench.sh  sequencer benches in Icarus
+# ==============================================================================================
 # Sequencer benches in Icarus: the self-checking bench against the reference model and the
 # reset bench. Builds into build/seq/ and prints "failures = N" (both benches) and
 # "reset_unknowns = N"; exits non-zero if a tool fails or a count is missing.

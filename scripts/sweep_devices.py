@@ -1,4 +1,7 @@
 #!/usr/bin/env python3
+# ==============================================================================================
+# sweep_devices.py  gm/ID and delay tables of the kit devices
+# ==============================================================================================
 """gm/ID and delay tables that set the first sizes (run: make tables).
 The table keeps every 50 mV of the 10 mV sweep.
 

@@ -1,3 +1,6 @@
+# ==============================================================================================
+# test_ncurve_post.py  known answers of the N-curve figures
+# ==============================================================================================
 """Known answers for the N-curve figures: a cubic I = k (V-a)(V-b)(V-c) has its zeros at A, B, C."""
 import math
 
