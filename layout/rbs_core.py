@@ -57,8 +57,11 @@ Y_C1      = 0.52                  # C1 poly under the n diffusion
 Y_SD      = 3.38                  # psdm / nsdm boundary
 LICON_HALF = 0.085
 
-# Tracks sit over the latch strip's contacts, so that BL and BLB mirror each other about CS.
-CSUP_L, BL, CS, BLB, CSUP_R = X_LATCH[0::2]
+# Tracks sit over the latch strip's contacts, so that BL and BLB mirror each other about CS. Each
+# bitline drops straight onto its own contact, and CSUP covers the storage nodes: a track over a
+# node would couple its bitline to the node that follows CSUP as an access starts.
+BL, CSUP_L, CS, CSUP_R, BLB = X_LATCH[0::2]
+SHIELD = (BLB + W + BL) / 2       # VSS track between BLB and the next column's BL
 
 
 def box(cell, layer, x0, y0, x1, y1):
@@ -163,25 +166,32 @@ def bit_cell():
     box(cell, LI, X_C1 - LICON_HALF, Y_C1 - 0.175, X_C1 + LICON_HALF, Y_PC + 0.175)
     box(cell, LI, X_C1_POLY - LICON_HALF, Y_C1 - 0.175, X_C1 + LICON_HALF, Y_C1 + LICON_HALF)
 
-    # bitlines
+    # bitlines: li pads stretched across, so that less of them faces the storage nodes
     for x, track in ((c0, BL), (c4, BLB)):
-        diff_contact(cell, x, Y_NC)
+        cut(cell, LICON, x, Y_NC)
+        box(cell, LI, x - 2 * LICON_HALF, Y_NC - LICON_HALF, x + 2 * LICON_HALF,
+            Y_NC + LICON_HALF)
         mcon(cell, x, Y_NC)
         box(cell, MET1, min(x, track) - 0.16, Y_NC - 0.13, max(x, track) + 0.16, Y_NC + 0.13)
         via(cell, track, Y_NC)
+
+    # VSS shield: each bitline faces it rather than the neighbouring column's bitline
+    box(cell, MET2, SHIELD - TRACK / 2, -0.16, SHIELD + TRACK / 2, H)
+    via(cell, SHIELD, 0)
 
     # WLB
     mcon(cell, X_WLB, Y_DB)
     box(cell, MET1, 0, Y_DB - 0.13, W, Y_DB + 0.13)
 
-    # CS: P3 source to the middle track
+    # CS: P3 source to the middle track, on under the left tracks as under the right ones so
+    # that BL and BLB see the same CS
     cut(cell, LICON, X_RIGHT, Y_PC)
     box(cell, LI, X_RIGHT - LICON_HALF, Y_CS - LICON_HALF, X_RIGHT + LICON_HALF, Y_PC + 0.175)
     mcon(cell, X_RIGHT, Y_CS)
-    box(cell, MET1, CS - 0.16, Y_CS - 0.13, X_RIGHT + 0.145, Y_CS + 0.13)
+    box(cell, MET1, BL - 0.16, Y_CS - 0.13, X_RIGHT + 0.145, Y_CS + 0.13)
     via(cell, CS, Y_CS)
 
-    # CSUP: P1/P2 sources to both outer tracks
+    # CSUP: P1/P2 sources to both CSUP tracks
     diff_contact(cell, c2, Y_PC)
     mcon(cell, c2, Y_PC)
     box(cell, MET1, CSUP_L - 0.16, Y_PC - 0.13, CSUP_R + 0.16, Y_PC + 0.13)
@@ -245,13 +255,14 @@ def header_cell():
     for x in narrow[::2]:
         mcon(cell, x, y_vdd)
 
-    # CSUP: both drain rows up to met2 straps across the column's outer tracks
+    # CSUP: both drain rows up to met2 straps across the column's CSUP tracks
     def ends(row):
         return (row[0], row[-1]) if row[-1] - row[0] >= 0.36 else (row[0],)    # mcon.2
 
     for y, xs in ((y_csa, ends(wide)), (y_csb, ends(narrow))):
         box(cell, MET1, xs[0] - 0.165, y - 0.13, xs[-1] + 0.165, y + 0.13)
-        box(cell, MET2, CSUP_L - TRACK / 2, y - 0.16, CSUP_R + TRACK / 2, y + 0.16)
+        box(cell, MET2, min(CSUP_L - TRACK / 2, xs[0] - 0.16), y - 0.16,
+            max(CSUP_R + TRACK / 2, xs[-1] + 0.16), y + 0.16)
         for x in xs:
             mcon(cell, x, y)
             via(cell, x, y)
@@ -259,7 +270,8 @@ def header_cell():
 
 
 # --- array ------------------------------------------------------------------------------------
-EDGE_VSS, EDGE_VDD2, EDGE_PORT = 1.0, 1.8, 2.4     # strap and port distance from the array
+# The left VSS strap's inner edge stands where a shield track's would, for column 0's BL.
+EDGE_VSS, EDGE_VDD2, EDGE_PORT = 0.75, 1.8, 2.4    # strap and port distance from the array
 
 
 def wlb_y(r):
@@ -267,18 +279,12 @@ def wlb_y(r):
 
 
 def place(top, cell, c, y0, height, flip_y=False):
-    """columns mirror in x, rows in y, so neighbours share wells, taps and rails"""
-    flip_x = c % 2 == 1
-    x = (c + 1) * W if flip_x else c * W
-    y = y0 + height if flip_y else y0
-    if flip_x and flip_y:
-        top.add(gdstk.Reference(cell, (x, y), rotation=3.141592653589793))
-    elif flip_x:
-        top.add(gdstk.Reference(cell, (x, y), rotation=3.141592653589793, x_reflection=True))
-    elif flip_y:
-        top.add(gdstk.Reference(cell, (x, y), x_reflection=True))
+    """rows mirror in y, so neighbours share wells, taps and rails. Columns repeat unmirrored:
+    BL then faces the neighbouring column's N5 and P3, as BLB faces its own, not its BL."""
+    if flip_y:
+        top.add(gdstk.Reference(cell, (c * W, y0 + height), x_reflection=True))
     else:
-        top.add(gdstk.Reference(cell, (x, y)))
+        top.add(gdstk.Reference(cell, (c * W, y0)))
 
 
 def label(top, layer, text, x, y, x0, y0, x1, y1):
@@ -287,7 +293,7 @@ def label(top, layer, text, x, y, x0, y0, x1, y1):
 
 
 def track_x(c, track):
-    return (c + 1) * W - track if c % 2 else c * W + track
+    return c * W + track
 
 
 def array():

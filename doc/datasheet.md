@@ -100,9 +100,11 @@ runs/energy_breakdown/2026-12-25-0451.md (`make energy-breakdown`).
 
 ![rbs_core layout](rbs_core_layout.png)
 
-The core measures 5134 µm² (column pitch 4.72 µm, row pitch 3.69 µm, header row 4.6 µm). Cells
-mirror in x and y; each column carries the met2 tracks CSUP, BL, CS, BLB and CSUP, so BL and BLB
-face the same aggressors, and the header row sits at the top with GLO and GHI. The drawn core is
+The core measures 5134 µm² (column pitch 4.72 µm, row pitch 3.69 µm, header row 4.6 µm). Rows
+mirror in y and columns repeat unmirrored. Each column carries the met2 tracks BL, CSUP, CS,
+CSUP and BLB, with the CSUP tracks over the storage nodes and a VSS shield track between BLB and
+the next column's BL, so that BL and BLB face the same aggressors. The header row sits at the top
+with GLO and GHI. The drawn core is
 clean in Magic and KLayout DRC and matches in netgen (`signoff run signoff/core.toml`). Picture
 made by `make core-png` (layout/plot_core.py) from the built GDS.
 

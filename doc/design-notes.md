@@ -43,9 +43,22 @@ R1 and its block benches.
 - **Bitline swing over 0.5 V.** The pulse is a count of gate delays while the bitline slope
   follows the cell current; a pulse short enough for ff_hot is too short for the slow corners.
   Open: runs/bitline_swing/.
-- **Split at the word line on the drawn core.** 6.6 to 8.6 mV of BL − BLB as WLB crosses 50 %
-  at tt and ff_hot against the 5 mV row, from the unequal coupling of the drawn word line and
-  CS jumper to BL and BLB. Open: the layout's WLB crossing must be made symmetric.
+- **Split at the word line on the drawn core.** 6.7 mV of BL − BLB as WLB crosses 50 % at tt
+  (7.2 at ff_hot) against the 5 mV row. It was not the word line: WLB coupled 0.096 fF a row to
+  BL against 0.092 to BLB. The split built up before WLB moved and followed the stored data
+  (+6.6 mV where D is high, −3.1 mV where DB is), because precharge lets the bitlines float while
+  CSUP is still rising and the high storage node rides up with it, and each bitline track lay
+  over its own storage node (0.060 fF a cell to it against 0.006 fF to the other). A mirrored
+  neighbour's BL beside BL added 1.8 mV more. Fix: tracks BL, CSUP, CS, CSUP, BLB with CSUP over
+  the storage nodes, a VSS shield between BLB and the next column's BL, columns unmirrored, the
+  CS jumper under both bitlines. The split is 1.9 to 2.6 mV (tt, ff_hot, sf_cold) and dv at SAE
+  rose (733 to 861 mV at tt). A first try that crossed each bitline over the far storage node
+  met the split (0.7 mV) but loaded the bitline with 22.7 fF of coupling instead of 14.2 and left
+  dv at SAE at 115.5 mV at sf_cold, under its 120 mV row. The bitline swing rose with the lighter
+  bitlines (0.56 V at sf_cold). Runs under build/ of a separate clone, not kept.
+- **Precharge released during the CSUP edge.** rbs_colpre's comment assumes precharge absorbs
+  the CSUP edge before it releases; on the drawn core PREB is up by about 1.05 ns after CLK while
+  CSUP is still rising until about 1.35 ns (tt). Open.
 
 ### 1.3 Energy
 
