@@ -37,10 +37,10 @@ DR-1   timer was a ring oscillator                 word-line and SAE pulses coun
 DR-2   close of an access unordered                rows dr2_precharge_c1_overlap,                   met at every corner                       CI
                                                    dr2_wden_precharge_overlap; write then read of
                                                    opposite data in the macro bench
-DR-3   CS and CSUP edges on floating bitlines      precharge held through the CSUP edge, CS idle    differential at SAE met; split at the     CI
-                                                   on reads, tracks CSUP BL CS BLB CSUP; rows       word line missed on the drawn core
-                                                   dr3_bitline_split_at_word_line (5 mV) and        (signoff/pending)
-                                                   dr3_dv_at_sae (120 mV)
+DR-3   CS and CSUP edges on floating bitlines      CS idle on reads; tracks BL CSUP CS CSUP BLB     met                                       CI
+                                                   with a VSS shield, CSUP over the storage
+                                                   nodes; rows dr3_bitline_split_at_word_line
+                                                   (5 mV) and dr3_dv_at_sae (120 mV)
 DR-4   read energy left out the sequencer          energy bench carries the synthesised sequencer   see the read_energy row                   CI
                                                    on kit cells; the Liberty comparison is not
                                                    built (signoff/pending)
@@ -102,7 +102,7 @@ R2-1   clock gate with no reset opens row 0 on     ACT and BOOST are transistor 
                                                    r2_1_wakeup_in_clock_high; the Icarus reset
                                                    test asserts reset in the high phase and in
                                                    an access
-R2-2   bitline swings fully                        word line shut from the SAE chain before SAE;    missed, about 1 V (signoff/pending)       CI
+R2-2   bitline swings fully                        word line shut from the SAE chain before SAE;    missed, about 1.2 V (signoff/pending)     CI
                                                    row r22_read_bitline_swing (0.5 V)
 R2-3   launch through the flow's clock tree; low   launch gates in rbs_timer; pins change at the    met                                       CI
        phase too short for PRE                     hold bound in the macro bench; row r23; flow
