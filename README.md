@@ -49,21 +49,21 @@ with its **extracted core** (the drawn rbs_core, C only) and the other blocks as
 transistors, the sequencer in d_cosim (the leakage and idle benches, whose clock stands still,
 run its synthesised kit-cell netlist instead); `signoff run signoff/core.toml` holds the drawn core DRC
 clean (Magic and KLayout) and LVS-matched (netgen). The figures below come from `.ci/run` on a
-clean clone of commit 70109d0 (2026-12-25, started 06:29 UTC), read from its run folders as its
-benches finished; "worst" names the corner. doc/datasheet.md has more, and signoff/pending lists
-what is not met.
+clean clone of commit 2285875 (2026-12-25, started 12:40 UTC), read from its run folders; "worst"
+names the corner. doc/datasheet.md has more, and signoff/pending lists what is not met.
 
 | row | limit | worst | status |
 |---|---|---|---|
-| Read access time, extracted array | at most 6 ns | 5.32 ns at sf_cold (3.68 at ss_cold, 1.42 at ff_hot) | met |
-| Boosted-read SVNM, 30 samples | at least 180 mV | 512 mV (sf_cold) | met |
+| Read access time, extracted array | at most 6 ns | 3.59 ns at ss_cold (3.20 at sf_cold, 1.41 at ff_hot) | met |
+| Boosted-read SVNM, 30 samples | at least 180 mV | 512 mV (sf_cold, bit-cell schematic) | met |
 | Write time, 20 samples | at most 2 ns | 0.96 ns (worst sample) | met |
-| Wake-up to first correct read | at most 30 ns | 22.9 ns at sf_cold | met |
-| Read energy per word, tt | at most 3 pJ | 3.88 pJ | missed (pending; three attempts in runs/read_energy/) |
+| Wake-up to first correct read | at most 30 ns | 21.3 ns at ss_cold | met |
+| Standby leakage per bit, ff_hot | at most 4 nA | 1.06 nA | met |
+| Read energy per word, tt | at most 3 pJ | 3.92 pJ | missed (pending; three attempts in runs/read_energy/) |
 | Model's bitline differential against the extracted transistors | at most 15 % | | not built (pending) |
-| Active-idle leakage per bit, ff_hot (measured only) | | 12.5 nA | |
+| Active-idle leakage per bit, ff_hot (measured only) | | 9.42 nA | |
 
-The standby-leakage row and the rest are in that run's spec/table.md; they are not copied here.
+The other rows are in that run's spec/table.md; they are not copied here.
 
 ## Use
 

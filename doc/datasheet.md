@@ -81,20 +81,24 @@ more, because every column select idles high and P3 of every cell holds VDD acro
 
 The figures of every row of the specification at each corner are printed by `signoff run`
 (spec/table.md of that run); README.md names the run of the last landing. The macro bench's
-figures on the extracted core are these (runs of 2026-12-25 04:52 to 05:22 UTC).
+figures on the extracted core are these (`.ci/run` on commit 2285875, 2026-12-25 from 12:40 UTC).
 
 | figure | tt | ss_cold | ff_hot | sf_cold | fs_hot | limit |
 |---|---|---|---|---|---|---|
-| read access, CLK↑ to the last Q edge (ns) | 2.03 | 3.68 | 1.42 | 5.34 | 1.76 | ≤ 6 |
+| read access, CLK↑ to the last Q edge (ns) | 2.03 | 3.59 | 1.41 | 3.20 | 1.76 | ≤ 6 |
 | errors, checkerboard and inverse, rows 0 and 15 | 0 | 0 | 0 | 0 | 0 | 0 |
-| smallest bitline differential at SAE (mV) | 733 | 710 | 738 | 201 | 735 | ≥ 120 (own row) |
-| largest read bitline swing (V) | 1.01 | 1.02 | 1.04 | 0.48 | 0.88 | ≤ 0.5 (own row, missed) |
-| BL − BLB as WLB crosses 50 % (mV) | 6.7 | 4.5 | 7.2 | 5.7 | 3.1 | ≤ 5 (own row, missed) |
+| smallest bitline differential at SAE (mV) | 863 | 829 | 869 | 227 | 849 | ≥ 120 (own row) |
+| largest read bitline swing (V) | 1.20 | 1.19 | 1.23 | 0.56 | 1.02 | ≤ 0.5 (own row, missed) |
+| BL − BLB as WLB crosses 50 % (mV) | 2.2 | 1.4 | 2.4 | 1.8 | 1.2 | ≤ 5 (own row) |
 
-Read energy at tt is 3.88 pJ per word against the 3 pJ limit (`signoff sim ... energy --corner
-tt` on the extracted core, 2026-12-25 05:08 UTC); it is open. The energy by block family of the
-last recorded breakdown, on an earlier timing with a shorter word-line pulse, is in
-runs/energy_breakdown/2026-12-25-0451.md (`make energy-breakdown`).
+Read energy at tt is 3.92 pJ per word against the 3 pJ limit (same run); it is open. The energy
+by block family of the last recorded breakdown, on an earlier timing with a shorter word-line
+pulse, is in runs/energy_breakdown/2026-12-25-0451.md (`make energy-breakdown`).
+
+Power-up (1 µs ramps, same run) forward-biases no p+ diffusion in a VDD2 n-well by more than
+0.012 V. The largest current pushed into VDD before the clock starts is 7.7 µA (VDD2 first,
+ss_cold) against the 10 µA row, and every word reads back after power-up in both allowed orders.
+Standby leakage at ff_hot is 1.06 nA a bit and active-idle leakage 9.4 nA a bit.
 
 ## 7. Layout
 
