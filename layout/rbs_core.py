@@ -183,8 +183,8 @@ def bit_cell():
     mcon(cell, X_WLB, Y_DB)
     box(cell, MET1, 0, Y_DB - 0.13, W, Y_DB + 0.13)
 
-    # CS: P3 source to the middle track, on under the left tracks as under the right ones so
-    # that BL and BLB see the same CS
+    # CS: P3 source to the middle track; the jumper runs under BL as under BLB, so both see
+    # the same CS
     cut(cell, LICON, X_RIGHT, Y_PC)
     box(cell, LI, X_RIGHT - LICON_HALF, Y_CS - LICON_HALF, X_RIGHT + LICON_HALF, Y_PC + 0.175)
     mcon(cell, X_RIGHT, Y_CS)

@@ -85,9 +85,9 @@ XLPB   LSB   LSA   VDD2  VDD2 sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=
 * VDD2-side default toward "switch off": with VDD absent all input NMOS are off and XLDP, gated
 * by VDD itself, pulls LSB up once VDD2 passes its threshold, so SWG follows VDD2 through the
 * ramp. Gated by VSS at L = 16 it left the shifter undecided up to 1.26 V at ss_cold, and SWG's
-* late jump pushed 248 uA into the absent VDD through the switch's gate capacitance. With VDD up
-* its gate sits 0.1-0.5 V below its source: 0.12 uA at ff_hot while the periphery is on, nothing
-* in power-down (LSB = VDD2). XLDN (gate LSB) then pulls LSA down, so the shifter latches "off".
+* late jump pushed about 230 uA into the absent VDD through the switch's gate capacitance. With
+* VDD up its gate sits 0.1-0.5 V below its source: 0.12 uA at ff_hot while the periphery is on,
+* nothing in power-down (LSB = VDD2). XLDN (gate LSB) then pulls LSA down, so the shifter latches "off".
 XLDP   LSB   VDD   VDD2  VDD2 sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XLDN   LSA   LSB   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * --- switch gate pre-driver (VDD2): PMOS 8 um charges the driver's ~40 fF of gate quickly on

@@ -56,6 +56,7 @@ names the corner. doc/datasheet.md has more, and signoff/pending lists what is n
 |---|---|---|---|
 | Read access time, extracted array | at most 6 ns | 3.59 ns at ss_cold (3.20 at sf_cold, 1.41 at ff_hot) | met |
 | Boosted-read SVNM, 30 samples | at least 180 mV | 512 mV (sf_cold, bit-cell schematic) | met |
+| Boosted over unboosted SVNM, 30 samples (stretch) | at least 1.5 | 0.82 (sf_cold sample 9, bit-cell schematic) | missed (stretch; the N-curve's middle crossing is ill-conditioned there, doc/design-notes.md) |
 | Write time, 20 samples | at most 2 ns | 0.96 ns (worst sample) | met |
 | Wake-up to first correct read | at most 30 ns | 21.3 ns at ss_cold | met |
 | Standby leakage per bit, ff_hot | at most 4 nA | 1.06 nA | met |

@@ -51,14 +51,16 @@ R1 and its block benches.
   over its own storage node (0.060 fF a cell to it against 0.006 fF to the other). A mirrored
   neighbour's BL beside BL added 1.8 mV more. Fix: tracks BL, CSUP, CS, CSUP, BLB with CSUP over
   the storage nodes, a VSS shield between BLB and the next column's BL, columns unmirrored, the
-  CS jumper under both bitlines. The split is 1.9 to 2.6 mV (tt, ff_hot, sf_cold) and dv at SAE
-  rose (733 to 861 mV at tt). A first try that crossed each bitline over the far storage node
+  CS jumper under both bitlines. The split is 1.2 to 2.4 mV at the five corners and dv at SAE
+  rose (733 to 863 mV at tt) in the CI run of 2285875 (extracted core). A first try that crossed each bitline over the far storage node
   met the split (0.7 mV) but loaded the bitline with 22.7 fF of coupling instead of 14.2 and left
   dv at SAE at 115.5 mV at sf_cold, under its 120 mV row. The bitline swing rose with the lighter
-  bitlines (0.56 V at sf_cold). Runs under build/ of a separate clone, not kept.
+  bitlines (0.56 V at sf_cold). The figures before the fix and of the first try come from signoff sim runs on the extracted
+  core in a separate clone, not kept.
 - **Precharge released during the CSUP edge.** rbs_colpre's comment assumes precharge absorbs
   the CSUP edge before it releases; on the drawn core PREB is up by about 1.05 ns after CLK while
-  CSUP is still rising until about 1.35 ns (tt). Open.
+  CSUP is still rising until about 1.35 ns (tt, extracted core, the helper's run before the
+  track change). Open.
 
 ### 1.3 Energy
 
@@ -77,23 +79,25 @@ R1 and its block benches.
 - **Boost driver came up boosting.** With VDD absent, the level shifter's VDD2-side default (an
   L = 16 µm PMOS gated by VSS) lost to the shifter's cross-coupled PMOS on a 100 ns VDD2 ramp,
   so GHI stayed low, CSUP followed VDD2 and 1.7 mA flowed into the absent VDD at ff_hot (block
-  bench of rbs_pwr, rbs_boostdrv and one header pair). Fix: the default PMOS of the boost driver
+  bench of rbs_pwr, rbs_boostdrv and one header pair, schematic, not kept). Fix: the default PMOS of the boost driver
   and of rbs_pwr's shifter are gated by VDD itself, so they are fully on while VDD is absent and
   sit 0.1 to 0.5 V below their source once it is up (0.12 µA at ff_hot, against 0.9 µA for the
   old default).
 - **Switch gate's late catch-up.** Below about 0.9 V of VDD2 at ss_cold nothing in the switch
   gate driver conducts, so SWG stays near 0 V and then catches VDD2 up within tens of ns. The
-  switch's ~1.3 pF of gate capacitance to VDD returns that charge into VDD: 248 µA at 1.26 V of
-  VDD2 with the old default, 10.96 µA with the VDD-gated default (whole macro, VDD2 first,
-  ss_cold, 1 µs ramps), against the row's 10 µA. A 200 µm² MOS capacitor from SWG to VDD2 keeps
-  SWG nearer VDD2 before the driver wakes: 7.72 µA (signoff sim run pu4). Wake-up at ss_cold
-  stays 21.3 ns.
+  switch's ~1.3 pF of gate capacitance to VDD returns that charge into VDD: 230.5 µA at 1.26 V of
+  VDD2 with the old default, 10.96 µA with the VDD-gated default (whole macro on the
+  extracted core, VDD2 first, ss_cold, 1 µs ramps; signoff sim runs pu and pu2), against the
+  row's 10 µA. A 200 µm² MOS capacitor from SWG to VDD2 keeps
+  SWG nearer VDD2 before the driver wakes: 7.72 µA (signoff sim run pu4, extracted core; 7.72 µA
+  again in the CI run of 2285875). Wake-up at ss_cold stays 21.3 ns.
 - **Clock edges counted as back-flow.** The first CLK edge once VDD is up couples 40 µA into VDD
-  through the input gates, and the current figure read it as VDD2 back-flow (43 µA at ff_hot).
+  through the input gates, and the current figure read it as VDD2 back-flow (43 µA at ff_hot, run pu2,
+  extracted core).
   The figure's window now ends where the host starts the clock.
 - **Transistor sequencer in the power-up bench.** With the sequencer's kit-cell netlist in place
   of the d_cosim view, both reads of row 0 after a VDD2-first power-up at ss_cold returned 0000
-  (row 15 read correctly, every word line fired once). The cause is not found; the synthesised
+  (row 15 read correctly, every word line fired once; signoff sim run pu, extracted core). The cause is not found; the synthesised
   netlist lacks the flow's buffers and hold repair. The power-up benches keep the d_cosim view.
 
 ### 1.5 Model sets
