@@ -4,7 +4,6 @@ energy: read energy per word of rinboostsram, both rails, sequencer included
 * ==============================================================================================
 * d_cosim draws no current, so the sequencer's synthesised netlist on kit transistor cells runs
 * beside it on its own rail vseq, fed the same pins, RSTB and PRE; its outputs are left open.
-.param vdd2 = 1.8
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/bench/macro_dut.spice
 .include $ROOT/tests/cases/energy_stim.spice

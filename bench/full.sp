@@ -2,7 +2,6 @@ full: whole rinboostsram, every address written, five overwritten under masks, a
 * ==============================================================================================
 * full.sp  full-address write, masked overwrite and read-back
 * ==============================================================================================
-.param vdd2 = 1.8
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/bench/macro_dut.spice
 .include $ROOT/tests/cases/full_stim.spice

@@ -2,7 +2,6 @@ idle: whole rinboostsram in active idle, clock stopped, PD low
 * ==============================================================================================
 * idle.sp  active-idle leakage with the clock stopped
 * ==============================================================================================
-.param vdd2 = 1.8
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/bench/macro_dut_gates.spice
 .include $ROOT/tests/cases/idle_stim.spice

@@ -2,7 +2,6 @@ leakage: whole rinboostsram in power-down, standby current from VDD and VDD2
 * ==============================================================================================
 * leakage.sp  standby current in power-down equilibrium
 * ==============================================================================================
-.param vdd2 = 1.8
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/bench/macro_dut_gates.spice
 

@@ -4,7 +4,6 @@ macro: whole rinboostsram transient, sequencer in d_cosim, checkerboard on rows 
 * ==============================================================================================
 * Rows 1-14 hold the complement background from the start (.ic in the stimulus). Each read
 * expects the complement of the Q before it, so every bit must move.
-.param vdd2 = 1.8
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/bench/macro_dut.spice
 .include $ROOT/tests/cases/macro_stim.spice

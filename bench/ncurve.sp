@@ -7,7 +7,6 @@ ncurve: rbs_cell N-curves (Grossar), boosted and unboosted read
 * Two instances: xa has node D swept, xb node DB, so each run sees both halves of the cell with
 * independent mismatch. Each instance is swept with CSUP = VDD2 (boosted read) and CSUP = VDD.
 * Data go to nc_{a,b}_{boost,plain}.txt; bench/ncurve_post.py turns them into figures.
-.param vdd2 = 1.8
 VREF  vref 0 {vdd}
 VCS   cs   0 {vdd}
 VWL   wlb  0 0

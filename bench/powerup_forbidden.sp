@@ -2,7 +2,6 @@ powerup_forbidden: whole rinboostsram powered up in the forbidden order, VDD wel
 * ==============================================================================================
 * powerup_forbidden.sp  power-up with VDD before VDD2
 * ==============================================================================================
-.param vdd2 = 1.8
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/bench/powerup_dut.spice
 .include $ROOT/tests/cases/powerup_staggered_stim.spice

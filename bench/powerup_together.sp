@@ -2,7 +2,6 @@ powerup_together: whole rinboostsram powered up with VDD and VDD2 together, then
 * ==============================================================================================
 * powerup_together.sp  power-up with VDD and VDD2 together
 * ==============================================================================================
-.param vdd2 = 1.8
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/bench/powerup_dut.spice
 .include $ROOT/tests/cases/powerup_together_stim.spice

@@ -2,7 +2,6 @@ powerup_vdd2_first: whole rinboostsram powered up with VDD2 leading VDD, then re
 * ==============================================================================================
 * powerup_vdd2_first.sp  power-up with VDD2 before VDD
 * ==============================================================================================
-.param vdd2 = 1.8
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/bench/powerup_dut.spice
 .include $ROOT/tests/cases/powerup_staggered_stim.spice

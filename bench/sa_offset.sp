@@ -2,7 +2,6 @@ sa_offset: sense-amplifier input offset of one mismatch sample, by bisection
 * ==============================================================================================
 * sa_offset.sp  sense-amplifier offset by bisection
 * ==============================================================================================
-.param vdd2 = 1.8
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * --- supplies ---------------------------------------------------------------------------------

@@ -2,7 +2,6 @@ wakeup: whole rinboostsram, power-down with data kept, wake-up at the worst phas
 * ==============================================================================================
 * wakeup.sp  power-down and wake-up, PD late after CLK rise
 * ==============================================================================================
-.param vdd2 = 1.8
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/bench/macro_dut.spice
 .include $ROOT/tests/cases/wakeup_stim.spice

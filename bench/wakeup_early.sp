@@ -2,7 +2,6 @@ wakeup_early: whole rinboostsram, wake-up with PD falling while CLK is high
 * ==============================================================================================
 * wakeup_early.sp  wake-up with PD falling early in CLK high
 * ==============================================================================================
-.param vdd2 = 1.8
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/bench/macro_dut.spice
 .include $ROOT/tests/cases/wakeup_early_stim.spice

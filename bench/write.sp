@@ -4,7 +4,6 @@ write: one column under mismatch, write 0 then 1, run past the close of each acc
 * ==============================================================================================
 * Row 0 holds 1 and is written 0 by the CLK pulse at 3 ns; row 15 holds 0 and is written 1 at
 * 13 ns. The request levels come through 100 ohm and kit buffers.
-.param vdd2 = 1.8
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 vvdd  vdd  0 {vdd}
 vvdd2 vdd2 0 {vdd2}
