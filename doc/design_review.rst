@@ -60,8 +60,10 @@ DR-8   no isolation between VDDP and always-on     isolation gates; rows        
                                                    dr8_rdy_held_low (RDY against a 1 uA
                                                    pull-up through power-down)
 DR-9   wake-up met 30 ns at one phase only         one-flop synchroniser on CLK falling; wakeup     wakeup met; the phase sweep is not built  CI
-                                                   bench with PD at the worst phase; the sweep is
-                                                   not built
+                                                   bench with PD at the worst phase; the Icarus
+                                                   benches release reset on and 1 ps beside both
+                                                   CLK edges (rows seq_bench, seq_reset); the
+                                                   sweep is not built
 DR-10  leakage measured before settling            leakage from the power-down equilibrium; rows    met                                       CI
                                                    dr10_leakage_settled, dr10_vddp_at_wake,
                                                    dr10_vddp_charge_share and the switch current

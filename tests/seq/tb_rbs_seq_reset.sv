@@ -39,18 +39,32 @@ module tb_rbs_seq_reset;
     if (RSTB === 1'b0) #0.01 if (launch_enable !== 1'b0 && RSTB === 1'b0)
       fail("launch enable not 0 in reset");
 
+  // no output bit unknown at any instant once reset has first been asserted
+  bit armed = 0;
+  always @(outs) if (armed) count_unknowns("on an output change");
+
+  // Once RDY is up at a rising edge, that edge takes the request on the pins: the launch gates
+  // see RD or WR, the decoder AR, and a write its data (PRE is high throughout).
+  task automatic check_taken();
+    logic [38:0] want = {A, CE && WE ? {D, BM} : outs[34:3], CE && !WE, CE && WE, 1'b1};
+    if (outs !== want)
+      fail($sformatf("request not taken at the rising edge: %h, pins give %h", outs, want));
+  endtask
+
   // --- power-up reset -------------------------------------------------------------------------
   // clk_in_reset: CLK while RSTB is asserted (0, 1 or x); rel_ns: release time after the last
-  // CLK rising edge (0 on the rising edge, 5 on the falling edge)
+  // CLK rising edge (0 on the rising edge, 5 on the falling edge). A release on a falling edge
+  // may be taken by that edge or the next one; one next to an edge has a single right answer.
   task automatic run_case(logic clk_in_reset, real rel_ns);
     realtime t_rel;
-    int falls = 0;
+    int falls = 0, taken = 0;
     bit on_edge = 0, rdy_seen = 0;
     {CE, WE, A, D, BM} = 'x;
     CLK = 'x; RSTB = 'x; PRE = 'x;
     #5 CLK = clk_in_reset;
     #5 RSTB = 0;
     #1 count_unknowns("in reset");
+    armed = 1;
     PRE = 1;
     CLK = 0;
     repeat (3) begin
@@ -64,9 +78,16 @@ module tb_rbs_seq_reset;
       #(rel_ns) RSTB = 1;
       repeat (12) begin
         #(T/2) CLK = 0;
-        if ($realtime > t_rel) falls++;
-        else if ($realtime == t_rel) on_edge = 1;
+        if ($realtime > t_rel + 0.0005) falls++;
+        else if ($realtime > t_rel - 0.0005) on_edge = 1;
         #(T/2) CLK = 1;
+      end
+      repeat (12) begin
+        @(posedge CLK) #0.1;
+        if (outs[0] === 1'b1) begin
+          check_taken();
+          taken++;
+        end
       end
       begin
         #(T/2 - 1);
@@ -84,6 +105,8 @@ module tb_rbs_seq_reset;
       end
     join
     if (!rdy_seen) fail("RDY never rose");
+    if (taken < 8) fail($sformatf("only %0d requests taken after the release", taken));
+    armed = 0;
   endtask
 
   // --- reset during an access -----------------------------------------------------------------
@@ -108,10 +131,14 @@ module tb_rbs_seq_reset;
     end
   endtask
 
+  // releases after a rising edge: on either edge, 1 ps beside each, and inside each phase
+  real release_ns[8] = '{0.0, 0.001, 2.5, 4.999, 5.0, 5.001, 7.5, 9.999};
+
   initial begin
-    for (int i = 0; i < 3; i++)
-      for (int j = 0; j < 4; j++)
-        run_case(i == 0 ? 1'b0 : i == 1 ? 1'b1 : 1'bx, j * T / 4);
+    foreach (release_ns[j])
+      for (int i = 0; i < 3; i++)
+        run_case(i == 0 ? 1'b0 : i == 1 ? 1'b1 : 1'bx, release_ns[j]);
+    armed = 1;
     for (int w = 0; w < 2; w++)
       for (int k = 0; k < 3; k++)
         access_case(w, 0.2 + k * 1.5);
