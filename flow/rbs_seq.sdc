@@ -18,9 +18,15 @@ set_input_delay -max 2.2 -clock clk $request
 set_input_delay -min 0.5 -clock clk $request
 
 # PRE, the access closed, rises after CLK falling: CLK to ACT falling plus t_close1, at the
-# slow and fast ends of the periphery
-set_input_delay -max 1.6 -clock clk -clock_fall [get_ports PRE]
-set_input_delay -min 0.4 -clock clk -clock_fall [get_ports PRE]
+# slow and fast ends of the periphery. It opens the D and BM latches through their enable, a
+# clock pin, so it is a clock here: its rise, late by that delay, launches DR and BMR through
+# the latches to the output check at the next CLK rising edge. CLK rising shuts the latches
+# before PRE falls, so the fall is put at that edge with no delay.
+create_clock -name pre -period 10.0 -waveform {5.0 10.0} [get_ports PRE]
+set_clock_latency -source -rise -early 0.4 [get_clocks pre]
+set_clock_latency -source -rise -late 1.6 [get_clocks pre]
+set_clock_latency -source -fall 0.0 [get_clocks pre]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_1 [get_ports PRE]
 
 # RSTB is released through the synchroniser; the latches hold their cleared value until RDY
 set_false_path -from [get_ports RSTB]
