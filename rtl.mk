@@ -1,13 +1,14 @@
 # ==============================================================================================
-# rtl.mk  sequencer model and gate netlist builds
+# rtl.mk  sequencer model, gate netlist and Liberty energy
 # ==============================================================================================
-# rbs_seq builds: the Icarus model behind the simulation view, and the gate netlist on the
-# kit's transistor cells for the energy bench (DR-4). Run from the project root.
+# rbs_seq builds: the Icarus model behind the simulation view, the gate netlist on the kit's
+# transistor cells for the energy bench (DR-4), and that netlist's read energy from Liberty.
+# Run from the project root.
 SEQ_OUT  := build/seq
 SEQ_LIB  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 SEQ_KIT  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.PHONY: seq-vvp seq-netlist
+.PHONY: seq-vvp seq-netlist seq-liberty-energy
 
 # netlist/rbs_seq.spice includes rbs_seq_cosim.spice: the d_cosim model, holding the .vvp's
 # absolute path, as d_cosim opens it from the simulator's working folder
@@ -34,3 +35,13 @@ $(SEQ_OUT)/rbs_seq_gates.json: rtl/rbs_seq.sv
 
 $(SEQ_OUT)/rbs_seq_gates.spice: $(SEQ_OUT)/rbs_seq_gates.json scripts/seq_gates_spice.py
 	python3 scripts/seq_gates_spice.py $< $(SEQ_KIT) $@
+
+# --- Liberty estimate of the sequencer's read energy (DR-4), recorded in runs/ -----------------
+# Compared with the energy bench's seq_energy_pj of the CI run named below
+SEQ_ENERGY_PJ  := 0.103
+SEQ_ENERGY_RUN := CI run of commit 2285875
+
+seq-liberty-energy: $(SEQ_OUT)/rbs_seq_gates.json
+	python3 scripts/seq_liberty_energy.py $< $(SEQ_LIB) tests/cases/energy_accesses.csv \
+	  --work $(SEQ_OUT)/liberty_energy --out runs/dr4_liberty_estimate \
+	  --reference-pj $(SEQ_ENERGY_PJ) --reference-run "$(SEQ_ENERGY_RUN)"
