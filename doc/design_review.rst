@@ -42,8 +42,9 @@ DR-3   CS and CSUP edges on floating bitlines      CS idle on reads; tracks BL C
                                                    nodes; rows dr3_bitline_split_at_word_line
                                                    (5 mV) and dr3_dv_at_sae (120 mV)
 DR-4   read energy left out the sequencer          energy bench carries the synthesised sequencer   see the read_energy row                   CI
-                                                   on kit cells; the Liberty comparison is not
-                                                   built (signoff/pending)
+                                                   on kit cells; make seq-liberty-energy compares
+                                                   it with a Liberty estimate
+                                                   (runs/dr4_liberty_estimate/, signoff/pending)
 DR-5   a read that never happened could pass       complement read order, a missing Q edge is an    caught                                    CI
                                                    error; fault tests/faults/dead_sae.patch must
                                                    fail function_tt
