@@ -59,8 +59,8 @@ module tb_rbs_seq;
   // pins of a write moving to another write while the access closes
   always @(D or BM) if (PRE === 1'b0 && RSTB === 1'b1 && CE && WE) closing_moves++;
 
-  // D and BM move 2 ps after CE and WE: a write turning into a read has shut the data latches
-  // before the data moves, as it does in the macro within the pins' hold bound.
+  // D and BM move 2 ps after CE and WE, so that a write turning into a read in the low phase
+  // shuts the data latches before its data moves. Moved together, the enable would race the data.
   task automatic randomise_inputs();
     CE = urand(10) < 7;
     WE = urand(2);
