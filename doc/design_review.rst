@@ -42,8 +42,9 @@ DR-3   CS and CSUP edges on floating bitlines      CS idle on reads; tracks BL C
                                                    nodes; rows dr3_bitline_split_at_word_line
                                                    (5 mV) and dr3_dv_at_sae (120 mV)
 DR-4   read energy left out the sequencer          energy bench carries the synthesised sequencer   see the read_energy row                   CI
-                                                   on kit cells; the Liberty comparison is not
-                                                   built (signoff/pending)
+                                                   on kit cells; make seq-liberty-energy compares
+                                                   it with a Liberty estimate
+                                                   (runs/dr4_liberty_estimate/, signoff/pending)
 DR-5   a read that never happened could pass       complement read order, a missing Q edge is an    caught                                    CI
                                                    error; fault tests/faults/dead_sae.patch must
                                                    fail function_tt
@@ -60,8 +61,10 @@ DR-8   no isolation between VDDP and always-on     isolation gates; rows        
                                                    dr8_rdy_held_low (RDY against a 1 uA
                                                    pull-up through power-down)
 DR-9   wake-up met 30 ns at one phase only         one-flop synchroniser on CLK falling; wakeup     wakeup met; the phase sweep is not built  CI
-                                                   bench with PD at the worst phase; the sweep is
-                                                   not built
+                                                   bench with PD at the worst phase; the Icarus
+                                                   benches release reset on and 1 ps beside both
+                                                   CLK edges (rows seq_bench, seq_reset); the
+                                                   sweep is not built
 DR-10  leakage measured before settling            leakage from the power-down equilibrium; rows    met                                       CI
                                                    dr10_leakage_settled, dr10_vddp_at_wake,
                                                    dr10_vddp_charge_share and the switch current
