@@ -11,7 +11,7 @@ export TMPDIR ?= /tmp
 -include layout.mk
 -include powerup.mk
 
-.PHONY: all build generated check-generated unit signoff pending test sim tables clean
+.PHONY: all build generated check-generated unit signoff pending test sim tables plots clean
 
 all: build
 
@@ -49,6 +49,12 @@ test: build check-generated unit signoff pending
 
 tables:
 	$(PYTHON) scripts/sweep_devices.py
+
+# Datasheet plots from the run folders of a whole signoff run (the CI run by default)
+PLOT_RUN ?= build/signoff/rinboostsram/spec
+
+plots: core-png
+	$(PYTHON) scripts/plots.py $(PLOT_RUN)
 
 clean:
 	rm -rf build spec

@@ -1,5 +1,5 @@
 # ==============================================================================================
-# layout.mk  builds the drawn core's GDS and its picture
+# layout.mk  drawn core's GDS and pictures
 # ==============================================================================================
 PYTHON     ?= python3
 PYTHON_EXE ?= python3
@@ -12,6 +12,7 @@ core-gds: $(CORE_GDS)
 $(CORE_GDS): layout/rbs_core.py
 	$(PYTHON) layout/rbs_core.py $@
 
-# the committed picture: make core-png, then commit doc/rbs_core_layout.png
+# --- committed pictures: the whole core, and its top-left corner with two columns -------------
 core-png: $(CORE_GDS)
 	$(PYTHON_EXE) layout/plot_core.py $(CORE_GDS) doc/rbs_core_layout.png
+	$(PYTHON_EXE) layout/plot_core.py $(CORE_GDS) doc/rbs_core_corner.png -2.4 48.5 10.5 63.64
