@@ -1,34 +1,69 @@
 # rinboostsram datasheet
 
-## 1. Description
+## 1. Design
 
-rinboostsram is a 16-word × 16-bit single-port synchronous SRAM macro on SKY130 (sky130_fd_pr
-nfet_01v8 and pfet_01v8). Its bit cell is the dynamic column-supply 8T cell of "Cell stability
-analysis of conventional 6T dynamic 8T SRAM cell in 45nm technology" (sections 4.1 and 4.2): a
-read raises the cell supply (CSUP) of every column from VDD to VDD2, which widens the cell's read
-margin. A power-down pin gates the periphery and keeps the data.
+rinboostsram is a 16-word × 16-bit single-port synchronous SRAM macro for SKY130, built on
+sky130_fd_pr nfet_01v8 and pfet_01v8. It serves as a scratchpad beside a duty-cycled core, which
+needs fast reads at low VDD and low leakage between bursts.
 
-The core (16 × 16 cells and the 16 column header pairs) is drawn and extracted (C only) into
-every whole-macro bench; the other blocks are transistor schematics, and the sequencer's request
-latches run as SystemVerilog through d_cosim. Each figure below names the run that made it.
+The bit cell is the dynamic column-supply 8T cell of "Cell stability analysis of conventional 6T
+dynamic 8T SRAM cell in 45nm technology" (sections 4.1 and 4.2). The latch N1, N2, P1, P2 runs
+from the column's cell supply CSUP. The access devices N3 and N4 are gated by C1, which the
+inverter P3 and N5 drives from the active-low word line WLB and the column select CS. A read
+raises CSUP from VDD to VDD2 through the column's PMOS header pair, which widens the cell's read
+margin. One word fills a row, so every read boosts all sixteen columns, and the column selects
+serve as the bit-write mask. Cell and header n-wells are tied to VDD2.
 
-## 2. Operating range
+The macro contains the blocks below. Each is a hand-written SPICE subcircuit in netlist/, except
+rbs_core, which scripts/gen_core.py writes, and the sequencer's request latches, which are
+SystemVerilog (rtl/rbs_seq.sv).
+
+| block | function | supply |
+|---|---|---|
+| rbs_cell | 8T bit cell | CSUP, n-well VDD2 |
+| rbs_hdr | header pair of one column, VDD or VDD2 to CSUP | VDD, VDD2 |
+| rbs_core | 16 × 16 rbs_cell and 16 rbs_hdr, drawn | |
+| rbs_rowdec | static 4:16 decoder with active-low word-line drivers | VDDP, drivers on VDD |
+| rbs_colpre | bitline precharge and equaliser of one column | VDDP |
+| rbs_csdrv | column-select driver, idles high, low for a masked column of a write | VDDP |
+| rbs_wdrv | write driver of one column | VDDP |
+| rbs_sa | latch sense amplifier with its Q latch | VDDP, Q latch on VDD |
+| rbs_timer | launch gates and edge order of one access | VDDP |
+| rbs_boostdrv | level shifter and break-before-make drivers of the header gates | VDD2 |
+| rbs_pwr | power-down control and the periphery switch VDD to VDDP | VDD, VDD2 |
+| rbs_seq | request latches and reset synchroniser (SystemVerilog) | VDDP |
+
+The core is drawn with gdstk (layout/rbs_core.py) and extracted by Magic (capacitance only) into
+every whole-macro bench. The other blocks are simulated as transistor schematics. The
+whole-macro benches run the request latches as their Icarus model through d_cosim, except the
+benches of a held state (standby and active idle), which run the latches' synthesised netlist on
+kit cells. Section 11 lists the runs behind every figure.
+
+## 2. Operating conditions
 
 The macro is specified over the following range.
 
 | parameter | min | typ | max |
 |---|---|---|---|
-| VDD (core, periphery) | 1.4 V | 1.5 V | 1.6 V |
-| VDD2 (boost rail, n-wells) | 1.71 V | 1.8 V | 1.89 V |
+| VDD (core and periphery) | 1.4 V | 1.5 V | 1.6 V |
+| VDD2 (boost rail and n-wells) | 1.71 V | 1.8 V | 1.89 V |
 | temperature | −40 °C | 27 °C | 85 °C |
 | CLK period | 10 ns | | |
 
 VDD2 must rise with or before VDD and never sit more than 0.3 V below it, with PD high, RST_N
-low and CLK low until both rails are up. The power-up rows are measured with 1 µs ramps; while
-VDD is absent the periphery switch's gate (about 1.3 pF to VDD) follows VDD2, so a faster VDD2
-ramp pushes proportionally more transient current into VDD. VDD ahead of VDD2 is forbidden: it
-forward-biases the p+ diffusions on VDD in the VDD2 n-wells (recorded by `make
-powerup-forbidden`, runs/dr6_forbidden_order/).
+low and CLK low until both rails are up. VDD ahead of VDD2 is forbidden, because it
+forward-biases the p+ diffusions on VDD inside the VDD2 n-wells (section 4.5).
+
+Every figure is simulated at the corners below. R and C name the kit's resistor and capacitor
+corner.
+
+| corner | process | VDD | VDD2 | temperature | R and C | used for |
+|---|---|---|---|---|---|---|
+| tt | tt | 1.5 V | 1.8 V | 27 °C | typical | typical figures, read energy |
+| ss_cold | ss | 1.4 V | 1.71 V | −40 °C | high | access, write and wake-up headroom |
+| ff_hot | ff | 1.6 V | 1.89 V | 85 °C | low | leakage |
+| sf_cold | sf | 1.4 V | 1.71 V | −40 °C | typical | slow access NMOS against fast latch PMOS |
+| fs_hot | fs | 1.6 V | 1.71 V | 85 °C | typical | least boost (VDD high, VDD2 low) |
 
 ## 3. Pins
 
@@ -36,91 +71,364 @@ The pins are listed below.
 
 | pin | dir | function |
 |---|---|---|
-| VDD, VDD2, VSS | supply | core and periphery; boost rail and n-wells; ground |
-| CLK | in | a rising edge with RDY high and CE high launches an access in the high phase; the low phase closes it and restores |
+| VDD, VDD2, VSS | supply | core and periphery, boost rail and n-wells, ground |
+| CLK | in | a rising edge with RDY and CE high launches an access, which stays open while CLK is high and is closed by the low phase |
 | RST_N | in | asynchronous reset of the sequencer, active low |
-| PD | in | power-down request; taken in a low phase of CLK once precharge is back on |
-| CE, WE | in | access enable; 1 = write |
+| PD | in | power-down request, taken in a low phase of CLK once precharge is back on |
+| CE | in | access enable |
+| WE | in | 1 for a write, 0 for a read |
 | A[3:0] | in | word address |
-| D[15:0], BM[15:0] | in | write data; bit-write mask (1 = write this bit) |
+| D[15:0] | in | write data |
+| BM[15:0] | in | bit-write mask, 1 writes the bit |
 | Q[15:0] | out | read data, held from one read to the next and through power-down |
-| RDY | out | 1 when an access at the next rising edge is taken; driven 0 in reset and power-down |
+| RDY | out | 1 when an access at the next rising edge is taken, driven 0 in reset and power-down |
 
-## 4. Timing
+## 4. Operation
 
-A read or write is launched by CLK rising: ACT and BOOST are transistor gates on the CLK pin's
-own buffer, enabled by RD and WR from the request latches, which shut while CLK is high. The
-pins must therefore be steady around that edge, as the following table gives. The pin limits
-come from the sequencer's flow (flow/run.sh: slow corner ss_n40C_1v40 and fast corner
-ff_n40C_1v65, 5 % derate, setup slack 0.000 ns and hold slack 0.517 ns); the access times from
-the macro bench on the extracted core (`signoff sim signoff/rinboostsram.toml macro`, runs of
-2026-12-25 04:52 to 05:22 UTC).
+### 4.1 Read
 
-| parameter | ss_cold | ff_hot | note |
+The request latches (rbs_seq) are transparent while CLK is low and close at its rising edge. The
+launch gates ACT and BOOST sit on the CLK pin's own buffer in rbs_timer, so no flip-flop or
+clock tree lies between the pin and the word line. A read raises BOOST with ACT. The boost driver
+then lifts GLO to VDD2 and pulls GHI low, and every CSUP rises to VDD2. Precharge stays on
+through the start of the CSUP edge. The timer then releases precharge, opens the word line
+(WLB falls, C1 rises), shuts it again from a tap of the sense-enable chain and fires SAE, which
+isolates the bitlines from the sense amplifiers and latches Q. The falling edge of CLK closes the
+access. CSUP returns to VDD, the word line is held shut and precharge comes back on.
+
+The table gives the edges of one read, measured from the CLK pin's rise at 50 % on the macro
+bench's read of row 0 (extracted core, CI run of 2285875). Edges are at half of VDD except CSUP,
+which is at 90 % of its swing to VDD2.
+
+| edge | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| CE, WE, A, D, BM valid after CLK↑ (latest) | 2.2 ns | 2.2 ns | setup to the next CLK↑: 7.8 ns at a 10 ns period |
-| CE, WE, A, D, BM hold after CLK↑ | 0.5 ns | 0.5 ns | the macro bench changes the pins there |
-| CLK low, minimum | 5.0 ns | 5.0 ns | RD and WR reach the launch gates 0.1 ns before CLK↑ at the slow corner |
-| CLK high, minimum | 5.0 ns | 5.0 ns | the benches' value; shorter is not characterised |
-| CLK↑ to Q (read access) | 3.68 ns | 1.42 ns | 5.34 ns at sf_cold, the worst corner |
+| precharge released (PREB rises) | 0.71 ns | 1.26 ns | 0.49 ns |
+| word line opens (WLB0 falls) | 1.12 ns | 1.92 ns | 0.81 ns |
+| CSUP0 at 90 % of its boost | 1.18 ns | 1.56 ns | 0.96 ns |
+| C1 of row 0 rises | 1.31 ns | 2.29 ns | 0.93 ns |
+| SAE rises | 1.63 ns | 2.87 ns | 1.14 ns |
+| word line shut (WLB0 rises) | 1.67 ns | 2.89 ns | 1.19 ns |
+| C1 of row 0 falls | 1.75 ns | 3.05 ns | 1.24 ns |
+| Q0 rises | 2.01 ns | 3.57 ns | 1.40 ns |
+| lowest BLB0 of the read | 0.33 V | 0.24 V | 0.41 V |
 
-D and BM reach the write drivers through latches that wait for PRE (the last access closed), up
-to 1 ns after CLK↑, inside t_bw. PD must be high at least 1 ns before the CLK↑ that ends the low
-phase in which power-down is to be taken (rbs_pwr, from the first cut's runs).
+Note that C1 falls 0.1 to 0.2 ns after SAE rises, and that the bitline swings by more than 1 V,
+which misses the project's 0.5 V row (section 5.2). The word-line pulse is a count of gate
+delays, while the bitline slope follows the cell current.
 
-## 5. Power-down
+![Read waveforms](read.png)
 
-PD is the low-leakage state between bursts. PD rising is taken in a low phase of CLK once
-precharge is back on: PDA clamps every word line high and every column select low, forces the
-headers to no-boost, isolates Q and RDY, and then opens the periphery switch. PD falling closes
-the switch; after t_rst (VDDP and bitlines settled) RDY rises on a CLK falling edge, and the next
-rising edge takes an access. With PD low and the clock stopped the macro leaks about ten times
-more, because every column select idles high and P3 of every cell holds VDD across it.
+Read of row 0, column 0, at tt on the extracted core (macro bench, CI run of 2285875, run folder
+spec/macro/tt), plotted by `make plots` (scripts/plots.py).
 
-## 6. Characteristics
+### 4.2 Write
 
-The figures of every row of the specification at each corner are printed by `signoff run`
-(spec/table.md of that run); README.md names the run of the last landing. The macro bench's
-figures on the extracted core are these (`.ci/run` on commit 2285875, 2026-12-25 from 12:40 UTC).
+A write raises ACT without BOOST, so CSUP stays at VDD. CSEN lowers CS of every masked column
+(BM = 0), whose cells then keep C1 at 0 while the word line is open. WDEN rises once precharge is
+off, and each unmasked column's write driver pulls BL (D = 0) or BLB (D = 1) to VSS. D and BM
+reach the write drivers through latches that open once the previous access has closed, and may
+settle up to 1 ns after CLK rises, inside the time between launch and precharge release. At the
+close, CSEN, WDEN and SAE fall and masked column selects rise only after the word line is shut.
 
-| figure | tt | ss_cold | ff_hot | sf_cold | fs_hot | limit |
+### 4.3 Pin timing
+
+The pin timing at the slow and fast corners is given below. The request and clock limits come
+from the sequencer's flow at its own Liberty corners (ss_n40C_1v40 and ff_n40C_1v65, 5 % derate),
+which times the request latches from the pins (setup slack 0.000 ns, hold slack 0.517 ns). The
+macro bench changes the request pins at their hold bound at every corner and counts no change
+under an open word line. The other figures are from the CI run of 2285875.
+
+| parameter | ss_cold | ff_hot | source |
+|---|---|---|---|
+| CLK period, minimum | 10 ns | 10 ns | the benches' value, shorter is not characterised |
+| CLK high, minimum | 5.0 ns | 5.0 ns | the benches' value, shorter is not characterised |
+| CLK low, minimum | 5.0 ns | 5.0 ns | flow, RD and WR reach the launch gates 0.1 ns before CLK rises |
+| CE, WE, A, D, BM setup to CLK rising | 7.8 ns | 7.8 ns | flow, pins settled 2.2 ns after the previous rising edge |
+| CE, WE, A, D, BM hold after CLK rising | 0.5 ns | 0.5 ns | flow and macro bench |
+| CLK rising to the last Q edge (read access) | 3.59 ns | 1.41 ns | macro bench, extracted core |
+| write time, word line at 50 % to the flipped node at 90 % | 0.69 ns | 0.24 ns | write bench, schematic column, no mismatch |
+| PD high before the CLK rise that ends the low phase of power-down | 1 ns | 1 ns | the first cut's runs of rbs_pwr, held by no current run |
+| PD falling to the first correct read (wake-up) | 21.3 ns | 19.2 ns | wakeup bench, extracted core |
+
+### 4.4 Power-down and wake-up
+
+Power-down is the low-leakage state between bursts. PD rising is taken in a low phase of CLK once
+precharge is back on. PDA then clamps every word line shut and every column select low, forces
+the headers to no-boost (CSUP at VDD), isolates Q and RDY, and only then opens the periphery
+switch. PD falling closes the switch. After t_rst, which covers the recharge of VDDP and the
+bitlines with precharge on, PDA falls and the reset is released through a synchroniser that
+raises RDY on a falling CLK edge. The next rising edge takes an access. The wakeup bench lets PD
+fall 2.1 ns after a rising edge, the worst phase, and a second bench lets it fall 0.5 ns after
+one, so that PDA falls inside a high phase at ff_hot.
+
+With PD low and the clock stopped the macro leaks about nine times more than in power-down
+(section 7), because every column select idles high and P3 of every cell then holds VDD across
+it.
+
+### 4.5 Power-up
+
+The power-up benches ramp the rails over 1 µs with PD high, RST_N low and CLK low, in both
+allowed orders (VDD2 first, and both together), then write and read the checkerboard. While VDD
+is absent the periphery switch's gate (about 1.3 pF to VDD) follows VDD2, so a faster VDD2 ramp
+pushes proportionally more transient current into VDD. The forbidden order, with VDD ramped over
+10 to 1010 ns and VDD2 only over 1050 to 2050 ns, was run once by `make powerup-forbidden` on the
+circuits of commit 4967109 (runs/dr6_forbidden_order/). It forward-biased the p+ diffusions by
+the whole of VDD and drove 11.1 mA (ss_cold) and 21.1 mA (ff_hot) from VDD into the VDD2 rail,
+although every word read back correctly once both rails were up.
+
+## 5. Characteristics
+
+Every figure of this section comes from the CI run of 2285875 (section 11). "Extracted core"
+means the whole macro with the drawn core extracted (C only) and the other blocks as schematics.
+"Typical" is the tt figure without mismatch, and "worst" is over every corner, and over every
+mismatch sample where the row has them.
+
+### 5.1 Rows of the specification
+
+The rows of the specification (signoff/rinboostsram.limits.toml) are given below.
+
+| row | limit | typical | worst | where | from | bench |
 |---|---|---|---|---|---|---|
-| read access, CLK↑ to the last Q edge (ns) | 2.03 | 3.59 | 1.41 | 3.20 | 1.76 | ≤ 6 |
-| errors, checkerboard and inverse, rows 0 and 15 | 0 | 0 | 0 | 0 | 0 | 0 |
-| smallest bitline differential at SAE (mV) | 863 | 829 | 869 | 227 | 849 | ≥ 120 (own row) |
-| largest read bitline swing (V) | 1.20 | 1.19 | 1.23 | 0.56 | 1.02 | ≤ 0.5 (own row, missed) |
-| BL − BLB as WLB crosses 50 % (mV) | 2.2 | 1.4 | 2.4 | 1.8 | 1.2 | ≤ 5 (own row) |
+| read access time, CLK rising to latched data | ≤ 6 ns | 2.03 ns | 3.59 ns | ss_cold | extracted core | macro |
+| read access time, stretch | ≤ 4 ns | 2.03 ns | 3.59 ns | ss_cold | extracted core | macro |
+| boosted-read SVNM, minimum over 30 samples | ≥ 180 mV | 684 mV | 512 mV | sf_cold, sample 23 | bit-cell schematic | ncurve |
+| boosted over unboosted SVNM, 30 samples, stretch | ≥ 1.5 | 1.21 | 0.82 (missed) | sf_cold, sample 9 | bit-cell schematic | ncurve |
+| write time after word-line assertion, 20 samples | ≤ 2 ns | 0.36 ns | 0.96 ns | sf_cold, sample 17 | column schematic | write |
+| standby leakage per bit, VDD and VDD2 | ≤ 4 nA | not run | 1.06 nA | ff_hot, the only corner | extracted core | leakage |
+| wake-up to first correct read | ≤ 30 ns | 19.8 ns | 21.3 ns | ss_cold | extracted core | wakeup |
+| read energy per word, VDD and VDD2 | ≤ 3 pJ | 3.92 pJ (missed) | 3.92 pJ | tt, the only corner | extracted core | energy |
+| model's bitline differential at SAE against the extracted core | ≤ 15 % | not built | not built | | model | model |
+| checkerboard errors, rows 0 and 15, at tt | 0 | 0 | 0 | tt | extracted core | macro |
+| checkerboard errors, rows 0 and 15, every corner | 0 | 0 | 0 | every corner | extracted core | macro |
+| sequencer bench failures against its reference | 0 | 0 | 0 | Icarus | logic | seqbench |
+| sequencer outputs unknown after reset | 0 | 0 | 0 | Icarus | logic | seqbench |
+| sequencer setup slack, 5 % derate | ≥ 0 ns | | 0.000 ns | slow and fast Liberty | routed netlist | flow |
+| sequencer hold slack, 5 % derate | ≥ 0 ns | | 0.517 ns | slow and fast Liberty | routed netlist | flow |
+| sequencer routing violations | 0 | | 0 | | routed netlist | flow |
+| core area, reported | none | | 5134 µm² | bounding box | drawn layout | |
 
-Read energy at tt is 3.92 pJ per word against the 3 pJ limit (same run); it is open. The energy
-by block family of the last recorded breakdown, on an earlier timing with a shorter word-line
-pulse, is in runs/energy_breakdown/2026-12-25-0451.md (`make energy-breakdown`).
+Read energy misses its limit. Three recorded attempts (runs/read_energy/) brought it from
+6.02 pJ to 3.92 pJ, and signoff/pending holds it as open. The model and its bench are not built,
+so the model's row is not measured (section 9). The boosted-over-unboosted stretch misses at
+nominal too, at every corner but sf_cold (section 8).
 
-Power-up (1 µs ramps, same run) forward-biases no p+ diffusion in a VDD2 n-well by more than
-0.012 V. The largest current pushed into VDD before the clock starts is 7.7 µA (VDD2 first,
-ss_cold) against the 10 µA row, and every word reads back after power-up in both allowed orders.
-Standby leakage at ff_hot is 1.06 nA a bit and active-idle leakage 9.4 nA a bit.
+### 5.2 Rows of the project
 
-## 7. Layout
+The project's own rows (signoff/rinboostsram.toml) are given below. The rows of the N-curves are
+in section 8 and those of leakage in section 7.
 
-![rbs_core layout](rbs_core_layout.png)
+| row | limit | typical | worst | where | from | bench |
+|---|---|---|---|---|---|---|
+| accesses without exactly one word-line pulse | 0 | 0 | 0 | every corner | extracted core | macro |
+| reads without exactly one SAE pulse, writes with any | 0 | 0 | 0 | every corner | extracted core | macro |
+| precharge on while any recorded C1 > 0.3 V | 0 ns | 0 ns | 0 ns | every corner | extracted core | macro |
+| WDEN high while precharge is on | 0 ns | 0 ns | 0 ns | every corner | extracted core | macro |
+| \|BL − BLB\| as the selected WLB crosses 50 % | ≤ 5 mV | 2.18 mV | 2.41 mV | ff_hot | extracted core | macro |
+| smallest \|BL − BLB\| at SAE over every bit read | ≥ 120 mV | 863 mV | 227 mV | sf_cold | extracted core | macro |
+| largest bitline swing of a read | ≤ 0.5 V | 1.20 V (missed) | 1.23 V (missed) | ff_hot | extracted core | macro |
+| request changes while a word line is open | 0 | 0 | 0 | every corner | extracted core | macro |
+| sense-amplifier offset, sigma of 30 samples | ≤ 15 mV | 12.07 mV | 12.13 mV | fs_hot | schematic | sa_offset |
+| written cells not holding the new value after the close | 0 | 0 | 0 | every corner | column schematic | write |
+| every address written, five under masks, all read back, errors | 0 | 0 | 0 | tt only | extracted core | full |
+| accesses that open a word line other than the addressed one | 0 | 0 | 0 | tt only | extracted core | full |
+| highest C1 of rows 0 and 15 in power-down | ≤ 0.1 V | 0.0001 V | 0.0002 V | ss_cold | extracted core | wakeup |
+| words wrong or missing around power-down and wake-up | 0 | 0 | 0 | every corner | extracted core | wakeup |
+| VDDP as PD falls | ≤ 0.1 V | −0.004 V | −0.003 V | ff_hot | extracted core | wakeup |
+| mean VDD current from PD falling to PDA falling | ≤ 2000 µA | 886 µA | 1362 µA | ff_hot | extracted core | wakeup |
+| highest RDY in power-down against a 1 µA pull-up | ≤ 0.1 V | 0.003 V | 0.005 V | ff_hot | extracted core | wakeup |
+| words wrong or missing, PD falling while CLK is high | 0 | | 0 | ss_cold and ff_hot | extracted core | wakeup_early |
+| sequencer's share of the read energy, measured only | none | 0.10 pJ | 0.10 pJ | tt only | kit transistor cells | energy |
+| p+ to n-well forward bias, VDD2 first | ≤ 0.3 V | | 0.012 V | ff_hot | extracted core | powerup_vdd2_first |
+| peak current into VDD with PD high, VDD2 first | ≤ 10 µA | | 7.72 µA | ss_cold | extracted core | powerup_vdd2_first |
+| checkerboard errors after power-up, VDD2 first | 0 | | 0 | ss_cold and ff_hot | extracted core | powerup_vdd2_first |
+| p+ to n-well forward bias, rails together | ≤ 0.3 V | | 0.012 V | ff_hot | extracted core | powerup_together |
+| peak current into VDD with PD high, rails together | ≤ 10 µA | | 5.38 µA | ss_cold | extracted core | powerup_together |
+| checkerboard errors after power-up, rails together | 0 | | 0 | ss_cold and ff_hot | extracted core | powerup_together |
 
-The core measures 5134 µm² (column pitch 4.72 µm, row pitch 3.69 µm, header row 4.6 µm). Rows
-mirror in y and columns repeat unmirrored. Each column carries the met2 tracks BL, CSUP, CS,
-CSUP and BLB, with the CSUP tracks over the storage nodes and a VSS shield track between BLB and
-the next column's BL, so that BL and BLB face the same aggressors. The header row sits at the top
-with GLO and GHI. The drawn core is
-clean in Magic and KLayout DRC and matches in netgen (`signoff run signoff/core.toml`). Picture
-made by `make core-png` (layout/plot_core.py) from the built GDS.
+The power-up rows and the wake-up row with PD falling in the high phase are run at ss_cold and
+ff_hot only, so they have no typical figure. The bitline swing misses at every corner except
+sf_cold (0.56 V) and stands open in signoff/pending, with three recorded attempts in
+runs/bitline_swing/.
 
-## 8. Curves
+The figures of the macro, wakeup and sa_offset benches at each corner are these.
+
+| figure | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|
+| read access time (ns) | 2.03 | 3.59 | 1.41 | 3.20 | 1.76 |
+| smallest \|BL − BLB\| at SAE (mV) | 863 | 829 | 869 | 227 | 849 |
+| largest read bitline swing (V) | 1.20 | 1.19 | 1.23 | 0.56 | 1.02 |
+| \|BL − BLB\| as WLB crosses 50 % (mV) | 2.18 | 1.44 | 2.41 | 1.82 | 1.20 |
+| wake-up (ns) | 19.8 | 21.3 | 19.2 | 20.9 | 19.5 |
+| sense-amplifier offset sigma (mV) | 12.07 | 11.81 | 12.00 | 11.61 | 12.13 |
+
+## 6. Read energy
+
+A read costs 3.92 pJ from VDD and VDD2 at tt against the 3 pJ limit (energy bench, extracted
+core, CI run of 2285875). The bench writes two words of opposite data and reads them alternately
+six times, so every read moves every Q, bitline pair and sense amplifier, and the energy is taken
+over the reads' whole clock cycles. The sequencer's synthesised netlist on kit cells runs beside
+the d_cosim view on its own rail, because d_cosim draws no current.
+
+The energy by block family is given below (`make energy-breakdown` on the circuits of 2285875,
+runs/energy_breakdown/2026-12-25-1509.md, extracted core). Its families sum to 3.920 pJ, the
+same as the CI run's energy bench. VDDP is the gated periphery supply, counted at VDDP. A
+negative VDD share of the core is CSUP returning from VDD2 to VDD through the headers.
+
+| block family | VDDP (pJ) | VDD (pJ) | VDD2 (pJ) | sequencer rail (pJ) | total (pJ) |
+|---|---:|---:|---:|---:|---:|
+| sense amplifiers (VDDP) and Q latches (VDD) | 0.653 | 0.417 | | | 1.070 |
+| timer | 0.847 | | | | 0.847 |
+| precharge | 0.644 | | | | 0.644 |
+| boost driver | | 0.015 | 0.586 | | 0.602 |
+| row decoder and word-line drivers | 0.145 | 0.113 | | | 0.257 |
+| sequencer (gate netlist, and the view's kit buffers on VDDP) | 0.084 | | | 0.103 | 0.187 |
+| core (CSUP from VDD2, returned to VDD through the headers) | | −0.860 | 1.033 | | 0.173 |
+| column-select drivers | 0.105 | | | | 0.105 |
+| power control (rbs_pwr without the switch) | | 0.027 | 0.000 | | 0.027 |
+| power switch (VDD to VDDP drop) | | 0.008 | | | 0.008 |
+| write drivers | 0.000 | | | | 0.000 |
+| total | | | | | 3.920 |
+
+Precharge restores the bitline that each read swings by about 1.2 V (section 5.2). A
+replica-bitline timer that ends the word line at the needed differential would cut that share,
+and the pending list names it as the remedy.
+
+## 7. Leakage
+
+Leakage was run at ff_hot only, the corner of the standby row (CI run of 2285875, extracted
+core). The standby figure is taken from the power-down equilibrium, with VDDP and the bitlines
+discharged at the start, and the active-idle figure with PD low, the clock stopped after one
+pulse, and every CS and WLB high.
+
+| figure | per bit | macro | limit |
+|---|---|---|---|
+| standby leakage, power-down, VDD and VDD2 | 1.06 nA | 270 nA | ≤ 4 nA a bit |
+| active-idle leakage, PD low, clock stopped | 9.42 nA | 2412 nA | measured only |
+| periphery switch current into VDDP in power-down | | 0.44 nA | measured only |
+
+The checks on the standby figure are these.
+
+| row | limit | value (ff_hot) |
+|---|---|---|
+| change of the standby current from a window to one 10 times later | ≤ 2 % | 0.021 % |
+| share of the standby figure that VDDP's decay supplies (C dV/dt) | ≤ 1 % | 0.35 % |
+| worst distance from a rail of an always-on input fed from VDDP | ≤ 50 mV | 0 mV |
+| change of the active-idle current from a window to one 10 times later | ≤ 2 % | 0.185 % |
+
+The figures depend on the model set (section 11). One rbs_cell holding a 1 at ff_hot draws
+1.017 nA from its cell supply on the combined models that signoff loads and 5.365 nA on the
+kit's ngspice library (`make leakage-models`, runs/leakage_models/2026-12-25.md, schematic cell).
+If only the cells' share changed by that ratio, the standby figure would be about 5.4 nA a bit on
+the ngspice library, over the limit. That is an estimate, not a run.
+
+## 8. Bit-cell stability
 
 ![N-curves of rbs_cell](ncurve.png)
 
-Boosted and unboosted read N-curves of the bit cell at tt, schematic (bench/ncurve.sp), made by
-`scripts/plots.py` from the first cut's run R1; the cell's latch is unchanged since.
+Boosted and unboosted read N-curves of rbs_cell at tt without mismatch (ncurve bench, bit-cell
+schematic, CI run of 2285875, run folder spec/ncurve/tt), plotted by `make plots`. The word line
+is on, both bitlines are held at VDD and the node holding 0 is swept from 0 V past the cell
+supply.
 
-![gm/ID of the kit devices](gmid.png)
+The figures follow the N-curve definitions of "Read stability and write-ability analysis of
+SRAM cells for nanometer technologies" (Grossar et al.). SVNM and SINM are the voltage and the
+peak current between the first two zero crossings, WTV and WTI those between the last two. Each
+figure is the weaker of the cell's two halves. The table gives them at each corner without
+mismatch (bit-cell schematic, CI run of 2285875).
 
-gm/ID of nfet_01v8 and pfet_01v8 at tt (single devices in ngspice), the sizing tables' source:
-`make tables` (scripts/sweep_devices.py), run 2026-12-25 00:22 UTC, which also wrote
-doc/device_tables.csv and doc/fo4_delays.csv.
+| figure | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|
+| SVNM, boosted (mV) | 684 | 677 | 686 | 571 | 732 |
+| SVNM, unboosted (mV) | 566 | 531 | 598 | 381 | 687 |
+| SVNM, boosted over unboosted | 1.21 | 1.27 | 1.15 | 1.50 | 1.07 |
+| SINM, boosted (µA) | 320 | 287 | 340 | 346 | 240 |
+| SINM, unboosted (µA) | 204 | 162 | 229 | 191 | 203 |
+| WTV, boosted (mV) | 1011 | 967 | 1059 | 1044 | 854 |
+| WTV, unboosted (mV) | 806 | 781 | 832 | 148 | 779 |
+| WTI, boosted (µA) | −40.0 | −25.9 | −56.6 | −20.3 | −39.8 |
+| WTI, unboosted (µA) | −14.9 | −5.9 | −27.2 | −2.6 | −29.6 |
+
+Over the 30 mismatch samples of each corner, the boosted SVNM and the ratio range as follows.
+
+| figure | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|
+| boosted SVNM, lowest sample (mV) | 614 | 602 | 630 | 512 | 660 |
+| boosted over unboosted SVNM, lowest sample | 1.12 | 1.12 | 1.10 | 0.82 | 1.06 |
+| boosted over unboosted SVNM, highest sample | 1.31 | 1.38 | 1.25 | 1.74 | 1.08 |
+
+At sf_cold the unboosted curve runs close to zero between about 0.5 V and 0.8 V and crosses it
+up to five times (at 0.12, 0.50, 0.65, 0.81 and 1.40 V on the nominal curve). SVNM and WTV are taken from
+the first crossings, so at sf_cold the unboosted figures (381 mV and 148 mV) measure that
+stretch, and they jump where it stays clear of zero. In sample 9 it does, which gives an
+unboosted SVNM of 742 mV and the lowest ratio, 0.82, against 1.41 to 1.74 for the other 29
+samples of that corner. The ratio rows and SINM, WTV and WTI are measured only and gate
+nothing.
+
+## 9. Bit-error model
+
+This section is not filled in yet, because the model (model/rbs_model.py) and its bench are not
+built. Every figure below is missing.
+
+The model predicts the bitline differential at SAE from the cell's read current, the bitline's
+capacitance and the word-line pulse, and turns it, with the sense amplifier's offset, the
+leakage of the fifteen unselected cells and coupling, into a bit-error probability. The budget
+behind it is a differential at SAE of at least 6 σ of offset plus the leakage and coupling
+terms. Its parameters come from block simulations at each corner, and the specification holds
+its differential within 15 % of the extracted core's at each corner.
+
+The model's differential against the extracted core is to be given in this table.
+
+| corner | ΔV at SAE, model (mV) | ΔV at SAE, extracted core (mV) | error (%) | offset σ (mV) | leakage term (mV) | coupling term (mV) | bit-error probability |
+|---|---|---|---|---|---|---|---|
+| tt | missing | missing | missing | missing | missing | missing | missing |
+| ss_cold | missing | missing | missing | missing | missing | missing | missing |
+| ff_hot | missing | missing | missing | missing | missing | missing | missing |
+| sf_cold | missing | missing | missing | missing | missing | missing | missing |
+| fs_hot | missing | missing | missing | missing | missing | missing | missing |
+
+The plot of bit-error probability against the bitline differential is missing as well.
+
+## 10. Layout
+
+![rbs_core layout](rbs_core_layout.png)
+
+![top-left corner of rbs_core](rbs_core_corner.png)
+
+The drawn core and its top-left corner with the header row, made by `make core-png`
+(layout/plot_core.py) from the GDS of layout/rbs_core.py.
+
+The core measures 79.92 µm × 64.24 µm, 5134 µm² for 256 bits (core_area row, CI run of 2285875),
+with a column pitch of 4.72 µm, a row pitch of 3.69 µm and a header row of 4.6 µm at the top
+with GLO and GHI. Rows mirror in y and columns repeat unmirrored. Each column carries the met2
+tracks BL, CSUP, CS, CSUP and BLB, with the CSUP tracks over the storage nodes and a VSS shield
+between BLB and the next column's BL, so that BL and BLB face the same aggressors. The word
+lines run horizontally. The core is clean in Magic and KLayout DRC and matches its netlist in
+netgen LVS (`signoff run signoff/core.toml`, CI run of 2285875). That configuration's own row
+(core_far_row_dv, bench layout/core_read.sp) reads row 15 through the extracted core and takes
+the smallest bitline differential 0.4 ns after each column's C1 rises. It is 1089 mV at tt,
+430 mV at ss_cold and 1466 mV at ff_hot, against at least 120 mV.
+
+## 11. Simulation set-up and runs
+
+Every transistor figure uses the kit's combined device models (libs.tech/combined, the
+continuous parameter files and the corner files of the process corner) that signoff loads, with
+ngspice 45 and the KLU solver, not the ngspice library's .lib sections. The two model sets agree
+at tt but not at fast and hot (section 7). The sizing tables (`make tables`) use the combined
+models as well. Mismatch samples use a fixed seed. Junction areas and perimeters are given on
+every device. Wire loads of the schematic blocks are estimates, and the core's are Magic's
+extracted capacitances. Note that signoff's own result table (spec/table.md of a run) marks the
+macro's rows "on the schematic" although those benches simulate the extracted core.
+
+The figures come from the runs below.
+
+| run | command | date (UTC) | record |
+|---|---|---|---|
+| CI run of 2285875 | `.ci/run` on a clean clone of commit 2285875 (unit tests, sequencer benches, flow, `signoff run` on signoff/rinboostsram.toml and signoff/core.toml) | 2026-12-25 12:40 to 13:21 | its run folders (build/signoff/), not kept in the project |
+| energy breakdown | `make energy-breakdown` on commit 16c541f, whose circuits are those of 2285875 | 2026-12-25 15:09 | runs/energy_breakdown/2026-12-25-1509.md |
+| model sets | `make leakage-models` | 2026-12-25 03:37 | runs/leakage_models/2026-12-25.md |
+| forbidden power-up | `make powerup-forbidden` on the circuits of commit 4967109 | 2026-12-25 11:40 | runs/dr6_forbidden_order/ |
+| sizing tables | `make tables` | 2026-12-25 00:22 | doc/device_tables.csv, doc/fo4_delays.csv, doc/gmid.png |
+
+The plots of sections 4.1 and 8 are made by `make plots PLOT_RUN=<spec folder of a run>` from
+the CI run's folders, and the layout pictures by `make core-png`. The CI run's whole result
+table is its spec/table.md, and README.md quotes the same run.

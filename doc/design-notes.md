@@ -118,8 +118,8 @@ R1 and its block benches.
 - **Standby bench too slow on the drawn core.** The leakage bench ran past 100 min for 1.1 µs of
   power-down. The d_cosim view makes ngspice force its truncation tolerance to 1 and iterate its
   event-driven nodes at every time point: 32 Newton iterations a point and steps of ~50 ps in a
-  circuit that does not move. Fix: the benches of a held state (leakage, idle) and the power-up
-  benches run the sequencer as its synthesised kit-cell netlist (bench/seq_gates_view.spice);
+  circuit that does not move. Fix: the benches of a held state (leakage, idle) run the
+  sequencer as its synthesised kit-cell netlist (bench/seq_gates_view.spice);
   the leakage bench now takes under 5 min at ff_hot, and the sequencer's leakage is that of the
   real gates on VDDP rather than a shadow copy beside a view whose outputs sat at VDD.
 
