@@ -1,11 +1,14 @@
 * ==============================================================================================
 * rbs_boostdrv.spice  boost driver of the column headers
 * ==============================================================================================
-* BOOST enters only gates in series with a PDAB-gated NMOS, so with PDA high any BOOST level reads
-* as no boost and draws nothing. Standby: GLO = 0, GHI = VDD2. PMOS that are off in standby with
-* a full rail across them are at L >= 0.2.
 .subckt rbs_boostdrv BOOST PDA GLO GHI VDD VDD2 VSS
-* --- isolation (VDD) ---------------------------------------------------------------------------
+
+* PMOS that are off in standby (GLO = 0, GHI = VDD2) with a full rail across them are at
+* L >= 0.2.
+
+* --- isolation (VDD) --------------------------------------------------------------------------
+* BOOST enters only gates in series with a PDAB-gated NMOS, so with PDA high any BOOST level reads
+* as no boost and draws nothing.
 * PDAB: untimed, as PDA leads the periphery switch by ~1 ns
 XPDN   PDAB  PDA   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPDP   PDAB  PDA   VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -14,8 +17,10 @@ XIN1   BIB   BOOST IX    VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as
 XIN2   IX    PDAB  VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XIP1   BIB   BOOST VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XIP2   BIB   PDAB  VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* --- level shifter (VDD2) ------------------------------------------------------------------------
-* LA pull-down stack (BOOST, PDAB): first edge of the boost path, ~0.1 ns to the GLO NAND threshold
+
+* --- level shifter (VDD2) ---------------------------------------------------------------------
+* LA pull-down stack (BOOST, PDAB): first edge of the boost path, ~0.1 ns to the GLO NAND
+* threshold
 XMA1   LA    BOOST MX    VSS  sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMA2   MX    PDAB  VSS   VSS  sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * LB pull-down: overpowers XPB at the return
@@ -30,7 +35,8 @@ XPB    LB    LA    VDD2  VDD2 sky130_fd_pr__pfet_01v8 w=3.0 l=0.2 ad=0.87 as=0.8
 * With VDD up its gate sits 0.1-0.5 V below its source, so it draws current only during a read.
 XDP    LA    VDD   VDD2  VDD2 sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XDN    LB    LA    VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* --- break-before-make drivers (VDD2) ------------------------------------------------------------
+
+* --- break-before-make drivers (VDD2) ---------------------------------------------------------
 * GLO = NAND(LA, GHI): the LA pull-up charges the GLO line (~40 fF) in ~0.15 ns at ss_cold; GLO
 * falls only once GHI is back high. The weak NMOS stack does not fight the pull-up as LA falls.
 XGLP1  GLO   LA    VDD2  VDD2 sky130_fd_pr__pfet_01v8 w=4 l=0.2 ad=1.16 as=1.16 pd=8.58 ps=8.58

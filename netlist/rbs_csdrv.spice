@@ -1,9 +1,9 @@
 * ==============================================================================================
 * rbs_csdrv.spice  column-select driver, idles high
 * ==============================================================================================
-* CS = NOT(PDA + CSEN * NOT BMR). n-wells on VDDP: on VDD the driver PMOS drew 9-20 nA a column
-* from VDD in power-down at ff_hot.
 .subckt rbs_csdrv CSEN BMR PDA CS VDDP VSS
+
+* PMOS n-wells sit on VDDP: on VDD they drew 9-20 nA a column in power-down at ff_hot.
 
 * mask complement
 XPI    bmrb  BMR   VDDP  VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

@@ -1,13 +1,16 @@
 * ==============================================================================================
 * rbs_macro.spice  rinboostsram top level, instances only
 * ==============================================================================================
-* Included by the benches, never listed as a cell. VDDP is the gated periphery supply.
+* Included by the benches and never listed as a signoff cell, since a listed parent would hide
+* the drawn core's layout.
 .subckt rbs_macro VDD VDD2 VSS CLK RST_N PD CE WE A0 A1 A2 A3
 + D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
 + BM0 BM1 BM2 BM3 BM4 BM5 BM6 BM7 BM8 BM9 BM10 BM11 BM12 BM13 BM14 BM15
 + Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 RDY
+
 * power-down control, periphery switch, RDY isolation
 xpwr PD RST_N PREB CLK RDYI PDA RSTB RDY VDDP VDD VDD2 VSS rbs_pwr
+
 * request latches (simulation view: kit buffers around the Icarus model in d_cosim)
 xseq CLK RSTB PRE CE WE A0 A1 A2 A3
 + D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
@@ -16,8 +19,11 @@ xseq CLK RSTB PRE CE WE A0 A1 A2 A3
 + DR0 DR1 DR2 DR3 DR4 DR5 DR6 DR7 DR8 DR9 DR10 DR11 DR12 DR13 DR14 DR15
 + BMR0 BMR1 BMR2 BMR3 BMR4 BMR5 BMR6 BMR7 BMR8 BMR9 BMR10 BMR11 BMR12 BMR13 BMR14 BMR15
 + RD WR RDYI VDDP VSS rbs_seq
+
 * launch gates and edge order
 xtim CLK RD WR ACT BOOST PREB PRE CSEN WDEN WLEN SAE VDDP VSS rbs_timer
+
+* row decoder, boost driver and core
 xdec AR0 AR1 AR2 AR3 WLEN PDA
 + WLB0 WLB1 WLB2 WLB3 WLB4 WLB5 WLB6 WLB7 WLB8 WLB9 WLB10 WLB11 WLB12 WLB13 WLB14 WLB15 VDDP VDD VSS rbs_rowdec
 xbst BOOST PDA GLO GHI VDD VDD2 VSS rbs_boostdrv
@@ -25,6 +31,7 @@ xcore BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
 + BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15
 + WLB0 WLB1 WLB2 WLB3 WLB4 WLB5 WLB6 WLB7 WLB8 WLB9 WLB10 WLB11 WLB12 WLB13 WLB14 WLB15
 + CS0 CS1 CS2 CS3 CS4 CS5 CS6 CS7 CS8 CS9 CS10 CS11 CS12 CS13 CS14 CS15 GLO GHI VDD VDD2 VSS rbs_core
+
 * column periphery
 xpre0 BL0 BLB0 PREB VDDP rbs_colpre
 xcs0 CSEN BMR0 PDA CS0 VDDP VSS rbs_csdrv

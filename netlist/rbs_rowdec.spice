@@ -1,13 +1,11 @@
 * ==============================================================================================
 * rbs_rowdec.spice  static 4:16 row decoder, active-low word lines
 * ==============================================================================================
-* WLEN enters the predecoder NAND3, so a changing address can never pulse a word line while
-* WLEN is low. PDA clamps every row NOR output to VSS with no path from VDDP, whatever level
-* VDDP has decayed to, and the WLB drivers on VDD then hold every word line shut through
-* power-down. No device connects VDD to a VDDP node.
 .subckt rbs_rowdec A0 A1 A2 A3 WLEN PDA WLB0 WLB1 WLB2 WLB3 WLB4 WLB5 WLB6 WLB7 WLB8 WLB9
 + WLB10 WLB11 WLB12 WLB13 WLB14 WLB15 VDDP VDD VSS
-* --- address complements: each drives two predecoder inputs (~5 fF); minimum N, 2x P
+
+* --- address complements ----------------------------------------------------------------------
+* each drives two predecoder inputs (~5 fF); minimum N, 2x P
 XPI0 A0B A0 VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XNI0 A0B A0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPI1 A1B A1 VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -16,7 +14,9 @@ XPI2 A2B A2 VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 
 XNI2 A2B A2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPI3 A3B A3 VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XNI3 A3B A3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* --- predecoder A with WLEN: PABk = NAND3(WLEN, A1 or A1B, A0 or A0B), k = A1A0
+
+* --- predecoder A: PABk = NAND3(WLEN, A1 or A1B, A0 or A0B), k = A1A0 -------------------------
+* WLEN enters here, so a changing address can never pulse a word line while WLEN is low.
 * WLEN on the NMOS next to the output (it arrives last; the lower nodes are already low).
 * NMOS 2.5 each (3-stack) pulls the four row NOR2 inputs it drives (~18 fF) down in ~90 ps at tt;
 * PMOS 1.68: PABk's rise ends the word line at the close, ~0.1 ns into ~18 fF
@@ -48,8 +48,10 @@ XPP03 PAB3 A0 VDDP VDDP sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.487
 XNPW3 PAB3 WLEN pa3 VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 XNP13 pa3 A1 pb3 VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 XNP03 pb3 A0 VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-* --- predecoder B: PBBj = NAND2(A3 or A3B, A2 or A2B), j = A3A2; settled long before WLEN rises,
-* so not timing-critical: 0.84 N (2-stack) and 0.84 P drive the group header and four row NMOS
+
+* --- predecoder B: PBBj = NAND2(A3 or A3B, A2 or A2B), j = A3A2 -------------------------------
+* settled long before WLEN rises, so not timing-critical: 0.84 N (2-stack) and 0.84 P drive the
+* group header and four row NMOS
 * PBB0: A3A2 = 00
 XPQ30 PBB0 A3B VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XPQ20 PBB0 A2B VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -70,7 +72,11 @@ XPQ33 PBB3 A3 VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.243
 XPQ23 PBB3 A2 VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XNQ33 PBB3 A3 pc3 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XNQ23 pc3 A2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* --- row NOR2 pull-up network, shared where only one row conducts:
+
+* --- rows -------------------------------------------------------------------------------------
+* The NOR2 pull-up network is shared where only one row conducts. PDA clamps every row NOR output
+* to VSS with no path from VDDP, whatever level VDDP has decayed to, and the WLB drivers on VDD
+* then hold every word line shut through power-down. No device connects VDD to a VDDP node.
 * PDA header VDDP -> VH, 8.0: carries one row's charging current at a time, off in power-down
 XPH VH PDA VDDP VDDP sky130_fd_pr__pfet_01v8 w=8.0 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * group headers VH -> VGj gated by PBBj (the PBB half of each row's NOR2, shared by the four rows

@@ -1,13 +1,12 @@
 * ==============================================================================================
 * rbs_sa.spice  latch sense amplifier with always-on output latch
 * ==============================================================================================
-* The pass devices cut the bitlines as SAE rises, before the tail conducts much. OUTT and OUTF
-* stay 0 while SAE is low, so a write never reaches Q. Q holds between reads and through
-* power-down.
 .subckt rbs_sa BL BLB SAE PDA Q VDDP VDD VSS
 
-* --- sense latch (VDDP) ----------------------------------------------------------------------
-* pass devices: their junctions and gates load the bitline; 16 kohm into ~6 fF follows it in ~0.1 ns
+* --- sense latch (VDDP) -----------------------------------------------------------------------
+* The pass devices cut the bitlines as SAE rises, before the tail conducts much.
+* pass devices: their junctions and gates load the bitline; 16 kohm into ~6 fF follows it in
+* ~0.1 ns
 XPA    SN    SAE   BL    VDDP sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPB    SNB   SAE   BLB   VDDP sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * NMOS pair sets the offset: sigma(dVt) ~11 mV at 0.45 um2; L = 0.25 keeps gm/C up
@@ -23,6 +22,7 @@ XI1N   SAEB  SAE   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as
 XI1P   SAEB  SAE   VDDP  VDDP sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * --- output gating (VDDP) ---------------------------------------------------------------------
+* OUTT and OUTF stay 0 while SAE is low, so a write never reaches Q.
 * OUTT = NOR(SNB, SAEB), late input next to the output; a minimum NMOS raises the switching point.
 * Small PMOS: SAEB and the latch nodes swing on every read
 XNT1   OUTT  SNB   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -41,7 +41,7 @@ XCF    OUTF  PDA   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as
 XDN    PDAB  PDA   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XDP    PDAB  PDA   VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* --- output latch (VDD, always-on) -------------------------------------------------------------
+* --- output latch (VDD, always-on) ------------------------------------------------------------
 * Always-on PMOS are at L >= 0.2: pfet_01v8 off current at ff_hot is 23 nA/um at L = 0.15 and
 * 0.03 nA/um at L = 0.2.
 * SETB = NAND(OUTT, PDAB) into the Q pull-up

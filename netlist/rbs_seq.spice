@@ -1,17 +1,18 @@
 * ==============================================================================================
 * rbs_seq.spice  sequencer simulation view through d_cosim
 * ==============================================================================================
-* Pins pass kit input buffers and adc bridges into the Icarus model; each output is delayed by its
-* seq_max_* bound, which flow/rbs_seq.sdc also holds the routed block to, and leaves through a
-* dac bridge and a kit output buffer on VDDP. The deck provides the kit's standard-cell SPICE
-* and a global .param vdd. `make seq-vvp` builds the model and its d_cosim card.
+* The deck must provide the kit's standard-cell SPICE and a global .param vdd, and `make seq-vvp`
+* must have built the model and its d_cosim card.
 .subckt rbs_seq CLK RSTB PRE CE WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14
 + D15 BM0 BM1 BM2 BM3 BM4 BM5 BM6 BM7 BM8 BM9 BM10 BM11 BM12 BM13 BM14 BM15 AR0 AR1 AR2 AR3 DR0
 + DR1 DR2 DR3 DR4 DR5 DR6 DR7 DR8 DR9 DR10 DR11 DR12 DR13 DR14 DR15 BMR0 BMR1 BMR2 BMR3 BMR4
 + BMR5 BMR6 BMR7 BMR8 BMR9 BMR10 BMR11 BMR12 BMR13 BMR14 BMR15 RD WR RDYI VDDP VSS
+
 * clock-to-output bounds (seq_max_*, seq_min_*) and the d_cosim model rbs_seq_cosim
 .include ../rtl/rbs_seq_delays.spice
 .include ../build/seq/rbs_seq_cosim.spice
+
+* bridges and delay models
 * Logic thresholds at half the supply; the bridges add 1 ps, the dac's 20 ps edges drive the
 * output buffers, whose own delay comes on top of seq_max_* (a pessimistic view).
 .model rbs_seq_adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12
@@ -23,6 +24,7 @@
 .model rbs_seq_dly_rd d_buffer rise_delay={seq_max_rd} fall_delay={seq_max_rd} input_load=1e-15
 .model rbs_seq_dly_wr d_buffer rise_delay={seq_max_wr} fall_delay={seq_max_wr} input_load=1e-15
 .model rbs_seq_dly_rdy d_buffer rise_delay={seq_max_rdy} fall_delay={seq_max_rdy} input_load=1e-15
+
 * input buffers (A VGND VNB VPB VPWR X)
 xib_CLK CLK VSS VSS VDDP VDDP b_CLK sky130_fd_sc_hd__buf_1
 xib_RSTB RSTB VSS VSS VDDP VDDP b_RSTB sky130_fd_sc_hd__buf_1
@@ -65,6 +67,7 @@ xib_BM12 BM12 VSS VSS VDDP VDDP b_BM12 sky130_fd_sc_hd__buf_1
 xib_BM13 BM13 VSS VSS VDDP VDDP b_BM13 sky130_fd_sc_hd__buf_1
 xib_BM14 BM14 VSS VSS VDDP VDDP b_BM14 sky130_fd_sc_hd__buf_1
 xib_BM15 BM15 VSS VSS VDDP VDDP b_BM15 sky130_fd_sc_hd__buf_1
+
 * Power-on of the model: every register of the RTL has an asynchronous reset, which in silicon
 * holds it cleared for as long as RSTB is low. Icarus acts on the edge only, and RSTB is already
 * low when the simulation starts, so the view gives the model's RSTB one high pulse (0.1 ns)
@@ -75,6 +78,7 @@ aporb [ por ] [ d_por ] rbs_seq_por
 .model rbs_seq_por adc_bridge in_low=0.5 in_high=0.5 rise_delay=1e-12 fall_delay=1e-12
 aporor [ d_RSTB_pin d_por ] d_RSTB rbs_seq_or
 .model rbs_seq_or d_or rise_delay=1e-12 fall_delay=1e-12 input_load=1e-15
+
 * to logic, in the module's port order, buses most significant bit first
 aadc [ b_CLK b_RSTB b_PRE b_CE b_WE b_A3 b_A2 b_A1 b_A0 b_D15 b_D14 b_D13 b_D12 b_D11 b_D10 b_D9
 + b_D8 b_D7 b_D6 b_D5 b_D4 b_D3 b_D2 b_D1 b_D0 b_BM15 b_BM14 b_BM13 b_BM12 b_BM11 b_BM10
@@ -88,7 +92,9 @@ acosim [ d_CLK d_RSTB d_PRE d_CE d_WE d_A3 d_A2 d_A1 d_A0 d_D15 d_D14 d_D13 d_D1
 + q_DR15 q_DR14 q_DR13 q_DR12 q_DR11 q_DR10 q_DR9 q_DR8 q_DR7 q_DR6 q_DR5 q_DR4 q_DR3 q_DR2
 + q_DR1 q_DR0 q_BMR15 q_BMR14 q_BMR13 q_BMR12 q_BMR11 q_BMR10 q_BMR9 q_BMR8 q_BMR7 q_BMR6
 + q_BMR5 q_BMR4 q_BMR3 q_BMR2 q_BMR1 q_BMR0 q_RD q_WR q_RDYI ] rbs_seq_cosim
-* clock-to-output delays
+
+* clock-to-output delays: every change waits its seq_max_* bound, which the flow's SDC holds
+* the routed block to
 adly_AR3 q_AR3 qd_AR3 rbs_seq_dly_ar
 adly_AR2 q_AR2 qd_AR2 rbs_seq_dly_ar
 adly_AR1 q_AR1 qd_AR1 rbs_seq_dly_ar
@@ -135,6 +141,7 @@ adac [ qd_AR3 qd_AR2 qd_AR1 qd_AR0 qd_DR15 qd_DR14 qd_DR13 qd_DR12 qd_DR11 qd_DR
 + o_DR14 o_DR13 o_DR12 o_DR11 o_DR10 o_DR9 o_DR8 o_DR7 o_DR6 o_DR5 o_DR4 o_DR3 o_DR2 o_DR1
 + o_DR0 o_BMR15 o_BMR14 o_BMR13 o_BMR12 o_BMR11 o_BMR10 o_BMR9 o_BMR8 o_BMR7 o_BMR6 o_BMR5
 + o_BMR4 o_BMR3 o_BMR2 o_BMR1 o_BMR0 o_RD o_WR o_RDYI ] rbs_seq_dac
+
 * output buffers
 xob_AR0 o_AR0 VSS VSS VDDP VDDP AR0 sky130_fd_sc_hd__buf_2
 xob_AR1 o_AR1 VSS VSS VDDP VDDP AR1 sky130_fd_sc_hd__buf_2

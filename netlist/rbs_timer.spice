@@ -3,7 +3,7 @@
 * ==============================================================================================
 .subckt rbs_timer CLK RD WR ACT BOOST PREB PRE CSEN WDEN WLEN SAE VDDP VSS
 
-* --- launch --------------------------------------------------------------------------------------
+* --- launch -----------------------------------------------------------------------------------
 * CLK pin buffer: the only stage between the pin and the launch gates
 XPK1   ckb   CLK   VDDP  VDDP sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XNK1   ckb   CLK   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
@@ -24,7 +24,7 @@ XPB2   BOOST ckb   bom   VDDP sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0
 XNB1   BOOST ckb   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 XNB2   BOOST nrd   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 
-* --- delay chain c1..c14 on ACT -------------------------------------------------------------
+* --- delay chain c1..c14 on ACT ---------------------------------------------------------------
 * c2 and c4 at P:N = 1: t_bw stretches where PMOS are weak, as do the CS and CSUP edges it covers
 XPC1   c1    ACT   VDDP  VDDP sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 XNC1   c1    ACT   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -65,7 +65,9 @@ XPHC0  hc1   ACT   VDDP  VDDP sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0
 XPHC1  hcb   c8    hc1   VDDP sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 XPAX   actx  hcb   VDDP  VDDP sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XNAX   actx  hcb   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* --- CSEN = actx * (ACT * WR + CSEN): writes only, so that no column select moves on a read ------
+
+* --- CSEN = actx * (ACT * WR + CSEN) ----------------------------------------------------------
+* writes only, so that no column select moves on a read
 * Set only while ACT is high and held until actx falls, so a WR that the reopened request
 * latches drop during the close cannot end it before the word line is shut.
 XPCN0  csn   actx  VDDP  VDDP sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
@@ -79,7 +81,8 @@ XNCN3  cn1   CSEN  VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as
 * 16 column-select gates and wire, ~40 fF: masked CS must be low well inside t_bw
 XPCS   CSEN  csn   VDDP  VDDP sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XNCS   CSEN  csn   VSS   VSS  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* --- PREB = c4 + c14 ------------------------------------------------------------------------------
+
+* --- PREB = c4 + c14 --------------------------------------------------------------------------
 XNHP0  hpb   c4    VSS   VSS  sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XNHP1  hpb   c14   VSS   VSS  sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XPHP0  hp1   c4    VDDP  VDDP sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
@@ -92,7 +95,7 @@ XNPR   PREB  hpb   VSS   VSS  sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0
 XPPE   PRE   actx  VDDP  VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XNPE   PRE   actx  VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* --- WLEN = ACT * PREB * wlcb ---------------------------------------------------------------------
+* --- WLEN = ACT * PREB * wlcb -----------------------------------------------------------------
 * PREB, sensed on the driven net, arrives last and sits next to the output
 XPWN0  wn    PREB  VDDP  VDDP sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 XPWN1  wn    wlcb  VDDP  VDDP sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
@@ -102,14 +105,15 @@ XNWN1  wn1   wlcb  wn2   VSS  sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as
 XNWN2  wn2   ACT   VSS   VSS  sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XPWL   WLEN  wn    VDDP  VDDP sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XNWL   WLEN  wn    VSS   VSS  sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-* --- WDEN = CSEN * PREB ---------------------------------------------------------------------------
+
+* --- WDEN = CSEN * PREB -----------------------------------------------------------------------
 XPDN0  dn    PREB  VDDP  VDDP sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 XPDN1  dn    CSEN  VDDP  VDDP sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 XNDN0  dn    PREB  dn1   VSS  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 XNDN1  dn1   CSEN  VSS   VSS  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 XPWD   WDEN  dn    VDDP  VDDP sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XNWD   WDEN  dn    VSS   VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* --- read chain from precharge release: word-line close tap, then SAE ---------------------------
+* --- read chain from precharge release: word-line close tap, then SAE -------------------------
 * xn = NAND(PREB, RD, ACT) falls with WLEN's rise; ACT keeps a read request that the reopened
 * latches raise during the close of a write from firing SAE
 XPXN0  xn    PREB  VDDP  VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -136,7 +140,8 @@ XNX7   x7    x6    VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as
 * rise through the drawn word line first, slowest at sf_cold; the pulse sets the bitline swing
 XPWC   wlcb  x7    VDDP  VDDP sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNWC   wlcb  x7    VSS   VSS  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-* x8..x15: SAE waits about one close delay (WLEN to C1) more, so the cell is nearly off when it samples
+* x8..x15: SAE waits about one close delay (WLEN to C1) more, so that the cell is closing as it
+* samples
 XPX8   x8    x7    VDDP  VDDP sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 XNX8   x8    x7    VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPX9   x9    x8    VDDP  VDDP sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
@@ -154,7 +159,7 @@ XNX14  x14   x13   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as
 XPX15  x15   x14   VDDP  VDDP sky130_fd_pr__pfet_01v8 w=1.89 l=0.15 ad=0.5481 as=0.5481 pd=4.36 ps=4.36
 XNX15  x15   x14   VSS   VSS  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 
-* --- SAE = actx * x15: set once, held until actx falls at t_close1 -------------------------------
+* --- SAE = actx * x15: set once, held until actx falls at t_close1 ----------------------------
 XPEN0  saen  x15   VDDP  VDDP sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPEN1  saen  actx  VDDP  VDDP sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNEN0  saen  x15   en1   VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
