@@ -2,16 +2,22 @@ macro: whole rinboostsram transient, sequencer in d_cosim, checkerboard on rows 
 * ==============================================================================================
 * macro.sp  whole-macro checkerboard bench
 * ==============================================================================================
-* Rows 1-14 hold the complement background from the start (.ic in the stimulus). Each read
-* expects the complement of the Q before it, so every bit must move.
 .param vdd2 = 1.8
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/bench/macro_dut.spice
+
+* --- stimulus ---------------------------------------------------------------------------------
+* Rows 1-14 hold the complement background from the start (.ic in the stimulus), and every read
+* expects the complement of the Q before it, so a bit that does not move is an error.
 .include $ROOT/tests/cases/macro_stim.spice
-* supplies on from the start, so that the array's initial state holds (the two-rail power-up
-* order, DR-6, is a bench of its own); PD high and RST_N low at the start as at a power-up
+
+* --- supplies ---------------------------------------------------------------------------------
+* on from the start, so that the array's initial state holds; PD high and RST_N low at the start
+* as at a power-up, whose rail order has benches of its own
 vvdd  vdd  0 {vdd}
 vvdd2 vdd2 0 {vdd2}
+
+* --- record -----------------------------------------------------------------------------------
 .save
 + v(clk) v(vdd) v(rdy) v(q0) v(q1) v(q2)
 + v(q3) v(q4) v(q5) v(q6) v(q7) v(q8)

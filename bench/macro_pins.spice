@@ -2,13 +2,15 @@
 * macro_pins.spice  pin drivers rail and output loads
 * ==============================================================================================
 * Drivers and loads sit on their own rail vdrv (at VDD), so the macro's supplies carry only the
-* macro's current. Each output is loaded by a kit inverter.
+* macro's current.
 vvdrv vdrv 0 {vdd}
 vvss  vss  0 0
 xdut vdd vdd2 vss clk rst_n pd ce we a0 a1 a2 a3
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 + bm0 bm1 bm2 bm3 bm4 bm5 bm6 bm7 bm8 bm9 bm10 bm11 bm12 bm13 bm14 bm15
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 rdy rbs_macro
+
+* output loads
 xld_rdy rdy vss vss vdrv vdrv ld_rdy sky130_fd_sc_hd__inv_1
 xld_q0 q0 vss vss vdrv vdrv ld_q0 sky130_fd_sc_hd__inv_1
 xld_q1 q1 vss vss vdrv vdrv ld_q1 sky130_fd_sc_hd__inv_1

@@ -2,12 +2,10 @@ ncurve: rbs_cell N-curves (Grossar), boosted and unboosted read
 * ==============================================================================================
 * ncurve.sp  bit-cell N-curves, boosted and unboosted
 * ==============================================================================================
-* Word line on (WLB = 0, so C1 = CS = VDD), bitlines clamped at VDD, the node holding 0 swept
-* from 0 past the cell supply; the current the sweep source injects into the node is the N-curve.
-* Two instances: xa has node D swept, xb node DB, so each run sees both halves of the cell with
-* independent mismatch. Each instance is swept with CSUP = VDD2 (boosted read) and CSUP = VDD.
-* Data go to nc_{a,b}_{boost,plain}.txt; bench/ncurve_post.py turns them into figures.
 .param vdd2 = 1.8
+
+* --- bias -------------------------------------------------------------------------------------
+* word line on (WLB = 0, so C1 = CS = VDD), bitlines clamped at VDD
 VREF  vref 0 {vdd}
 VCS   cs   0 {vdd}
 VWL   wlb  0 0
@@ -16,10 +14,18 @@ VBLB  blb  0 {vdd}
 VW2   vw2  0 {vdd2}
 VSUPA supa 0 {vdd2}
 VSUPB supb 0 {vdd2}
+
+* --- cells ------------------------------------------------------------------------------------
+* Two instances with their own mismatch: xa has node D swept and xb node DB, so each run sees
+* both halves of the cell.
 VNA   xa.d  0 0
 VNB   xb.db 0 0
 xa bl blb wlb cs supa vw2 0 rbs_cell
 xb bl blb wlb cs supb vw2 0 rbs_cell
+
+* --- sweeps -----------------------------------------------------------------------------------
+* the node holding 0 from 0 V past the cell supply, CSUP at VDD2 (boost) and then at VDD (plain);
+* the current the sweep source injects is the N-curve
 .control
 set wr_singlescale
 op

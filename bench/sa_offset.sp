@@ -56,8 +56,8 @@ cwblb  blb  vss  9.6f
 .ic v(q)=0
 
 * --- sense enable -----------------------------------------------------------------------------
-* the timer's SAE driver (inverter 8.0/4.0) behind a kit buffer; 70 fF stands for the other
-* fifteen sense amplifiers and the SAE wire
+* an SAE inverter of 8.0/4.0 (rbs_timer's own is 5/2.5) behind a kit buffer; 70 fF stands for
+* the other fifteen sense amplifiers and the SAE wire
 vsae   src_sae  0  PWL(0 {vdd} 0.3n {vdd} 0.4n 0)
 rsae   src_sae  drv_sae  100
 xbsae  drv_sae vss vss vdd vdd saen  sky130_fd_sc_hd__buf_2

@@ -2,14 +2,16 @@ write: one column under mismatch, write 0 then 1, run past the close of each acc
 * ==============================================================================================
 * write.sp  one column under mismatch, two writes
 * ==============================================================================================
-* Row 0 holds 1 and is written 0 by the CLK pulse at 3 ns; row 15 holds 0 and is written 1 at
-* 13 ns. The request levels come through 100 ohm and kit buffers.
 .param vdd2 = 1.8
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+* --- supplies ---------------------------------------------------------------------------------
 vvdd  vdd  0 {vdd}
 vvdd2 vdd2 0 {vdd2}
 vvss  vss  0 0
 * always-on and gated periphery share VDD here (no power-down in this bench)
+
+* --- requests ---------------------------------------------------------------------------------
 vpda src_pda 0 0
 * access 1: CLK high 3-8 ns, write 0 into row 0; access 2: CLK high 13-18 ns, write 1 into row 15
 vclk src_clk 0 PWL(0 0 3n 0 3.1n {vdd} 8n {vdd} 8.1n 0 13n 0 13.1n {vdd} 18n {vdd} 18.1n 0)
@@ -32,11 +34,15 @@ ra src_a in_a 100
 xba in_a vss vss vdd vdd a sky130_fd_sc_hd__buf_2
 rpda src_pda in_pda 100
 xbpda in_pda vss vss vdd vdd pda sky130_fd_sc_hd__buf_2
+
+* --- periphery of one column ------------------------------------------------------------------
 xtim clk rd wr act boost preb pre csen wden wlen sae vdd vss rbs_timer
 xdec a a a a wlen pda wlb0 wlb1 wlb2 wlb3 wlb4 wlb5 wlb6 wlb7 wlb8 wlb9 wlb10 wlb11 wlb12 wlb13 wlb14 wlb15 vdd vdd vss rbs_rowdec
 xpre bl blb preb vdd rbs_colpre
 xcs csen bmr pda cs vdd vss rbs_csdrv
 xwd d bmr wden bl blb vdd vss rbs_wdrv
+
+* --- column -----------------------------------------------------------------------------------
 * the other 15 columns' loads on the shared lines: 15 more of each row's 16 cells
 xh csup 0 vdd2 vdd vdd2 rbs_hdr
 xc0 bl blb wlb0 cs csup vdd2 vss rbs_cell
@@ -55,6 +61,7 @@ xc12 bl blb wlb12 cs csup vdd2 vss rbs_cell
 xc13 bl blb wlb13 cs csup vdd2 vss rbs_cell
 xc14 bl blb wlb14 cs csup vdd2 vss rbs_cell
 xc15 bl blb wlb15 cs csup vdd2 vss rbs_cell
+
 * wiring of the drawn core's column (extracted bitlines 15.7 fF, vertical lines rounded up), and
 * each word line's 22 fF of wire plus the gates of the 15 other cells of its row (~1.3 fF each)
 cwbl bl vss 16f
@@ -77,6 +84,8 @@ cwwl12 wlb12 vss 42f
 cwwl13 wlb13 vss 42f
 cwwl14 wlb14 vss 42f
 cwwl15 wlb15 vss 42f
+
+* --- data and run -----------------------------------------------------------------------------
 * initial data: row 0 holds 1, row 15 holds 0, the rows between alternate
 .ic v(xc0.d)={vdd} v(xc0.db)=0 v(xc15.d)=0 v(xc15.db)={vdd}
 .ic v(xc1.d)={vdd} v(xc1.db)=0

@@ -2,12 +2,6 @@ core_read: boosted read of the far row through the extracted core
 * ==============================================================================================
 * core_read.sp  boosted read of row 15 on the drawn core
 * ==============================================================================================
-* Row 15, the farthest from the bitline ports, holds a checkerboard and every other row its
-* complement, so that the fifteen unselected cells of each column leak against the read. The
-* headers boost CSUP to VDD2, precharge releases, and WLB15 falls. Each column's differential is
-* taken 0.4 ns after that column's C1, the access devices' gate, crosses VDD/2; dv_far_mv is the
-* smallest of the sixteen, in the direction the data sets. c1_delay_ps is the slowest WLB15 to C1
-* delay of the row.
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/netlist/rbs_colpre.spice
 .include $ROOT/netlist/rbs_sa.spice
@@ -103,6 +97,8 @@ xpre15 bl15 blb15 preb vdd rbs_colpre
 xsa15 bl15 blb15 vss vss q15 vdd vdd vss rbs_sa
 
 * --- data: row 15 a checkerboard (D = 0 on even columns), rows 0-14 its complement ------------
+* Row 15 is the farthest from the bitline ports, and the fifteen unselected cells of each column
+* leak against its read.
 .ic v(xcore.xr0c0.d)={vdd} v(xcore.xr0c0.db)=0 v(xcore.xr0c1.d)=0 v(xcore.xr0c1.db)={vdd} v(xcore.xr0c2.d)={vdd} v(xcore.xr0c2.db)=0 v(xcore.xr0c3.d)=0 v(xcore.xr0c3.db)={vdd} v(xcore.xr0c4.d)={vdd} v(xcore.xr0c4.db)=0 v(xcore.xr0c5.d)=0 v(xcore.xr0c5.db)={vdd} v(xcore.xr0c6.d)={vdd} v(xcore.xr0c6.db)=0 v(xcore.xr0c7.d)=0 v(xcore.xr0c7.db)={vdd} v(xcore.xr0c8.d)={vdd} v(xcore.xr0c8.db)=0 v(xcore.xr0c9.d)=0 v(xcore.xr0c9.db)={vdd} v(xcore.xr0c10.d)={vdd} v(xcore.xr0c10.db)=0 v(xcore.xr0c11.d)=0 v(xcore.xr0c11.db)={vdd} v(xcore.xr0c12.d)={vdd} v(xcore.xr0c12.db)=0 v(xcore.xr0c13.d)=0 v(xcore.xr0c13.db)={vdd} v(xcore.xr0c14.d)={vdd} v(xcore.xr0c14.db)=0 v(xcore.xr0c15.d)=0 v(xcore.xr0c15.db)={vdd}
 .ic v(xcore.xr1c0.d)={vdd} v(xcore.xr1c0.db)=0 v(xcore.xr1c1.d)=0 v(xcore.xr1c1.db)={vdd} v(xcore.xr1c2.d)={vdd} v(xcore.xr1c2.db)=0 v(xcore.xr1c3.d)=0 v(xcore.xr1c3.db)={vdd} v(xcore.xr1c4.d)={vdd} v(xcore.xr1c4.db)=0 v(xcore.xr1c5.d)=0 v(xcore.xr1c5.db)={vdd} v(xcore.xr1c6.d)={vdd} v(xcore.xr1c6.db)=0 v(xcore.xr1c7.d)=0 v(xcore.xr1c7.db)={vdd} v(xcore.xr1c8.d)={vdd} v(xcore.xr1c8.db)=0 v(xcore.xr1c9.d)=0 v(xcore.xr1c9.db)={vdd} v(xcore.xr1c10.d)={vdd} v(xcore.xr1c10.db)=0 v(xcore.xr1c11.d)=0 v(xcore.xr1c11.db)={vdd} v(xcore.xr1c12.d)={vdd} v(xcore.xr1c12.db)=0 v(xcore.xr1c13.d)=0 v(xcore.xr1c13.db)={vdd} v(xcore.xr1c14.d)={vdd} v(xcore.xr1c14.db)=0 v(xcore.xr1c15.d)=0 v(xcore.xr1c15.db)={vdd}
 .ic v(xcore.xr2c0.d)={vdd} v(xcore.xr2c0.db)=0 v(xcore.xr2c1.d)=0 v(xcore.xr2c1.db)={vdd} v(xcore.xr2c2.d)={vdd} v(xcore.xr2c2.db)=0 v(xcore.xr2c3.d)=0 v(xcore.xr2c3.db)={vdd} v(xcore.xr2c4.d)={vdd} v(xcore.xr2c4.db)=0 v(xcore.xr2c5.d)=0 v(xcore.xr2c5.db)={vdd} v(xcore.xr2c6.d)={vdd} v(xcore.xr2c6.db)=0 v(xcore.xr2c7.d)=0 v(xcore.xr2c7.db)={vdd} v(xcore.xr2c8.d)={vdd} v(xcore.xr2c8.db)=0 v(xcore.xr2c9.d)=0 v(xcore.xr2c9.db)={vdd} v(xcore.xr2c10.d)={vdd} v(xcore.xr2c10.db)=0 v(xcore.xr2c11.d)=0 v(xcore.xr2c11.db)={vdd} v(xcore.xr2c12.d)={vdd} v(xcore.xr2c12.db)=0 v(xcore.xr2c13.d)=0 v(xcore.xr2c13.db)={vdd} v(xcore.xr2c14.d)={vdd} v(xcore.xr2c14.db)=0 v(xcore.xr2c15.d)=0 v(xcore.xr2c15.db)={vdd}
@@ -122,6 +118,9 @@ xsa15 bl15 blb15 vss vss q15 vdd vdd vss rbs_sa
 
 .save v(vdd) v(wlb15) v(xcore.xr15c0.c1) v(xcore.xr15c1.c1) v(xcore.xr15c2.c1) v(xcore.xr15c3.c1) v(xcore.xr15c4.c1) v(xcore.xr15c5.c1) v(xcore.xr15c6.c1) v(xcore.xr15c7.c1) v(xcore.xr15c8.c1) v(xcore.xr15c9.c1) v(xcore.xr15c10.c1) v(xcore.xr15c11.c1) v(xcore.xr15c12.c1) v(xcore.xr15c13.c1) v(xcore.xr15c14.c1) v(xcore.xr15c15.c1) v(bl0) v(blb0) v(bl1) v(blb1) v(bl2) v(blb2) v(bl3) v(blb3) v(bl4) v(blb4) v(bl5) v(blb5) v(bl6) v(blb6) v(bl7) v(blb7) v(bl8) v(blb8) v(bl9) v(blb9) v(bl10) v(blb10) v(bl11) v(blb11) v(bl12) v(blb12) v(bl13) v(blb13) v(bl14) v(blb14) v(bl15) v(blb15)
 
+* --- read of row 15 ---------------------------------------------------------------------------
+* Each column's differential is taken 0.4 ns after its C1 crosses VDD/2, signed by the data;
+* dv_far_mv is the smallest of the sixteen and c1_delay_ps the slowest WLB15 to C1 delay.
 .control
 tran 5p 3.2n
 let vhalf = v(vdd)[0] / 2
