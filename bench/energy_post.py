@@ -2,14 +2,6 @@
 # ==============================================================================================
 # energy_post.py  read energy figures
 # ==============================================================================================
-"""Figures of the energy bench (bench/energy.sp): read energy per word from both rails.
-
-Energy drawn from a supply over [t0, t1] is the integral of V * I, with I the current the source
-delivers (ngspice's i(V) is the current into the source's + terminal, so I = -i). The window is
-the whole cycles of the bench's reads, clock edge to clock edge.
-  read_energy_pj  (VDD + VDD2 of the macro + the sequencer's transistor netlist) / reads
-  seq_energy_pj   the sequencer's transistor netlist alone / reads
-"""
 import os
 import sys
 
@@ -22,7 +14,8 @@ PERIOD = 10e-9
 
 def supply_energy(t, v, i_src, t0, t1):
     """Energy (J) delivered by a source of voltage v and ngspice current i_src over [t0, t1]
-    (trapezoids on the recorded points; the window's ends are taken at the nearest points)."""
+    (trapezoids on the recorded points; the window's ends are taken at the nearest points).
+    ngspice's i(V) flows into the source's + terminal, so the delivered current is -i_src."""
     if not t[0] <= t0 < t1 <= t[-1]:
         raise ValueError(f"window [{t0}, {t1}] outside the record")
     e = 0.0
@@ -35,6 +28,9 @@ def supply_energy(t, v, i_src, t0, t1):
 
 
 def figures(w, accesses):
+    """read_energy_pj: VDD and VDD2 of the macro and the sequencer's transistor netlist, per
+    read; seq_energy_pj: the sequencer's netlist alone, per read. Each read's window is its whole
+    cycle, clock edge to clock edge."""
     t = w["time"]
     half = max(w["vdd"]) / 2
     reads = [a for a in accesses if a["op"] == "R"]

@@ -2,10 +2,6 @@
 # ==============================================================================================
 # full_post.py  figures of the full-address bench
 # ==============================================================================================
-"""Reads full.txt and the bench's access table and prints errors (Q bits at the wrong level at
-the end of their read cycle, and 16 for an access taken while RDY was low) and
-word_line_errors (accesses in which the addressed WLB did not fall exactly once or another
-one fell)."""
 import bisect
 import csv
 import os
@@ -73,6 +69,9 @@ def figures(w, accesses, period=10e-9):
 
 
 def access_errors(w, accesses, period=10e-9):
+    """errors: Q bits at the wrong level at the end of their read cycle, and 16 for an access
+    taken while RDY was low; word_line_errors: accesses in which the addressed WLB did not fall
+    exactly once or another one fell."""
     t = w["time"]
     half = max(w["vdd"]) / 2
     out = {"errors": 0, "word_line_errors": 0}

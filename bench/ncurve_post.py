@@ -2,15 +2,9 @@
 # ==============================================================================================
 # ncurve_post.py  N-curve figures of the bit cell
 # ==============================================================================================
-"""N-curve figures of the bit cell (Grossar et al., JSSC 2006; used by Dhanumjaya et al.,
-"Cell stability analysis of conventional 6T dynamic 8T SRAM cell in 45nm technology", section 2).
-
-The sweep source forces the node that holds 0 from 0 V upward; I(V) is the current it injects.
-  A: first zero crossing, I going up (the read-disturbed '0', stable)
-  B: next zero crossing, I going down (the trip point, unstable)
-  C: next zero crossing, I going up (the node at the cell supply, stable '1')
-  SVNM = V_B - V_A,  SINM = max I on [A, B],  WTV = V_C - V_B,  WTI = min I on [B, C] (negative)
-"""
+# N-curves after "Read stability and write-ability analysis of SRAM cells for nanometer
+# technologies" (Grossar et al.), as used in "Cell stability analysis of conventional 6T dynamic
+# 8T SRAM cell in 45nm technology", section 2.
 import math
 import os
 import sys
@@ -50,7 +44,12 @@ def _crossing(v, i, start, rising):
 
 
 def ncurve_metrics(v, i):
-    """SVNM and WTV in volts, SINM and WTI in amperes."""
+    """SVNM and WTV in volts, SINM and WTI in amperes, from the current I(V) that the sweep
+    source injects into the node holding 0:
+      A  first zero crossing, I going up (the read-disturbed '0', stable)
+      B  next zero crossing, I going down (the trip point, unstable)
+      C  next zero crossing, I going up (the node at the cell supply, stable '1')
+      SVNM = V_B - V_A, SINM = max I on [A, B], WTV = V_C - V_B, WTI = min I on [B, C]"""
     if i[0] >= 0:
         raise ValueError("N-curve does not start below zero: the swept node is not the one holding 0")
     ka, va = _crossing(v, i, 0, rising=True)

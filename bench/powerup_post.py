@@ -2,15 +2,6 @@
 # ==============================================================================================
 # powerup_post.py  figures of the power-up benches
 # ==============================================================================================
-"""Reads powerup.txt and the access table and prints:
-  forward_bias_v    largest V(node) - V(VDD2) over the whole run, nodes VDD, VDDP, every CSUP
-                    and every CS (p+ diffusions in the VDD2 n-wells)
-  vdd2_to_vdd_ua    largest current pushed into the VDD supply while PD is held high and the
-                    host still holds CLK low: all that comes from VDD2 while VDD is absent, and
-                    what is left of it once VDD's own charging current is netted out while VDD
-                    ramps (the clock's first edges switch VDD's own input gates)
-  vdd2_backfed_ua   largest current pushed into the VDD2 supply while PD is held high
-  errors, word_line_errors   as in the full-address bench, for rows 0 and 15"""
 import os
 import sys
 
@@ -50,6 +41,14 @@ def clock_start(w):
 
 
 def figures(w, accesses, period=10e-9):
+    """forward_bias_v: largest V(node) - V(VDD2) over the whole run, nodes VDD, VDDP, every CSUP
+    and every CS (p+ diffusions in the VDD2 n-wells).
+    vdd2_to_vdd_ua: largest current pushed into the VDD supply while PD is held high and the host
+    still holds CLK low. While VDD is absent that is all from VDD2; while VDD ramps it is what is
+    left once VDD's own charging current is netted out. The clock's first edges switch VDD's own
+    input gates, so the window ends where the clock starts.
+    vdd2_backfed_ua: largest current pushed into the VDD2 supply while PD is held high.
+    errors, word_line_errors: as in the full-address bench, for rows 0 and 15."""
     check_table(accesses, rows=(0, ROWS - 1))
     t = w["time"]
     out = {"forward_bias_v": max(max(w[n][k] for n in AT_RISK) - w["vdd2"][k]

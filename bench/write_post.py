@@ -2,12 +2,6 @@
 # ==============================================================================================
 # write_post.py  write bench figures
 # ==============================================================================================
-"""Figures of the write bench (bench/write.sp): one column, row 0 written 0, row 15 written 1.
-
-  write_ns      worst over both writes of: the selected WLB's first fall through 50 % to the later of
-                the flipped cell's rising node at 90 % of VDD and its falling node at 10 %
-  write_errors  written cells not holding the new value at the end of the run, after the close
-"""
 import os
 import sys
 
@@ -19,6 +13,9 @@ WRITES = [("wlb0", "xc0.db", "xc0.d"), ("wlb15", "xc15.d", "xc15.db")]
 
 
 def figures(w):
+    """write_ns: worst over both writes of the time from the selected WLB's first fall through
+    50 % to the later of the flipped cell's rising node at 90 % of VDD and its falling node at
+    10 %. write_errors: written cells not holding the new value at the end of the run."""
     t = w["time"]
     vdd = max(w["vdd"])
     worst, errors = 0.0, 0
