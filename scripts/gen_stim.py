@@ -2,16 +2,6 @@
 # ==============================================================================================
 # gen_stim.py  pin stimulus and access tables of the benches
 # ==============================================================================================
-"""Writes the pin stimulus of the whole-macro benches and the table of their accesses.
-
-    python3 scripts/gen_stim.py [macro energy wakeup]
-        -> tests/cases/NAME_stim.spice, tests/cases/NAME_accesses.csv
-
-Every input pin is a PWL source behind a 100 ohm source impedance and a kit buffer
-(sky130_fd_sc_hd__buf_2) powered from the bench's own driver rail vdrv (at VDD), so the macro sees
-real edges and its supplies carry only its own current. Inputs of cycle k change at the hold
-bound after the rising edge before it and hold for a whole period. The files are
-generated: edit this script, not them."""
 import csv
 import sys
 from pathlib import Path
@@ -19,7 +9,7 @@ from pathlib import Path
 T = 10.0          # clock period, ns
 T0 = 30.0         # first rising edge that may take an access, ns
 EDGE = 0.2        # source edge, ns
-R_SRC = 100       # source impedance, ohm
+R_SRC = 100       # source impedance ahead of each pin's kit buffer on vdrv, ohm
 HOLD = 0.5        # request pins change this long after the rising edge that takes them, ns
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -37,7 +27,7 @@ def R(addr, word):
 
 
 def macro_cycles():
-    """DR-5: rows 1-14 hold the complement background, set as the array's initial state (a
+    """Rows 1-14 hold the complement background, set as the array's initial state (a
     transient cycle a row would double the run); rows 0 and 15 start with the inverse of the word
     first written to them, so every write flips every bit. Rows 0 and 15 get the checkerboard and
     its inverse; the reads are ordered so that every expected word is the complement of the Q
@@ -59,7 +49,7 @@ def energy_cycles():
 def wakeup_cycles():
     """Two words written and row 15 read (Q = 0xAAAA); PD rises in the low phase of an idle cycle
     and stays high for 5 cycles (the bench discharges VDDP and the bitlines meanwhile); PD falls
-    2.1 ns after a rising edge, the worst phase (DR-9). Reads of row 0 (0x5555, so every Q must
+    2.1 ns after a rising edge, the worst phase. Reads of row 0 (0x5555, so every Q must
     move) are requested on every edge from then on, then row 15: the first one taken after
     wake-up gives wakeup_ns."""
     cyc = [W(0, CHECKER), W(15, INV), R(15, INV), IDLE]
@@ -100,7 +90,7 @@ def full_word(addr):
 def full_cycles():
     """Every address written its own word over the complement background, five of them then
     overwritten with opposite data under masks that give every column its own mask pattern, with
-    at least one 0 and one 1 (decoder and mask wiring, C-5). All sixteen are read in an order
+    at least one 0 and one 1 (decoder and mask wiring). All sixteen are read in an order
     in which every read moves at least 8 Q bits."""
     words = {a: full_word(a) for a in range(16)}
     cyc = [W(a, words[a]) for a in range(16)]
@@ -186,7 +176,7 @@ def write(name):
              "* clock: period 10 ns, 50 % duty, first rising edge at 10 ns",
              f"vsrc_clk src_clk 0 PULSE(0 {{vdd}} {T - EDGE / 2:.3f}n {EDGE}n {EDGE}n "
              f"{T / 2 - EDGE:.3f}n {T}n)",
-             "* power-up (DR-6): PD high and RST_N low; PD falls at 2 ns, RST_N rises at 5 ns",
+             "* power-up: PD high and RST_N low; PD falls at 2 ns, RST_N rises at 5 ns",
              f"vsrc_pd src_pd 0 PWL({pwl([(1.8, 0)] + pd_steps, start=1)})",
              "vsrc_rst_n src_rst_n 0 PWL(0 0 5n 0 5.2n {vdd})"]
     for p, steps in waves.items():

@@ -1,13 +1,6 @@
 # ==============================================================================================
 # seq_gates_spice.py  sequencer gate netlist to kit-cell SPICE
 # ==============================================================================================
-"""Gate-level rbs_seq (Yosys JSON, cells of sky130_fd_sc_hd) to a SPICE subcircuit of the kit's
-transistor cells: subckt rbs_seq_gates with the RTL's pins, buses as separate ports (index 0
-first), then VPWR VGND. Each cell's ports follow the kit's .subckt line; its supplies and
-wells go to VPWR (VPWR, VPB) and VGND (VGND, VNB), and constant inputs to those rails.
-
-usage: python3 seq_gates_spice.py NETLIST.json KIT_CELLS.spice OUT.spice
-"""
 import json
 import re
 import sys
@@ -45,6 +38,8 @@ def main(json_path, kit_path, out_path):
     def net(bit):
         return names.get(bit, f"n{bit}")
 
+    # Ports: the RTL's pins (bus bits apart, index 0 first), then VPWR VGND. A cell's supplies
+    # and wells go to those rails, and so do constant inputs.
     lines = [f"* {TOP} synthesised to sky130_fd_sc_hd, kit transistor cells "
              f"(made by scripts/seq_gates_spice.py from {json_path.split('/')[-1]})",
              ".subckt rbs_seq_gates " + " ".join(pins) + " VPWR VGND"]

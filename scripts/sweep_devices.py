@@ -2,13 +2,6 @@
 # ==============================================================================================
 # sweep_devices.py  gm/ID and delay tables of the kit devices
 # ==============================================================================================
-"""gm/ID and delay tables that set the first sizes (run: make tables).
-The table keeps every 50 mV of the 10 mV sweep.
-
-Sweeps sky130_fd_pr__nfet_01v8 and pfet_01v8 (W = 1 um; L = 0.15, 0.25, 0.5 um) in ngspice at the
-typical corner, VDS = 0.75 V, and writes per bias point ID/W, gm/ID and the off-current per um at
-VGS = 0; then the delay of a minimum inverter driving four copies of itself (FO4) at each corner of
-the specification. Output: doc/device_tables.csv, doc/fo4_delays.csv and doc/gmid.png."""
 import csv
 import os
 import subprocess
@@ -19,6 +12,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
 LIB = f"{PDK}/sky130A/libs.tech/combined/sky130.lib.spice"
+# gm/ID at tt and VDS = 0.75 V; FO4 delay of a minimum inverter at each corner of signoff's
+# configuration
 CORNERS = [("tt", 1.5, 27), ("ss", 1.4, -40), ("ff", 1.6, 85), ("sf", 1.4, -40), ("fs", 1.6, 85)]
 LENGTHS = [0.15, 0.25, 0.5]
 
@@ -59,6 +54,7 @@ wrdata out.txt id gm
 .end
 """
             for n, (vg, i_d, gm) in enumerate(ngspice(deck, "out.txt")):
+                # every 50 mV of the 10 mV sweep
                 if i_d > 0 and n % 5 == 0:
                     rows.append({"device": kind, "l_um": L, "vgs_v": round(abs(vg), 3),
                                  "id_per_um_a": i_d, "gm_over_id": gm / i_d})
