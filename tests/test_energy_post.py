@@ -1,7 +1,6 @@
 # ==============================================================================================
 # test_energy_post.py  known answer of the energy integration
 # ==============================================================================================
-"""Known answer of the energy integration: ngspice charges a known capacitor once."""
 import os
 import shutil
 import subprocess

@@ -1,7 +1,6 @@
 # ==============================================================================================
 # test_ncurve_post.py  known answers of the N-curve figures
 # ==============================================================================================
-"""Known answers for the N-curve figures: a cubic I = k (V-a)(V-b)(V-c) has its zeros at A, B, C."""
 import math
 
 import pytest
@@ -11,6 +10,7 @@ import ncurve_post as nc
 A, B, C, K = 0.1, 0.8, 1.8, 1e-3
 
 
+# a cubic I = k (V - a)(V - b)(V - c) has its zero crossings at A, B and C
 def cubic(step=0.001, k=K, a=A, b=B, c=C):
     v = [i * step for i in range(int(1.9 / step) + 1)]
     return v, [k * (x - a) * (x - b) * (x - c) for x in v]

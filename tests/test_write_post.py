@@ -1,7 +1,6 @@
 # ==============================================================================================
 # test_write_post.py  known answers of the write figures
 # ==============================================================================================
-"""Known answers for the write bench's figures, on synthetic waveforms built here."""
 import pytest
 
 from synthetic import ramp
