@@ -1,17 +1,14 @@
 # ==============================================================================================
 # powerup.mk  power-up in the forbidden rail order, recorded
 # ==============================================================================================
-# make powerup-forbidden: VDD well ahead of VDD2 (bench/powerup_forbidden.sp) at ss_cold and
-# ff_hot through a configuration of its own, since no row may stand on a forbidden order. The
-# figures go to runs/dr6_forbidden_order/last_run.txt; README.md there says what they show.
-
 DR6_OUT     ?= build/dr6_forbidden
 DR6_RECORD  := runs/dr6_forbidden_order/last_run.txt
 DR6_CORNERS := ss_cold,ff_hot
 
 .PHONY: powerup-forbidden
 
-# -j 1: one whole-macro run at a time, as each holds 3-4 GB
+# The forbidden order runs in a configuration of its own, since no row may stand on it, and one
+# corner at a time (-j 1), as a whole-macro run holds 3-4 GB.
 powerup-forbidden: build
 	@mkdir -p $(DR6_OUT) $(dir $(DR6_RECORD))
 	printf '%s\n' 'include = ["signoff/rinboostsram.toml"]' 'name = "rinboostsram"' \

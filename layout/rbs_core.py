@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ==============================================================================================
-# rbs_core.py  draws the 16 x 16 core and its column headers
+# rbs_core.py  draws the core and its column headers
 # ==============================================================================================
 import sys
 from pathlib import Path
