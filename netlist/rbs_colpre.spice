@@ -3,8 +3,8 @@
 * ==============================================================================================
 .subckt rbs_colpre BL BLB PREB VDDP
 
-* Precharge releases about 0.3 ns before CSUP has finished rising on the drawn core (tt), so
-* the array's track order, not this block, keeps the CSUP edge from splitting the bitlines.
+* Precharge releases about 0.5 ns before CSUP reaches 90 % of its boost on the drawn core (tt),
+* so the array's track order, not this block, keeps the CSUP edge from splitting the bitlines.
 
 * pull-ups: restore a bitline that a write took to 0 V within the low phase; PREB drives 48
 * gates

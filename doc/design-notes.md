@@ -39,7 +39,9 @@ R1 and its block benches.
   rises ~0.2 ns (tt) to 0.4 ns (ss_cold) after WLB: 64 errors at tt. Fix: the close tap moved
   along the SAE chain, and SAE moved one close delay behind it.
 - **sf_cold.** With the close tap at x3, every read at sf_cold failed (2.7 mV at SAE): slow NMOS
-  slow the word line's fall and the cell current while the tap chain stays fast. Fix: tap at x5.
+  slow the word line's fall and the cell current while the tap chain stays fast. A tap at x5 still
+  left 32 errors there. Fix: tap at x7, the only one that reads every bit at sf_cold
+  (runs/bitline_swing/attempt-3.md).
 - **Bitline swing over 0.5 V.** The pulse is a count of gate delays while the bitline slope
   follows the cell current; a pulse short enough for ff_hot is too short for the slow corners.
   Open: runs/bitline_swing/.
@@ -57,15 +59,16 @@ R1 and its block benches.
   dv at SAE at 115.5 mV at sf_cold, under its 120 mV row. The bitline swing rose with the lighter
   bitlines (0.56 V at sf_cold). The figures before the fix and of the first try come from signoff sim runs on the extracted
   core in a separate clone, not kept.
-- **Precharge released during the CSUP edge.** rbs_colpre's comment assumes precharge absorbs
-  the CSUP edge before it releases; on the drawn core PREB is up by about 1.05 ns after CLK while
-  CSUP is still rising until about 1.35 ns (tt, extracted core, the helper's run before the
-  track change). Open.
+- **Precharge released during the CSUP edge.** Precharge was to absorb the CSUP edge before it
+  released. On the drawn core PREB rises 0.71 ns after CLK at tt, while CSUP reaches 90 % of its
+  boost only at 1.18 ns (macro bench, CI run of 2285875, extracted core). The track order keeps
+  the resulting split within its row. Open.
 
 ### 1.3 Energy
 
-- **Read energy.** 6.02 pJ in the first cut, 3.47 pJ now on the extracted core against 3 pJ:
-  the column selects idle high, the word line shuts before SAE, and the output stage, precharge,
+- **Read energy.** 6.02 pJ in the first cut, 3.92 pJ on the extracted core in the CI run of
+  2285875 against 3 pJ (3.47 pJ with a shorter word-line pulse that failed at sf_cold): the
+  column selects idle high, the word line shuts before SAE, and the output stage, precharge,
   drivers and headers shrank. The drawn core carries more capacitance than the estimate, which
   cost 0.57 pJ. Open: runs/read_energy/.
 - **Smaller output stage too slow.** A 1.26 µm Q driver with a 0.84 µm SETB stack and no tail
