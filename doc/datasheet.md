@@ -142,8 +142,8 @@ under an open word line. The other figures are from the CI run of 2285875.
 |---|---|---|---|
 | CLK period, minimum | 10 ns | 10 ns | the benches' value, shorter is not characterised |
 | CLK high, minimum | 5.0 ns | 5.0 ns | the benches' value, shorter is not characterised |
-| CLK low, minimum | 5.0 ns | 5.0 ns | flow, RD and WR reach the launch gates 0.1 ns before CLK rises |
-| CE, WE, A, D, BM setup to CLK rising | 7.8 ns | 7.8 ns | flow, pins settled 2.2 ns after the previous rising edge |
+| CLK low, minimum | 5.0 ns | 5.0 ns | flow at its slow corner, where RD and WR reach the launch gates 0.1 ns before CLK rises, and not characterised below 5 ns at ff_hot |
+| CE, WE, A, D, BM setup to CLK rising | 7.8 ns | 7.8 ns | flow, which lets the pins settle up to 2.2 ns after the previous rising edge |
 | CE, WE, A, D, BM hold after CLK rising | 0.5 ns | 0.5 ns | flow and macro bench |
 | CLK rising to the last Q edge (read access) | 3.59 ns | 1.41 ns | macro bench, extracted core |
 | write time, word line at 50 % to the flipped node at 90 % | 0.69 ns | 0.24 ns | write bench, schematic column, no mismatch |
@@ -306,7 +306,7 @@ pulse, and every CS and WLB high.
 | active-idle leakage, PD low, clock stopped | 9.42 nA | 2412 nA | measured only |
 | periphery switch current into VDDP in power-down | | 0.44 nA | measured only |
 
-The checks on the standby figure are these.
+The checks on the two figures are these.
 
 | row | limit | value (ff_hot) |
 |---|---|---|
