@@ -68,8 +68,10 @@ DR-9   wake-up met 30 ns at one phase only         one-flop synchroniser on CLK 
 DR-10  leakage measured before settling            leakage from the power-down equilibrium; rows    met                                       CI
                                                    dr10_leakage_settled, dr10_vddp_at_wake,
                                                    dr10_vddp_charge_share and the switch current
-DR-11  clock-to-output typed, untied to the flow   rtl/rbs_seq_delays.spice read by the view and    flow rows met; the PRE path is not timed  CI
-                                                   the SDC; ACT no longer leaves the sequencer      by the flow (signoff/pending)
+DR-11  clock-to-output typed, untied to the flow   rtl/rbs_seq_delays.spice read by the view and    flow rows met; PRE to DR 3.75 ns against  CI
+                                                   the SDC; ACT no longer leaves the sequencer;     the view's 4.3 ns
+                                                   the flow times PRE as a clock through the
+                                                   data latches' enable
 =====  ==========================================  ===============================================  ========================================  ====
 
 2. Cases of the second review

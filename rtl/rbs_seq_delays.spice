@@ -4,8 +4,8 @@
 * Seconds, in plain numbers: flow/rbs_seq.sdc reads them in Tcl. seq_max_* holds at the slow
 * Liberty corner (ss_n40C_1v40, +5 % derate), seq_min_* at the fast one (ff_n40C_1v65, -5 %),
 * each output into 5 fF; the view delays every output change by its seq_max_*.
-* DR and BMR open on PRE through their gated enable and its clock tree, which the flow does not
-* time from PRE: 4.3 ns is that path at the slow corner, taken from a run with PRE as a clock.
+* DR and BMR open on PRE through their gated enable and its clock tree. The flow times PRE as a
+* clock; 4.3 ns holds its path to DR at the slow corner (3.75 ns in the routed netlist).
 .param seq_max_ar    = 2.5e-9
 .param seq_min_ar    = 0.2e-9
 .param seq_max_dr    = 4.3e-9

@@ -17,6 +17,9 @@ sys.path.insert(0, os.path.join(ROOT, "bench"))
 from ncurve_post import ncurve_metrics, read_curve  # noqa: E402
 from waveforms import read_wrdata  # noqa: E402
 
+sys.path.insert(0, os.path.join(ROOT, "model"))
+import rbs_model  # noqa: E402
+
 # --- read of the macro bench ------------------------------------------------------------------
 # row 0 reads 0x5555 after row 1 read 0xaaaa, so Q0 rises (tests/cases/macro_accesses.csv)
 READ_AT = 60e-9
@@ -77,12 +80,40 @@ def read(folder, out):
     save_small(fig, out)
 
 
+def printed(path, name):
+    """The one 'name = value' line of a command bench's log."""
+    with open(path) as f:
+        found = [line.split("=", 1)[1] for line in f if line.split("=")[0].strip() == name]
+    if len(found) != 1:
+        raise ValueError(f"{path}: expected one '{name} = ...' line, found {len(found)}")
+    return float(found[0])
+
+
+def error_rate(run, out):
+    fig, ax = plt.subplots(figsize=(5.2, 3.4), dpi=100)
+    dv_mv = [0.5 * k for k in range(1, 301)]
+    for corner in ("tt", "ss_cold", "ff_hot", "sf_cold", "fs_hot"):
+        sigma_mv = printed(os.path.join(run, "model", corner, "command.log"), "sigma_os_mv")
+        log10_p = [rbs_model.error_rates(dv, sigma_mv)["bit"] for dv in dv_mv]
+        ax.plot(dv_mv, log10_p, lw=1.2, label=f"{corner}, sigma {sigma_mv:.1f} mV")
+    ax.axhline(-12, color="grey", lw=0.6, ls="--")
+    ax.set_ylim(-16, 0)
+    ax.set_xlabel("bitline differential at SAE (mV)")
+    ax.set_ylabel("log10 bit-error probability")
+    ax.set_title("read bit-error probability, model", fontsize=10)
+    ax.legend(fontsize=7)
+    ax.grid(lw=0.3)
+    fig.tight_layout()
+    save_small(fig, out)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="datasheet plots")
     parser.add_argument("run", help="spec folder of a signoff run (ncurve/tt, macro/tt inside)")
     args = parser.parse_args(argv)
     ncurve(os.path.join(args.run, "ncurve", "tt"), os.path.join(ROOT, "doc", "ncurve.png"))
     read(os.path.join(args.run, "macro", "tt"), os.path.join(ROOT, "doc", "read.png"))
+    error_rate(args.run, os.path.join(ROOT, "doc", "bit_error.png"))
 
 
 if __name__ == "__main__":

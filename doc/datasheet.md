@@ -134,7 +134,7 @@ close, CSEN, WDEN and SAE fall and masked column selects rise only after the wor
 
 The pin timing at the slow and fast corners is given below. The request and clock limits come
 from the sequencer's flow at its own Liberty corners (ss_n40C_1v40 and ff_n40C_1v65, 5 % derate),
-which times the request latches from the pins (setup slack 0.000 ns, hold slack 0.517 ns). The
+which times the request latches from the pins (setup slack 0.000 ns, hold slack 0.526 ns). The
 macro bench changes the request pins at their hold bound at every corner and counts no change
 under an open word line. The other figures are from the CI run of 2285875.
 
@@ -203,7 +203,7 @@ The rows of the specification (signoff/rinboostsram.limits.toml) are given below
 | sequencer bench failures against its reference | 0 | 0 | 0 | Icarus | logic | seqbench |
 | sequencer outputs unknown after reset | 0 | 0 | 0 | Icarus | logic | seqbench |
 | sequencer setup slack, 5 % derate | ≥ 0 ns | | 0.000 ns | slow and fast Liberty | routed netlist | flow |
-| sequencer hold slack, 5 % derate | ≥ 0 ns | | 0.517 ns | slow and fast Liberty | routed netlist | flow |
+| sequencer hold slack, 5 % derate | ≥ 0 ns | | 0.526 ns | slow and fast Liberty | routed netlist | flow |
 | sequencer routing violations | 0 | | 0 | | routed netlist | flow |
 | core area, reported | none | | 5134 µm² | bounding box | drawn layout | |
 
