@@ -284,11 +284,11 @@ def main():
     rates = rbs_model.error_rates(dv_model, sigma)
 
     print(f"i_read_ua = {cell(vdd, vdd) * 1e6:.3f}")
-    print(f"i_leak_na = {(leak_bl + leak_blb) * 1e9:.4f}")
+    print(f"i_leak_pa = {(leak_bl + leak_blb) * 1e12:.3f}")
     print(f"c_bl_ff = {c_line * 1e15:.2f}")
     print(f"t_release_ns = {(when['t_release'] - when['t_clk']) * 1e9:.3f}")
     print(f"t_sae_ns = {(when['t_sae'] - when['t_clk']) * 1e9:.3f}")
-    print(f"dv_leak_mv = {dv_leak * 1e3:.2f}")
+    print(f"dv_leak_uv = {dv_leak * 1e6:.2f}")
     print(f"dv_coupling_mv = {dv_cpl * 1e3:.2f}")
     print(f"dv_model_mv = {dv_model * 1e3:.1f}")
     print(f"dv_column_mv = {dv_column * 1e3:.1f}")

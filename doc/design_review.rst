@@ -22,6 +22,8 @@ EB        ``make energy-breakdown`` on the extracted core at tt (runs/energy_bre
 LM        ``make leakage-models`` (runs/leakage_models/)
 XR        the crossings, once outside CI (runs/crossings/2026-12-25.md)
 PF        ``make powerup-forbidden``, VDD ahead of VDD2 (runs/dr6_forbidden_order/)
+MF        the model bench at sf_cold on a copy with tests/faults/sa_pair_minimum.patch applied
+          (``signoff sim signoff/rinboostsram.toml model --corner sf_cold``, 2026-12-25 15:52 UTC)
 ========  ======================================================================================
 
 1. Findings on the plan
@@ -111,7 +113,7 @@ R2-2   bitline swings fully                        word line shut from the SAE c
                                                    row r22_read_bitline_swing (0.5 V)
 R2-3   launch through the flow's clock tree; low   launch gates in rbs_timer; pins change at the    met                                       CI
        phase too short for PRE                     hold bound in the macro bench; row r23; flow
-                                                   rows with PRE's input delay
+                                                   rows with PRE as a clock from CLK falling
 R2-4   CS clamp fights its pull-up                 PDA cuts the CS pull-up; row                     met                                       CI
                                                    r2_4_trst_vdd_current (mean VDD current in
                                                    t_rst, 2 mA)
@@ -120,3 +122,21 @@ R2-5   CS idling high leaks through P3             P3 at L = 0.25; active-idle l
 R2-6   standby margin on one model set             make leakage-models: rbs_cell hold current at    1.02 nA (combined) against 5.37 nA (kit   LM
                                                    ff_hot on both model sets                        ngspice library)
 =====  ==========================================  ===============================================  ========================================  ====
+
+4. Planted faults
+-----------------
+
+Each planted fault is a patch in tests/faults/ that ``signoff run`` applies to a copy of the
+project; the row named must then fail.
+
+=================================  ==============================================  ==========================  ===============================================  ====
+patch                              slip                                            row that must fail          result                                           run
+=================================  ==============================================  ==========================  ===============================================  ====
+dead_sae.patch                     SAE driver's pull-up source on VSS (rbs_timer)  function_tt                 caught                                           CI
+core_bitlines_swapped.patch        bitline contacts paired with the wrong tracks   LVS of signoff/core.toml    caught                                           CI
+data_latch_ignores_pre.patch       write data latches open without PRE             seq_bench                   caught (12303 failures in the Icarus bench)      CI
+sa_pair_minimum.patch              sense amplifier's NMOS pair at 0.42/0.15        sa_offset_sigma             caught; the model's offset sigma at sf_cold      CI, MF
+                                                                                                               rises from 12 to 90.5 mV and its log10 bit-
+                                                                                                               error probability from about -76 to -2.2
+=================================  ==============================================  ==========================  ===============================================  ====
+

@@ -366,27 +366,30 @@ nothing.
 
 ## 9. Bit-error model
 
-This section is not filled in yet, because the model (model/rbs_model.py) and its bench are not
-built. Every figure below is missing.
+The model (model/rbs_model.py) predicts the bitline differential at SAE of a read and turns it
+into bit-error probabilities. The selected cell discharges BL through its access device while C1
+is high. The fifteen unselected cells of the column hold the opposite data and leak against the
+differential. Neighbouring lines that move during the read couple into BL and BLB through the
+extracted wire capacitance. The sense amplifier's offset is taken as normal, and a bit reads
+wrong when the offset exceeds the differential.
 
-The model predicts the bitline differential at SAE from the cell's read current, the bitline's
-capacitance and the word-line pulse, and turns it, with the sense amplifier's offset, the
-leakage of the fifteen unselected cells and coupling, into a bit-error probability. The budget
-behind it is a differential at SAE of at least 6 σ of offset plus the leakage and coupling
-terms. Its parameters come from block simulations at each corner, and the specification holds
-its differential within 15 % of the extracted core's at each corner.
+Its parameters come from block simulations that the model bench (bench/model_bench.py, row
+model_agreement) runs at each corner:
 
-The model's differential against the extracted core is to be given in this table.
+| parameter | block simulation | deck |
+|---|---|---|
+| read current against V_BL and V_C1, and the BLB-side current | one rbs_cell (schematic), DC sweeps with C1 forced | bench/model_cell.sp |
+| hold leakage of an unselected cell into BL and out of BLB | one rbs_cell (schematic) with its word line shut, opposite data | bench/model_cell.sp |
+| bitline charge against voltage | column 0 of the extracted core with its precharge, write driver and sense amplifier, a 20 µA sink | bench/model_bitline.sp |
+| C1 waveform, precharge release and SAE time | timer, decoder, boost driver and column periphery on the extracted core, every bitline held at VDD | bench/model_timing.sp |
+| coupling capacitance of BL0 and BLB0 to every other net | the extracted core's netlist | |
+| offset sigma | the sa_offset deck, 20 fixed seeds, over ±409.6 mV | bench/sa_offset.sp |
 
-| corner | ΔV at SAE, model (mV) | ΔV at SAE, extracted core (mV) | error (%) | offset σ (mV) | leakage term (mV) | coupling term (mV) | bit-error probability |
-|---|---|---|---|---|---|---|---|
-| tt | missing | missing | missing | missing | missing | missing | missing |
-| ss_cold | missing | missing | missing | missing | missing | missing | missing |
-| ff_hot | missing | missing | missing | missing | missing | missing | missing |
-| sf_cold | missing | missing | missing | missing | missing | missing | missing |
-| fs_hot | missing | missing | missing | missing | missing | missing | missing |
+The model's differential is compared with a read of row 15 on the extracted core with the same
+periphery and free bitlines (bench/model_column.sp), at column 0. The differential needed for a
+bit-error probability of 1e-12 is 7.03 σ of offset.
 
-The plot of bit-error probability against the bitline differential is missing as well.
+FIGURES_MODEL
 
 ## 10. Layout
 
