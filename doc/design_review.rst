@@ -137,6 +137,6 @@ core_bitlines_swapped.patch        bitline contacts paired with the wrong tracks
 data_latch_ignores_pre.patch       write data latches open without PRE             seq_bench                   caught (12303 failures in the Icarus bench)      CI
 sa_pair_minimum.patch              sense amplifier's NMOS pair at 0.42/0.15        sa_offset_sigma             caught; the model's offset sigma at sf_cold      CI, MF
                                                                                                                rises from 12 to 90.5 mV and its log10 bit-
-                                                                                                               error probability from about -76 to -2.2
+                                                                                                               error probability from about -75 to -2.2
 =================================  ==============================================  ==========================  ===============================================  ====
 
