@@ -2,24 +2,9 @@
 # ==============================================================================================
 # seq_liberty_energy.py  sequencer read energy from Liberty
 # ==============================================================================================
-"""Liberty estimate of the sequencer's energy per read, beside the energy bench's seq_energy_pj.
-
-    python3 scripts/seq_liberty_energy.py NETLIST.json LIBERTY ACCESSES.csv [--work DIR]
-        [--out DIR --reference-pj E --reference-run TEXT]
-
-The synthesised netlist (Yosys JSON on sky130_fd_sc_hd) runs in Icarus on the kit's functional
-cell models, at zero delay, through the accesses of the energy bench; the VCD of every net gives
-its toggles. Over the clock cycles of the reads, each toggle costs
-  - the internal energy of every cell input on the net (Liberty internal_power of the pin),
-  - for a net a cell drives, the internal energy of the driver's arc from the input that moved
-    at the same instant (the mean if several moved), at the net's load,
-  - for a net a cell drives, C V^2 / 2, with C the sum of the Liberty capacitances of the cell
-    inputs on it (the bench leaves the outputs open, and primary inputs are charged by the
-    bench's drivers, not by the sequencer's rail).
-Internal and switching energy are scaled from the Liberty's voltage to the bench's 1.5 V by
-(1.5 / V_lib)^2. Leakage (cell_leakage_power over the read cycles) is added at the Liberty's
-voltage, unscaled. Toggles are counted on the settled value of each instant, so glitches are
-left out."""
+"""Toggles come from an Icarus run of the gate netlist at zero delay, so glitches are left out.
+Internal and switching energy are scaled from the Liberty's voltage to the bench's by V^2;
+leakage is not scaled."""
 import argparse
 import csv
 import datetime
