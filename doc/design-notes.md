@@ -73,6 +73,11 @@ R1 and its block benches.
   cost 0.57 pJ. Open: runs/read_energy/.
 - **Smaller output stage too slow.** A 1.26 µm Q driver with a 0.84 µm SETB stack and no tail
   precharge let Q rise to only 0.63 V within 2.6 ns of SAE at ss_cold; reverted.
+- **Sequencer energy half of Liberty's.** The energy bench drew 0.103 pJ a read in the
+  sequencer's kit cells (CI run of 2285875) against a Liberty estimate of 0.224 pJ (make
+  seq-liberty-energy). Cause: the kit's SPICE netlists carry no junction areas and no wiring.
+  Fix: the six kit cells of the sequencer's gate netlist are listed with their extracted layouts,
+  which gives 0.219 pJ and a read energy of 4.04 pJ at tt (signoff sim energy, 16:03 UTC).
 - **Header change broke DRC.** With the VDD2 header at two 0.75 µm fingers its CSUP rows hold
   two contacts 0.34 µm apart, under Magic's mcon.2 spacing. Fix: one mcon where the row is too
   short for two.
