@@ -27,6 +27,7 @@ exceeds the differential:
     p_macro   = 1 - (1 - p_bit)^256                                  every bit read once
     dV_needed = sigma_os * Q^-1(p_target)
 """
+import bisect
 import math
 
 WORD_BITS = 16
@@ -42,13 +43,8 @@ def interpolate(xs, ys, x):
         return ys[0]
     if x >= xs[-1]:
         return ys[-1]
-    lo, hi = 0, len(xs) - 1
-    while hi - lo > 1:
-        mid = (lo + hi) // 2
-        if xs[mid] <= x:
-            lo = mid
-        else:
-            hi = mid
+    hi = bisect.bisect_right(xs, x)
+    lo = hi - 1
     w = (x - xs[lo]) / (xs[hi] - xs[lo])
     return ys[lo] + w * (ys[hi] - ys[lo])
 
@@ -70,7 +66,7 @@ class CellTable:
             return interpolate(self.v_bl, self.current[0], v_bl)
         if v_c1 >= rows[-1]:
             return interpolate(self.v_bl, self.current[-1], v_bl)
-        k = max(i for i in range(len(rows) - 1) if rows[i] <= v_c1)
+        k = bisect.bisect_right(rows, v_c1) - 1
         w = (v_c1 - rows[k]) / (rows[k + 1] - rows[k])
         lower = interpolate(self.v_bl, self.current[k], v_bl)
         upper = interpolate(self.v_bl, self.current[k + 1], v_bl)

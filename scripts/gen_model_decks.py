@@ -79,13 +79,19 @@ def transient(probes, table):
             "set wr_singlescale", "run", f"wrdata {table} " + " ".join(probes), ".endc", ".end"]
 
 
+def read_of_row(title, name, words, note):
+    """A read of row 15 through the read path on the extracted core."""
+    return ([title] + banner(name, words) + note +
+            [".param t_stop = 5n", KIT, ".include $ROOT/bench/read_path.spice", ""] +
+            core_instance() + [""])
+
+
 def model_timing():
-    out = ["model_timing: word-line, C1 and SAE timing of a read of row 15, extracted core"]
-    out += banner("model_timing.sp", "read timing on the extracted core, bitlines held")
-    out += ["* Every bitline is held at VDD, so the word line, C1 and SAE move as in a read while no",
-            "* bitline develops: the periphery's timing with the drawn array as its load.",
-            ".param t_stop = 5n", KIT, ".include $ROOT/bench/read_path.spice", ""]
-    out += core_instance() + [""]
+    out = read_of_row(
+        "model_timing: word-line, C1 and SAE timing of a read of row 15, extracted core",
+        "model_timing.sp", "read timing on the extracted core, bitlines held",
+        ["* Every bitline is held at VDD, so the word line, C1 and SAE move as in a read while no",
+         "* bitline develops: the periphery's timing with the drawn array as its load."])
     for c in range(COLS):
         out += [f"vbl{c}    bl{c}   0  {{vdd}}", f"vblb{c}   blb{c}  0  {{vdd}}"]
     out += [""] + read_data(range(COLS), "{vdd}")
@@ -94,12 +100,12 @@ def model_timing():
 
 
 def model_column():
-    out = ["model_column: column 0's bitline differential at SAE in a read of row 15, extracted core"]
-    out += banner("model_column.sp", "read of row 15 on the extracted core")
-    out += ["* Row 15 holds 0 on the BL side in every column and rows 0-14 the opposite data, so the",
-            "* unselected cells' leakage works against the differential.",
-            ".param t_stop = 5n", KIT, ".include $ROOT/bench/read_path.spice", ""]
-    out += core_instance() + [""] + read_data(range(COLS), "{vdd}")
+    out = read_of_row(
+        "model_column: column 0's bitline differential at SAE in a read of row 15, extracted core",
+        "model_column.sp", "read of row 15 on the extracted core",
+        ["* Row 15 holds 0 on the BL side in every column and rows 0-14 the opposite data, so the",
+         "* unselected cells' leakage works against the differential."])
+    out += read_data(range(COLS), "{vdd}")
     probes = ["v(clk)", "v(preb)", "v(sae)", "v(bl0)", "v(blb0)", "v(xcore.xr15c0_c1)", "v(wlb15)"]
     return out + transient(probes, "column.txt")
 

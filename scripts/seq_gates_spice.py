@@ -19,21 +19,26 @@ def kit_ports(path):
     return ports
 
 
+def port_bits(module):
+    """(name, bit, direction) of every port bit; a bus bit is NAME<index>, index 0 first."""
+    for port, info in module["ports"].items():
+        bits = info["bits"]
+        for i, bit in enumerate(bits):
+            yield (f"{port}{i}" if len(bits) > 1 else port), bit, info["direction"]
+
+
 def main(json_path, kit_path, out_path):
     module = json.load(open(json_path))["modules"][TOP]
     kit = kit_ports(kit_path)
 
-    # Net name of every bit: the ports' names first (bus bits as NAME<index>), then n<bit>
+    # Net name of every bit: the ports' names first, then n<bit>
     names = {"0": "VGND", "1": "VPWR"}
     pins = []
-    for port, info in module["ports"].items():
-        bits = info["bits"]
-        for i, bit in enumerate(bits):
-            name = f"{port}{i}" if len(bits) > 1 else port
-            pins.append(name)
-            if bit in names:
-                sys.exit(f"seq_gates_spice: port bit {name} is a constant or another port")
-            names[bit] = name
+    for name, bit, _ in port_bits(module):
+        pins.append(name)
+        if bit in names:
+            sys.exit(f"seq_gates_spice: port bit {name} is a constant or another port")
+        names[bit] = name
 
     def net(bit):
         return names.get(bit, f"n{bit}")

@@ -16,6 +16,9 @@ import subprocess
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from seq_gates_spice import port_bits  # noqa: E402
+
 V_BENCH = 1.5        # supply of the energy bench at tt, V
 PERIOD = 10.0        # clock period of the benches, ns
 FIRST_EDGE = 10.0    # first rising clock edge, ns
@@ -224,14 +227,11 @@ def read_netlist(path):
         module = json.load(f)["modules"][TOP]
     names = {"0": "1'b0", "1": "1'b1"}
     ports = []
-    for port, info in module["ports"].items():
-        bits = info["bits"]
-        for i, bit in enumerate(bits):
-            name = f"{port}{i}" if len(bits) > 1 else port
-            if bit in names:
-                raise ValueError(f"{path}: port bit {name} is a constant or another port")
-            ports.append((name, info["direction"]))
-            names[bit] = name
+    for name, bit, direction in port_bits(module):
+        if bit in names:
+            raise ValueError(f"{path}: port bit {name} is a constant or another port")
+        ports.append((name, direction))
+        names[bit] = name
     cells = {}
     for k, (_, cell) in enumerate(sorted(module["cells"].items())):
         pins = {p: names.get(b[0], f"n{b[0]}") for p, b in cell["connections"].items()}
