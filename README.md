@@ -97,10 +97,12 @@ SIGNOFF OPEN means that every failure stands in `signoff/pending`.
 - `layout/` the core's gdstk script (`make core-gds`), its picture script, the core's read bench
 - `rtl/` the request latches and the output delay bounds (`rbs_seq_delays.spice`, read by the
   cosim view and by the flow's SDC), built by `rtl.mk` into the Icarus model and the gate netlist
-- `bench/` ngspice decks and the scripts that read their waveforms
+- `bench/` ngspice decks and the scripts that read their waveforms, with the model's command
+  bench (`model_bench.py`)
+- `model/` the bitline and bit-error model (`rbs_model.py`)
 - `flow/` the sequencer through the stock OpenROAD flow (sky130hd)
-- `scripts/` generators (core, stimulus, gate netlist), the energy breakdown, the leakage model
-  comparison, the gm/ID and delay sweep (`make tables`) and the datasheet plots (`make plots`)
+- `scripts/` generators (core, stimulus, gate netlist, the model's array decks), the energy
+  breakdown, the leakage model comparison, the sequencer's Liberty energy estimate, the gm/ID and delay sweep (`make tables`) and the datasheet plots (`make plots`)
 - `tests/` unit tests of the measurements (`tests/cases/` inputs written here, `tests/faults/`
   planted bugs, `tests/seq/` the sequencer's Icarus benches)
 - `doc/` datasheet, review table (`design_review.rst`), design notes, plots
