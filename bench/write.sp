@@ -94,7 +94,7 @@ cwwl15 wlb15 vss 42f
 .ic v(xc14.d)=0 v(xc14.db)={vdd}
 * flipping nodes, recorded for bench/write_post.py
 .save v(vdd) v(wlb0) v(wlb15) v(xc0.d) v(xc0.db) v(xc15.d) v(xc15.db)
-.tran 5p 24n
+.tran 5p 24n 0 20p
 .control
 set wr_singlescale
 set wr_vecnames
