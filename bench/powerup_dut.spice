@@ -2,7 +2,9 @@
 * powerup_dut.spice  rinboostsram at power-up, with its loads, PD and RST_N
 * ==============================================================================================
 .include $ROOT/netlist/rbs_macro.spice
-.include $ROOT/netlist/rbs_seq.spice
+* The sequencer is on kit cells: its gates come up with VDDP as on silicon, and with no
+* event-driven device in the deck the ramps run at the default truncation tolerance.
+.include $ROOT/bench/seq_gates_ports_view.spice
 
 * --- macro ------------------------------------------------------------------------------------
 * PD and RST_N come from this file's drivers; those of the stimulus file (nodes pd, rst_n) are

@@ -36,6 +36,8 @@ vsrc_rst_n_pin  src_rst_n_pin  0  PWL(0 0 1025n 0 1025.2n {vdd})
 .save v(xdut.cs0) v(xdut.cs1) v(xdut.cs2) v(xdut.cs3) v(xdut.cs4) v(xdut.cs5)
 .save v(xdut.cs6) v(xdut.cs7) v(xdut.cs8) v(xdut.cs9) v(xdut.cs10) v(xdut.cs11)
 .save v(xdut.cs12) v(xdut.cs13) v(xdut.cs14) v(xdut.cs15)
+* Steps of at most 1 ns: longer ones let the trapezoidal rule ring in the supply currents
+* through the ramps (a false 35.6 uA in VDD's current with 20 ns steps, VDD2 first, ss_cold).
 .tran 0.1n {t_stop} 0 1n
 .control
 set wr_singlescale

@@ -47,10 +47,11 @@ follow the architecture; doc/design_review.rst lists each review finding with it
 Every row of the specification is run by `signoff run signoff/rinboostsram.toml` on the macro
 with its **extracted core** (the drawn rbs_core, C only) and the other blocks as schematic
 transistors, the sequencer in d_cosim (the leakage and idle benches, whose clock stands still,
-run its synthesised kit-cell netlist instead); `signoff run signoff/core.toml` holds the drawn core DRC
-clean (Magic and KLayout) and LVS-matched (netgen). The figures below come from `.ci/run` on a
-clean clone of commit 2285875 (2026-12-25, started 12:40 UTC), read from its run folders; "worst"
-names the corner. doc/datasheet.md has more, and signoff/pending lists what is not met.
+and the power-up benches run its synthesised kit-cell netlist instead); `signoff run
+signoff/core.toml` holds the drawn core DRC clean (Magic and KLayout) and LVS-matched (netgen).
+The figures below come from `.ci/run` on a clean clone of commit 2285875 (2026-12-25, started
+12:40 UTC), read from its run folders; "worst" names the corner. doc/datasheet.md has more, and
+signoff/pending lists what is not met.
 
 | row | limit | worst | status |
 |---|---|---|---|

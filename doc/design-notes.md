@@ -95,10 +95,20 @@ R1 and its block benches.
   through the input gates, and the current figure read it as VDD2 back-flow (43 µA at ff_hot, run pu2,
   extracted core).
   The figure's window now ends where the host starts the clock.
-- **Transistor sequencer in the power-up bench.** With the sequencer's kit-cell netlist in place
-  of the d_cosim view, both reads of row 0 after a VDD2-first power-up at ss_cold returned 0000
-  (row 15 read correctly, every word line fired once; signoff sim run pu, extracted core). The cause is not found; the synthesised
-  netlist lacks the flow's buffers and hold repair. The power-up benches keep the d_cosim view.
+- **Transistor sequencer in the power-up bench.** With the sequencer's synthesised kit-cell
+  netlist in place of the d_cosim view, both reads of row 0 after a VDD2-first power-up at
+  ss_cold returned 0000 (row 15 read correctly, every word line fired once; signoff sim run pu,
+  extracted core). The power-up was not the cause. Each write of row 0 is followed by a write
+  of the inverse word, which the host sets 0.5 ns after CLK rises. In the synthesised netlist a
+  single and4b_1 drives the enables of all 32 data latches, and at ss_cold they shut 0.61 ns
+  after CLK crosses 50 % at the pins, as the next word does, so its falling bits passed into DR
+  and row 0 was written 0000 twice. The routed block has what that netlist lacks: an input
+  buffer on every pin, a hold-repair delay gate on each D and BM and two clock trees, and the
+  flow meets its hold. Fix: the power-up benches run bench/seq_gates_ports_view.spice, the
+  synthesised netlist behind the routed block's port cells. The enable then shuts 0.98 ns after
+  CLK at ss_cold (0.45 ns at ff_hot), ahead of the delayed word, and both power-up benches read
+  every word at both corners (signoff sim runs g2, p1, p3 and p4 in a separate clone, extracted
+  core, not kept).
 
 ### 1.5 Model sets
 
@@ -118,8 +128,8 @@ R1 and its block benches.
 - **Standby bench too slow on the drawn core.** The leakage bench ran past 100 min for 1.1 µs of
   power-down. The d_cosim view makes ngspice force its truncation tolerance to 1 and iterate its
   event-driven nodes at every time point: 32 Newton iterations a point and steps of ~50 ps in a
-  circuit that does not move. Fix: the benches of a held state (leakage, idle) and the power-up
-  benches run the sequencer as its synthesised kit-cell netlist (bench/seq_gates_view.spice);
+  circuit that does not move. Fix: the benches of a held state (leakage, idle) run the sequencer as
+  its synthesised kit-cell netlist (bench/seq_gates_view.spice);
   the leakage bench now takes under 5 min at ff_hot, and the sequencer's leakage is that of the
   real gates on VDDP rather than a shadow copy beside a view whose outputs sat at VDD.
 
