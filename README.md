@@ -47,8 +47,8 @@ each review finding with the test that covers it.
 
 Every row of the specification is run by `signoff run signoff/rinboostsram.toml` on the macro
 with its extracted core (the drawn rbs_core, C only) and the other blocks as schematic
-transistors. The sequencer runs in d_cosim, except in the leakage, idle, energy and power-up
-benches, which run its synthesised kit-cell netlist. `signoff run signoff/core.toml`
+transistors. The sequencer runs in d_cosim, with its synthesised kit-cell netlist beside it in the
+energy bench; the leakage, idle and power-up benches run the kit-cell netlist alone. `signoff run signoff/core.toml`
 holds the drawn core clean in DRC (Magic and KLayout) and matched in LVS (netgen).
 
 The figures below come from `.ci/run` on a clean clone of commit 2285875 (2026-12-25, 12:40 to
