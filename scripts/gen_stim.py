@@ -6,12 +6,14 @@
 
     python3 scripts/gen_stim.py [macro energy wakeup]
         -> tests/cases/NAME_stim.spice, tests/cases/NAME_accesses.csv
+           (and tests/cases/NAME_words.csv for the PD rise sweep)
 
 Every input pin is a PWL source behind a 100 ohm source impedance and a kit buffer
 (sky130_fd_sc_hd__buf_2) powered from the bench's own driver rail vdrv (at VDD), so the macro sees
 real edges and its supplies carry only its own current. Inputs of cycle k change at the hold
-bound after the rising edge before it and hold for a whole period. The files are
-generated: edit this script, not them."""
+bound after the rising edge before it and hold for a whole period. A PD edge may be given as an
+expression of a deck parameter (the phase of a sweep). The files are generated: edit this
+script, not them."""
 import csv
 import sys
 from pathlib import Path
@@ -90,6 +92,52 @@ def idle_cycles():
     return [], [], {r: INV if r % 2 == 0 else CHECKER for r in range(16)}
 
 
+# PD rise sweep: row 15 is accessed at 60 ns with PD rising pd_rise_phase after that edge
+ROW_UNDER_PD = 15
+CYCLE_UNDER_PD = 3
+
+
+def pd_rise_cycles(op):
+    """Rows 0 and 15 are written over backgrounds that differ from their words, and row 0 is read
+    back. The next access, to row 15, is a read, or a write of the complement, with PD rising at
+    pd_rise_phase after its clock edge. PD falls 6 ns after the edge at 80 ns, which lets RDY rise
+    on the next falling edge at every corner, and rows 15 and 0 are read again. The other rows
+    keep their words of the full-address bench from the start."""
+    old = {r: full_word(r) for r in range(16)}
+    cyc = [W(0, old[0]), W(ROW_UNDER_PD, old[ROW_UNDER_PD]), R(0, old[0])]
+    word = old[ROW_UNDER_PD]
+    cyc.append(W(ROW_UNDER_PD, word ^ 0xFFFF) if op == "W" else R(ROW_UNDER_PD, word))
+    t_edge = T0 + CYCLE_UNDER_PD * T
+    cyc += [IDLE, IDLE]
+    t_pd_down = T0 + (len(cyc) - 1) * T + 6.0
+    cyc += [R(ROW_UNDER_PD, word)] * 2 + [R(0, old[0])]
+    assert old[0] not in (word, word ^ 0xFFFF)
+    background = dict(old)
+    background.update({0: old[0] ^ 0xFFFF, ROW_UNDER_PD: word ^ 0xFF00})
+    return cyc, [(f"{t_edge:.3f}n+pd_rise_phase", 1), (t_pd_down, 0)], background
+
+
+def pd_rise_read_cycles():
+    return pd_rise_cycles("R")
+
+
+def pd_rise_write_cycles():
+    return pd_rise_cycles("W")
+
+
+def pd_fall_cycles():
+    """As the wakeup_early sequence, with PD held high over 66-90 ns and falling pd_fall_phase
+    after the clock edge at 90 ns. Row 0 is requested on the next three edges, so that the first
+    read taken after any phase is among them, then rows 15, 1 and 14."""
+    cyc = [W(0, CHECKER), W(15, INV), R(15, INV), IDLE]
+    t_pd_up = T0 + len(cyc) * T - T / 2 + 1.0
+    cyc += [IDLE] * 3
+    t_edge = T0 + (len(cyc) - 1) * T
+    cyc += [R(0, CHECKER)] * 3 + [R(15, INV), R(1, CHECKER), R(14, INV)]
+    background = {r: CHECKER if r % 2 else INV for r in range(1, 15)}
+    return cyc, [(t_pd_up, 1), (f"{t_edge:.3f}n+pd_fall_phase", 0)], background
+
+
 def full_word(addr):
     """Bit b is the parity of addr & (b + 1); bit 15 repeats bit 14 inverted. Any two of the
     sixteen words differ in at least 8 bits, and every D, BM and Q bit has its own pattern."""
@@ -137,16 +185,23 @@ def powerup_staggered_cycles():
 SEQUENCES = {"macro": macro_cycles, "energy": energy_cycles, "wakeup": wakeup_cycles,
              "full": full_cycles, "powerup_together": powerup_together_cycles,
              "powerup_staggered": powerup_staggered_cycles,
-             "wakeup_early": wakeup_early_cycles, "idle": idle_cycles}
+             "wakeup_early": wakeup_early_cycles, "idle": idle_cycles,
+             "pd_rise_read": pd_rise_read_cycles, "pd_rise_write": pd_rise_write_cycles,
+             "pd_fall": pd_fall_cycles}
 
 
 def pwl(steps, start=0):
-    """PWL text from (time_ns, level 0/1) steps: each step is a ramp of EDGE ns."""
+    """PWL text from (time, level 0/1) steps: each step is a ramp of EDGE ns. A time is in ns, or
+    an expression with its unit (a parameter's edge, written in braces)."""
     out, last = [f"0 {{{start}*vdd}}"], start
     for t, lvl in steps:
         if lvl != last:
-            out.append(f"{t:.3f}n {{{last}*vdd}}")
-            out.append(f"{t + EDGE:.3f}n {{{lvl}*vdd}}")
+            if isinstance(t, str):
+                out.append(f"{{{t}}} {{{last}*vdd}}")
+                out.append(f"{{{t}+{EDGE}n}} {{{lvl}*vdd}}")
+            else:
+                out.append(f"{t:.3f}n {{{last}*vdd}}")
+                out.append(f"{t + EDGE:.3f}n {{{lvl}*vdd}}")
             last = lvl
     return " ".join(out)
 
@@ -205,11 +260,36 @@ def write(name):
         for k in range(0, len(nodes), 4):
             lines.append(".ic " + " ".join(nodes[k:k + 4]))
     (ROOT / "tests/cases" / f"{name}_stim.spice").write_text("\n".join(lines) + "\n")
+    fields = ["op", "clk_ns", "addr", "word", "mask"]
+    if name.startswith("pd_rise"):
+        fields.append("under_pd")
+        for row in table:
+            row["under_pd"] = int(row["clk_ns"] == T0 + CYCLE_UNDER_PD * T)
+        write_words(name, cycles, background)
     with open(ROOT / "tests/cases" / f"{name}_accesses.csv", "w", newline="") as f:
         f.write(f"# accesses of the {name} bench; generated by scripts/gen_stim.py {name}\n")
-        w = csv.DictWriter(f, fieldnames=["op", "clk_ns", "addr", "word", "mask"])
+        w = csv.DictWriter(f, fieldnames=fields)
         w.writeheader()
         w.writerows(table)
+
+
+def write_words(name, cycles, background):
+    """Every row's word before the access under PD (old) and after it if it completes (new)."""
+    old = dict(background)
+    for c in cycles[:CYCLE_UNDER_PD]:
+        if c is not IDLE and c[0] == "W":
+            _, addr, word, mask = c
+            old[addr] = old[addr] & ~mask | word & mask
+    new = dict(old)
+    op, addr, word, mask = cycles[CYCLE_UNDER_PD]
+    if op == "W":
+        new[addr] = old[addr] & ~mask | word & mask
+    with open(ROOT / "tests/cases" / f"{name}_words.csv", "w", newline="") as f:
+        f.write(f"# words of the {name} bench around the access under PD; generated by "
+                f"scripts/gen_stim.py {name}\n")
+        f.write("row,old,new\n")
+        for r in range(16):
+            f.write(f"{r},{old[r]:04x},{new[r]:04x}\n")
 
 
 if __name__ == "__main__":
