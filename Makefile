@@ -10,6 +10,7 @@ export TMPDIR ?= /tmp
 -include energy.mk
 -include layout.mk
 -include powerup.mk
+-include pd_sweep.mk
 
 .PHONY: all build generated check-generated unit signoff pending test sim tables clean
 

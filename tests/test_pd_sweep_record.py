@@ -1,0 +1,109 @@
+# ==============================================================================================
+# test_pd_sweep_record.py  PD sweep record, known answers
+# ==============================================================================================
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))),
+                                "scripts"))
+import pd_sweep_record as rec  # noqa: E402
+
+LIMITS = {"c1": 0.1, "vddp": 0.1, "wakeup": 30.0}
+GOOD = ("pd_phase_ns=0.48, access_taken=1, rdy_at_access=1, interrupted_flipped_bits=16, word_errors=0, "
+        "read_errors=0, access_errors=0, stray_word_lines=0, c1_pd_max_v={c1}, c1_pd_row=15, "
+        "vddp_at_pd_fall_v=-0.004, run_minutes=3.2, ngspice_gb=3.4")
+
+
+def rise_log(c1a=0.0002, c1b=0.0003):
+    return "\n".join([
+        f"pd_rise_write ss_cold pd_rise_phase=0.5n: {GOOD.format(c1=c1a)}",
+        f"pd_rise_write ss_cold pd_rise_phase=-0.5n: {GOOD.format(c1=c1b)}",
+        "Not a sign-off. Schematic of rbs_pwr; runs in build/x"])
+
+
+def test_limits_from_the_configuration():
+    assert rec.limit("c1") == pytest.approx(0.1)
+    assert rec.limit("wakeup") == pytest.approx(30)
+
+
+def test_parse_known_answer():
+    runs = rec.parse(rise_log())
+    assert set(runs) == {("pd_rise_write", "ss_cold", 0.5), ("pd_rise_write", "ss_cold", -0.5)}
+    assert runs["pd_rise_write", "ss_cold", -0.5]["c1_pd_max_v"] == pytest.approx(0.0003)
+    assert runs["pd_rise_write", "ss_cold", 0.5]["vddp_at_pd_fall_v"] == pytest.approx(-0.004)
+    assert runs["pd_rise_write", "ss_cold", 0.5]["word_errors"] == 0
+
+
+def test_failed_run_and_missing_run():
+    log = rise_log() + ("\npd_rise_write ff_hot pd_rise_phase=0.5n: the post of bench "
+                        "pd_rise_write exited with 1: boom; see x")
+    rows = rec.table(rec.parse(log), "rise", ["pd_rise_write"], ["ss_cold", "ff_hot"],
+                     [0.5, -0.5], LIMITS)
+    result = {(r["corner"], r["phase_ns"]): (r["result"], r["reason"]) for r in rows}
+    assert result["ss_cold", 0.5] == ("pass", "")
+    assert result["ff_hot", 0.5][0] == "fail" and "boom" in result["ff_hot", 0.5][1]
+    assert result["ff_hot", -0.5] == ("fail", "no result in the output")
+
+
+def test_rise_judgement():
+    f = dict(rec.parse(rise_log())["pd_rise_write", "ss_cold", 0.5])
+    assert rec.judge_rise(f, LIMITS) == ([], "new")
+    f.update(interrupted_flipped_bits=5, word_errors=1, c1_pd_max_v=0.25)
+    why, word = rec.judge_rise(f, LIMITS)
+    assert word == "mixed (5 of 16 bits flipped)"
+    assert len(why) == 2 and "C1 0.250 V" in why[1]
+    del f["stray_word_lines"]
+    assert rec.judge_rise(f, LIMITS)[0] == ["stray_word_lines not printed"]
+
+
+def test_fall_judgement():
+    f = {"pd_fall_phase_ns": 2.5, "wakeup_errors": 0, "wakeup_ns": 24.0, "c1_pd_max_v": 0.0,
+         "vddp_at_pd_fall_v": 0.0}
+    assert rec.judge_fall(f, LIMITS) == ([], "")
+    f["wakeup_ns"] = 31.0
+    assert rec.judge_fall(f, LIMITS)[0] == ["wake-up 31.00 ns"]
+    del f["wakeup_ns"]
+    assert rec.judge_fall(f, LIMITS)[0] == ["wakeup_ns not printed"]
+    f["wakeup_errors"] = 2
+    assert rec.judge_fall(f, LIMITS)[0] == ["2 words read wrong or missing"]
+
+
+def test_worst_in_both_orders():
+    a = {"phase_ns": 1.0, "wakeup_ns": 21.0}
+    b = {"phase_ns": 2.0, "wakeup_ns": 25.0}
+    assert rec.worst([a, b], "wakeup_ns") is b
+    assert rec.worst([b, a], "wakeup_ns") is b
+    assert rec.worst([{"phase_ns": 1.0}], "wakeup_ns") is None
+    rows = rec.table(rec.parse(rise_log(0.0002, 0.03)), "rise", ["pd_rise_write"], ["ss_cold"],
+                     [0.5, -0.5], LIMITS)
+    assert rec.worst(rows, "c1_pd_max_v")["phase_ns"] == -0.5
+    rows = rec.table(rec.parse(rise_log(0.03, 0.0002)), "rise", ["pd_rise_write"], ["ss_cold"],
+                     [0.5, -0.5], LIMITS)
+    assert rec.worst(rows, "c1_pd_max_v")["phase_ns"] == 0.5
+
+
+def test_garbled_input_fails():
+    with pytest.raises(ValueError):
+        rec.parse("pd_rise_write ss_cold pd_rise_phase=0.5: x=1")
+    with pytest.raises(ValueError):
+        rec.parse(rise_log() + "\n" + rise_log().splitlines()[0])
+    with pytest.raises(ValueError):
+        rec.table(rec.parse(rise_log()), "rise", ["pd_rise_write"], ["ss_cold"], [0.5],
+                  LIMITS)
+
+
+def test_record_written(tmp_path):
+    log = tmp_path / "sim.log"
+    log.write_text(rise_log())
+    status = rec.main([str(log), str(tmp_path / "rec"), "--sweep", "rise",
+                       "--benches", "pd_rise_write", "--corners", "ss_cold",
+                       "--phases=-0.5n,0.5n,1.5n", "--date", "d", "--commit", "c",
+                       "--command", "make x"])
+    assert status == 1
+    text = (tmp_path / "rec" / "README.md").read_text()
+    assert "| pd_rise_write | ss_cold | 1.5 | no result in the output |" in text
+    assert "3, 1 failed" in text
+    lines = (tmp_path / "rec" / "runs.csv").read_text().splitlines()
+    assert len(lines) == 5 and lines[0].startswith("# ")
