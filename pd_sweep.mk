@@ -5,24 +5,28 @@
 # ss_cold, sf_cold and ff_hot; record in runs/dr7_pd_phase_sweep/.
 # make pd-fall-sweep: PD falling over ten phases of the clock (bench/pd_fall.sp) at ss_cold,
 # sf_cold and ff_hot; record in runs/dr9_wake_phase_sweep/.
-# Both run through a configuration of their own, as no row stands on a sweep, and write the
-# record even when runs fail; the target then fails.
+# Both run through a configuration of their own, as no row stands on a sweep. Each corner is one
+# `signoff sim` with its own log, headed by its date, commit and command; the record is then
+# written from the logs of every corner, so a corner whose runs were lost (a run killed for
+# memory on a shared machine) can be run again alone with PD_CORNERS=name. The target fails when
+# any run in the record failed.
 
 comma          := ,
 PD_OUT         ?= build/pd_sweep
 PD_JOBS        ?= 3
 PD_CFG         := $(PD_OUT)/cfg.toml
+PD_ALL_CORNERS := ss_cold,sf_cold,ff_hot
+PD_CORNERS     ?= $(PD_ALL_CORNERS)
 
 PD_RISE_BENCHES := pd_rise_read,pd_rise_write
-PD_RISE_CORNERS ?= ss_cold,sf_cold,ff_hot
-PD_RISE_PHASES  ?= -2.5n,-1.5n,-0.5n,0.5n,1.5n,2.5n,3.5n,4.5n,5.5n,6.5n
+PD_RISE_PHASES  := -2.5n,-1.5n,-0.5n,0.5n,1.5n,2.5n,3.5n,4.5n,5.5n,6.5n
 PD_RISE_RECORD  := runs/dr7_pd_phase_sweep
 
-PD_FALL_CORNERS ?= ss_cold,sf_cold,ff_hot
-PD_FALL_PHASES  ?= 0.5n,1.5n,2.5n,3.5n,4.5n,5.5n,6.5n,7.5n,8.5n,9.5n
+PD_FALL_BENCHES := pd_fall
+PD_FALL_PHASES  := 0.5n,1.5n,2.5n,3.5n,4.5n,5.5n,6.5n,7.5n,8.5n,9.5n
 PD_FALL_RECORD  := runs/dr9_wake_phase_sweep
 
-.PHONY: pd-rise-sweep pd-fall-sweep pd-sweep-config
+.PHONY: pd-rise-sweep pd-fall-sweep pd-rise-record pd-fall-record pd-sweep-config
 
 pd-sweep-config:
 	@mkdir -p $(PD_OUT)
@@ -38,18 +42,29 @@ pd-sweep-config:
 	  'minutes = 30' > $(PD_CFG)
 
 # $(PD_JOBS) whole-macro runs at a time, as each holds 3-4 GB
+define pd_corners
+	for corner in $(subst $(comma), ,$(PD_CORNERS)); do \
+	  command="signoff sim -j $(PD_JOBS) $(PD_CFG) $(subst $(comma), ,$(2)) --corner $$corner --at $(1)=$(3)"; \
+	  { echo "date: $$(date -u '+%Y-%m-%d %H:%M UTC')"; echo "commit: $$(git describe --always --dirty)"; \
+	    echo "command: $$command"; $$command --out $(PD_OUT)/$(4)/$$corner 2>&1; } \
+	    | tee $(PD_OUT)/$(4)_$$corner.log; \
+	done
+endef
+
 pd-rise-sweep: build pd-sweep-config
-	date="$$(date -u '+%Y-%m-%d %H:%M UTC')"; commit="$$(git describe --always --dirty)"; \
-	command="signoff sim -j $(PD_JOBS) $(PD_CFG) $(subst $(comma), ,$(PD_RISE_BENCHES)) --corner $(PD_RISE_CORNERS) --at pd_rise_phase=$(PD_RISE_PHASES)"; \
-	$$command --out $(PD_OUT)/rise 2>&1 | tee $(PD_OUT)/rise.log; \
-	$(PYTHON) scripts/pd_sweep_record.py $(PD_OUT)/rise.log $(PD_RISE_RECORD) --sweep rise \
-	  --benches $(PD_RISE_BENCHES) --corners $(PD_RISE_CORNERS) --phases=$(PD_RISE_PHASES) \
-	  --date "$$date" --commit "$$commit" --command "make pd-rise-sweep: $$command"
+	$(call pd_corners,pd_rise_phase,$(PD_RISE_BENCHES),$(PD_RISE_PHASES),rise)
+	$(MAKE) --no-print-directory pd-rise-record
 
 pd-fall-sweep: build pd-sweep-config
-	date="$$(date -u '+%Y-%m-%d %H:%M UTC')"; commit="$$(git describe --always --dirty)"; \
-	command="signoff sim -j $(PD_JOBS) $(PD_CFG) pd_fall --corner $(PD_FALL_CORNERS) --at pd_fall_phase=$(PD_FALL_PHASES)"; \
-	$$command --out $(PD_OUT)/fall 2>&1 | tee $(PD_OUT)/fall.log; \
-	$(PYTHON) scripts/pd_sweep_record.py $(PD_OUT)/fall.log $(PD_FALL_RECORD) --sweep fall \
-	  --benches pd_fall --corners $(PD_FALL_CORNERS) --phases=$(PD_FALL_PHASES) \
-	  --date "$$date" --commit "$$commit" --command "make pd-fall-sweep: $$command"
+	$(call pd_corners,pd_fall_phase,$(PD_FALL_BENCHES),$(PD_FALL_PHASES),fall)
+	$(MAKE) --no-print-directory pd-fall-record
+
+pd-rise-record:
+	$(PYTHON) scripts/pd_sweep_record.py $(PD_RISE_RECORD) --sweep rise \
+	  --benches $(PD_RISE_BENCHES) --corners $(PD_ALL_CORNERS) --phases=$(PD_RISE_PHASES) \
+	  --target "make pd-rise-sweep" $(foreach c,$(subst $(comma), ,$(PD_ALL_CORNERS)),$(PD_OUT)/rise_$(c).log)
+
+pd-fall-record:
+	$(PYTHON) scripts/pd_sweep_record.py $(PD_FALL_RECORD) --sweep fall \
+	  --benches $(PD_FALL_BENCHES) --corners $(PD_ALL_CORNERS) --phases=$(PD_FALL_PHASES) \
+	  --target "make pd-fall-sweep" $(foreach c,$(subst $(comma), ,$(PD_ALL_CORNERS)),$(PD_OUT)/fall_$(c).log)

@@ -4,11 +4,13 @@
 # ==============================================================================================
 """Turns the output of `signoff sim` over a PD phase sweep into runs.csv and README.md.
 
-    python3 scripts/pd_sweep_record.py LOG FOLDER --sweep rise|fall --benches A,B
-        --corners C,D --phases P,Q --date DATE --commit COMMIT --command COMMAND
+    python3 scripts/pd_sweep_record.py FOLDER LOG... --sweep rise|fall --benches A,B
+        --corners C,D --phases P,Q --target "make ..."
 
-Every bench, corner and phase asked for gets a line; one that printed no figures is a failure
-with signoff's message. The exit status is 1 when any run failed. Both files are generated."""
+Each log starts with lines "date: ...", "commit: ..." and "command: ...", then holds what
+`signoff sim` printed. Every bench, corner and phase asked for gets a line; one that printed no
+figures is a failure with signoff's message, and one found in no log is a failure too. The exit
+status is 1 when any run failed. Both files are generated."""
 import argparse
 import csv
 import re
@@ -53,9 +55,22 @@ def number(text):
     return int(text) if re.fullmatch(r"-?\d+", text) else float(text)
 
 
-def parse(log):
-    """{(bench, corner, phase_ns): figures dict, or the message of a run that printed none}."""
-    runs = {}
+def header(log):
+    """{date, commit, command} from the head of a log."""
+    found = {}
+    for line in log.splitlines()[:3]:
+        key, _, value = line.partition(": ")
+        if key in ("date", "commit", "command") and value.strip():
+            found[key] = value.strip()
+    if len(found) != 3:
+        raise ValueError("the log does not start with its date, commit and command")
+    return found
+
+
+def parse(log, runs=None):
+    """{(bench, corner, phase_ns): figures dict, or the message of a run that printed none},
+    added to runs."""
+    runs = {} if runs is None else runs
     for line in log.splitlines():
         m = LINE.match(line.strip())
         if not m:
@@ -190,14 +205,19 @@ def write_record(folder, rows, sweep, meta, limits):
             "runs.csv holds every run with its figures.", "",
             "## 1. Run", "",
             ABOUT[sweep].format(**limits), "",
-            "The run is described below.", "",
+            f"The sweep is `{meta['target']}`, one `signoff sim` a corner, as below.", "",
             "| item | value |", "|---|---|",
-            f"| date | {meta['date']} |",
-            f"| commit | {meta['commit']} |",
-            f"| command | `{meta['command']}` |",
             f"| corners | {', '.join(meta['corners'])} |",
             f"| {PHASE[sweep]} | {', '.join(f'{p:g}' for p in meta['phases'])} |",
             f"| runs | {len(rows)}, {len(failed)} failed |", "",
+            "Each corner's runs come from the log below.", "",
+            "| log | date | commit | command |", "|---|---|---|---|"]
+    for name, head in meta["logs"]:
+        if head:
+            text.append(f"| {name} | {head['date']} | {head['commit']} | `{head['command']}` |")
+        else:
+            text.append(f"| {name} | missing | | |")
+    text += ["",
             "## 2. Results", "",
             "Each line gathers the runs of one bench at one corner (extracted core).", ""]
     if sweep == "rise":
@@ -242,17 +262,25 @@ def write_record(folder, rows, sweep, meta, limits):
 
 def main(argv=None):
     ap = argparse.ArgumentParser()
-    ap.add_argument("log")
     ap.add_argument("folder")
+    ap.add_argument("logs", nargs="+")
     ap.add_argument("--sweep", choices=["rise", "fall"], required=True)
-    for name in ("benches", "corners", "phases", "date", "commit", "command"):
+    for name in ("benches", "corners", "phases", "target"):
         ap.add_argument(f"--{name}", required=True)
     a = ap.parse_args(argv)
-    meta = {"date": a.date, "commit": a.commit, "command": a.command,
+    meta = {"target": a.target, "logs": [],
             "benches": a.benches.split(","), "corners": a.corners.split(","),
             "phases": [phase_ns(p) for p in a.phases.split(",")]}
     limits = {k: limit(k) for k in LIMITS}
-    runs = parse(Path(a.log).read_text())
+    runs = {}
+    for log in a.logs:
+        path = Path(log)
+        if not path.exists():
+            meta["logs"].append((path.name, None))
+            continue
+        text = path.read_text()
+        meta["logs"].append((path.name, header(text)))
+        parse(text, runs)
     rows = table(runs, a.sweep, meta["benches"], meta["corners"], meta["phases"], limits)
     write_record(a.folder, rows, a.sweep, meta, limits)
     failed = sum(r["result"] == "fail" for r in rows)
