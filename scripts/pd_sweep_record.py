@@ -76,13 +76,12 @@ def parse(log, runs=None):
         if not m:
             continue
         key = (m["bench"], m["corner"], phase_ns(m["value"]))
-        if key in runs:
-            raise ValueError(f"run {key} printed twice")
         pieces = [FIGURE.match(p.strip()) for p in m["rest"].split(",")]
-        if all(pieces):
-            runs[key] = {p.group(1): number(p.group(2)) for p in pieces}
-        else:
-            runs[key] = m["rest"].strip()
+        figures = {p.group(1): number(p.group(2)) for p in pieces} if all(pieces) else None
+        # a run that printed no figures (killed for memory, say) may be run again in a later log
+        if key in runs and not (isinstance(runs[key], str) and figures is not None):
+            raise ValueError(f"run {key} printed twice")
+        runs[key] = figures if figures is not None else m["rest"].strip()
     return runs
 
 

@@ -122,3 +122,16 @@ def test_log_without_header_fails(tmp_path):
         rec.main([str(tmp_path / "rec"), str(log), "--sweep", "rise", "--benches",
                   "pd_rise_write", "--corners", "ss_cold", "--phases=-0.5n,0.5n",
                   "--target", "make x"])
+
+
+def test_rerun_replaces_a_run_without_figures():
+    killed = "pd_rise_write ss_cold pd_rise_phase=0.5n: ngspice: exit code -9; see run.log"
+    runs = rec.parse(killed)
+    runs = rec.parse(rise_log(0.0005), runs)
+    assert runs["pd_rise_write", "ss_cold", 0.5]["c1_pd_max_v"] == pytest.approx(0.0005)
+
+
+def test_rerun_never_replaces_a_run_with_figures():
+    runs = rec.parse(rise_log())
+    with pytest.raises(ValueError):
+        rec.parse("pd_rise_write ss_cold pd_rise_phase=0.5n: ngspice: exit code -9", runs)
