@@ -22,6 +22,8 @@ EB        ``make energy-breakdown`` on the extracted core at tt (runs/energy_bre
 LM        ``make leakage-models`` (runs/leakage_models/)
 XR        the crossings, once outside CI (runs/crossings/2026-12-25.md)
 PF        ``make powerup-forbidden``, VDD ahead of VDD2 (runs/dr6_forbidden_order/)
+PR        ``make pd-rise-sweep`` (runs/dr7_pd_phase_sweep/)
+PF2       ``make pd-fall-sweep`` (runs/dr9_wake_phase_sweep/)
 MF        the model bench at sf_cold on a copy with tests/faults/sa_pair_minimum.patch applied
           (``signoff sim signoff/rinboostsram.toml model --corner sf_cold``, 2026-12-25 15:52 UTC)
 ========  ======================================================================================
@@ -55,18 +57,21 @@ DR-6   two-rail power-up undefined                 VDD-gated defaults in rbs_pwr
                                                    benches in both allowed orders                   VDD against 10 uA
                                                    (bench/powerup_*.sp), rows dr6_* at ss_cold and
                                                    ff_hot; forbidden order: make powerup-forbidden
-DR-7   power-down not ordered against an access    rbs_pwr takes PD in CLK's low phase once         C1 in power-down met; the phase sweep is  CI
-                                                   precharge is on; row dr7_c1_in_power_down; the   not built (signoff/pending)
-                                                   PD phase sweep is not built
+DR-7   power-down not ordered against an access    rbs_pwr takes PD in CLK's low phase once         C1 in power-down met; sweep: 60 runs, 0   CI, PR
+                                                   precharge is on; row dr7_c1_in_power_down;       failed, highest C1 4 mV; PD rising 0.5 ns
+                                                   make pd-rise-sweep, ten phases of a read and of  before CLK drops the access with RDY high
+                                                   a write at ss_cold, sf_cold and ff_hot
+                                                   (runs/dr7_pd_phase_sweep/)
 DR-8   no isolation between VDDP and always-on     isolation gates; rows                            met                                       CI
                                                    dr8_always_on_inputs_at_rail and
                                                    dr8_rdy_held_low (RDY against a 1 uA
                                                    pull-up through power-down)
-DR-9   wake-up met 30 ns at one phase only         one-flop synchroniser on CLK falling; wakeup     wakeup met; the phase sweep is not built  CI
-                                                   bench with PD at the worst phase; the Icarus
+DR-9   wake-up met 30 ns at one phase only         one-flop synchroniser on CLK falling; wakeup     wakeup met; sweep: 20 runs, 0 failed,     CI, PF2
+                                                   bench with PD at the worst phase; the Icarus     longest wake-up 24.9 ns at ss_cold
                                                    benches release reset on and 1 ps beside both
-                                                   CLK edges (rows seq_bench, seq_reset); the
-                                                   sweep is not built
+                                                   CLK edges (rows seq_bench, seq_reset); make
+                                                   pd-fall-sweep, ten phases at ss_cold and ff_hot
+                                                   (runs/dr9_wake_phase_sweep/)
 DR-10  leakage measured before settling            leakage from the power-down equilibrium; rows    met                                       CI
                                                    dr10_leakage_settled, dr10_vddp_at_wake,
                                                    dr10_vddp_charge_share and the switch current
@@ -84,8 +89,8 @@ The second review worked these cases through the plan.
 =====  ==========================================  ===============================================  ========================================  ====
 #      case                                        test or run                                      result                                    run
 =====  ==========================================  ===============================================  ========================================  ====
-C-1    PD just after CLK rising cancels an access  the request latch sets only in CLK's low phase   fixed; the PD phase sweep that would      --
-                                                   with precharge on                                hold it is not built
+C-1    PD just after CLK rising cancels an access  the request latch sets only in CLK's low phase   fixed: every access launched completes    PR
+                                                   with precharge on; make pd-rise-sweep
 C-2    no address settles before the word line     request latches shut at CLK rising and the       met at every corner                       CI
                                                    launch gates need CLK high; row
                                                    r23_request_still_under_word_line with the

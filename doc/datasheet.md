@@ -147,8 +147,8 @@ under an open word line. The other figures are from the CI run of 2285875.
 | CE, WE, A, D, BM hold after CLK rising | 0.5 ns | 0.5 ns | flow and macro bench |
 | CLK rising to the last Q edge (read access) | 3.59 ns | 1.41 ns | macro bench, extracted core |
 | write time, word line at 50 % to the flipped node at 90 % | 0.69 ns | 0.24 ns | write bench, schematic column, no mismatch |
-| PD high before the CLK rise that ends the low phase of power-down | 1 ns | 1 ns | the first cut's runs of rbs_pwr, held by no current run |
-| PD falling to the first correct read (wake-up) | 21.3 ns | 19.2 ns | wakeup bench, extracted core |
+| PD steady before a CLK rise that carries an access | 1.5 ns | 1.5 ns | PD rise sweep: at 1.5 ns RDY is low at the edge as it should be; PD rising 0.5 ns before the edge drops the access while RDY is still high (runs/dr7_pd_phase_sweep/) |
+| PD falling to the first correct read (wake-up), over ten phases of PD | 24.9 ns | 18.8 ns | PD fall sweep, extracted core (runs/dr9_wake_phase_sweep/) |
 
 ### 4.4 Power-down and wake-up
 

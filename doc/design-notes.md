@@ -82,8 +82,17 @@ R1 and its block benches.
   two contacts 0.34 µm apart, under Magic's mcon.2 spacing. Fix: one mcon where the row is too
   short for two.
 
-### 1.4 Power-up
+### 1.4 Power-up and power-down
 
+- **Access dropped with RDY high.** In the PD rise sweep (make pd-rise-sweep, extracted core)
+  PD rising 0.5 ns before CLK's rising edge drops that access at every corner while RDY is still
+  high at the edge: rbs_pwr takes PD in the low phase and closes the request latch, but RDY
+  falls only after the edge. No data is lost and no word line opens. Open: the datasheet asks
+  for PD to be steady from 1.5 ns before a rising edge that carries an access, the nearest phase
+  swept at which RDY is already low.
+- **Wake-up phase.** The wakeup bench's PD phase is not the slowest one: the PD fall sweep gives
+  24.9 ns at ss_cold with PD falling 8.5 ns after CLK rises, against 21.3 ns in the bench
+  (make pd-fall-sweep, extracted core). Both meet 30 ns.
 - **Boost driver came up boosting.** With VDD absent, the level shifter's VDD2-side default (an
   L = 16 µm PMOS gated by VSS) lost to the shifter's cross-coupled PMOS on a 100 ns VDD2 ramp,
   so GHI stayed low, CSUP followed VDD2 and 1.7 mA flowed into the absent VDD at ff_hot (block
