@@ -38,8 +38,8 @@ $(SEQ_OUT)/rbs_seq_gates.spice: $(SEQ_OUT)/rbs_seq_gates.json scripts/seq_gates_
 
 # --- Liberty estimate of the sequencer's read energy (DR-4), recorded in runs/ -----------------
 # Compared with the energy bench's seq_energy_pj of the CI run named below
-SEQ_ENERGY_PJ  := 0.103
-SEQ_ENERGY_RUN := CI run of commit 2285875
+SEQ_ENERGY_PJ  := 0.2194
+SEQ_ENERGY_RUN := CI run of commit f225b50
 
 seq-liberty-energy: $(SEQ_OUT)/rbs_seq_gates.json
 	python3 scripts/seq_liberty_energy.py $< $(SEQ_LIB) tests/cases/energy_accesses.csv \

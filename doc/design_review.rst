@@ -22,6 +22,7 @@ EB        ``make energy-breakdown`` on the extracted core at tt (runs/energy_bre
 LM        ``make leakage-models`` (runs/leakage_models/)
 XR        the crossings, once outside CI (runs/crossings/2026-12-25.md)
 PF        ``make powerup-forbidden``, VDD ahead of VDD2 (runs/dr6_forbidden_order/)
+LE        ``make seq-liberty-energy`` (runs/dr4_liberty_estimate/)
 PR        ``make pd-rise-sweep`` (runs/dr7_pd_phase_sweep/)
 PF2       ``make pd-fall-sweep`` (runs/dr9_wake_phase_sweep/)
 MF        the model bench at sf_cold on a copy with tests/faults/sa_pair_minimum.patch applied
@@ -45,10 +46,10 @@ DR-3   CS and CSUP edges on floating bitlines      CS idle on reads; tracks BL C
                                                    with a VSS shield, CSUP over the storage
                                                    nodes; rows dr3_bitline_split_at_word_line
                                                    (5 mV) and dr3_dv_at_sae (120 mV)
-DR-4   read energy left out the sequencer          energy bench carries the synthesised sequencer   see the read_energy row                   CI
-                                                   on kit cells; make seq-liberty-energy compares
-                                                   it with a Liberty estimate
-                                                   (runs/dr4_liberty_estimate/, signoff/pending)
+DR-4   read energy left out the sequencer          energy bench carries the synthesised sequencer   0.219 pJ in the bench against 0.224 pJ    CI, LE
+                                                   on kit cells, extracted from their layouts;      from Liberty, within 30 %; read energy
+                                                   make seq-liberty-energy compares it with a       missed (signoff/pending)
+                                                   Liberty estimate (runs/dr4_liberty_estimate/)
 DR-5   a read that never happened could pass       complement read order, a missing Q edge is an    caught                                    CI
                                                    error; fault tests/faults/dead_sae.patch must
                                                    fail function_tt
@@ -96,7 +97,8 @@ C-2    no address settles before the word line     request latches shut at CLK r
                                                    r23_request_still_under_word_line with the
                                                    pins at their hold bound
 C-3    word-line pull-ups fed VDDP backwards       last WLB stage on VDD, its input clamped by PDA  fixed                                     CI
-C-4    no row fails on a small differential        row dr3_dv_at_sae and the sa_offset row          met                                       CI
+C-4    no row fails on a small differential        row dr3_dv_at_sae and the sa_offset row; the     met; model within 7.7 % of the extracted  CI
+                                                   model bench (row model_agreement)                column, log10 bit error -81.8 at sf_cold
 C-5    no bench writes every address               full-address bench at tt, row c5_full_address    see the row                               CI
 =====  ==========================================  ===============================================  ========================================  ====
 
@@ -141,7 +143,7 @@ dead_sae.patch                     SAE driver's pull-up source on VSS (rbs_timer
 core_bitlines_swapped.patch        bitline contacts paired with the wrong tracks   LVS of signoff/core.toml    caught                                           CI
 data_latch_ignores_pre.patch       write data latches open without PRE             seq_bench                   caught (12303 failures in the Icarus bench)      CI
 sa_pair_minimum.patch              sense amplifier's NMOS pair at 0.42/0.15        sa_offset_sigma             caught; the model's offset sigma at sf_cold      CI, MF
-                                                                                                               rises from 12 to 90.5 mV and its log10 bit-
-                                                                                                               error probability from about -75 to -2.2
+                                                                                                               rises from 11.6 to 90.5 mV and its log10 bit-
+                                                                                                               error probability from -81.8 to -2.2
 =================================  ==============================================  ==========================  ===============================================  ====
 

@@ -573,7 +573,7 @@ def record(out_dir, args, netlist, lib, figures, reads, per_read, spread):
         "## 3. Comparison",
         "",
         f"The energy bench gives seq_energy_pj = {args.reference_pj} pJ ({args.reference_run}, "
-        f"the netlist on the kit's transistor cells at tt, {V_BENCH} V, 27 C). The Liberty "
+        f"the netlist on the kit's cells as extracted from their layouts, at tt, {V_BENCH} V, 27 C). The Liberty "
         f"estimate is {per_read:.4f} pJ, {ratio:.2f} times that figure, so it is "
         + ("within 30 % of it." if within else "not within 30 % of it."),
         "",

@@ -51,8 +51,8 @@ transistors. The sequencer runs in d_cosim, with its synthesised kit-cell netlis
 energy bench; the leakage, idle and power-up benches run the kit-cell netlist alone. `signoff run signoff/core.toml`
 holds the drawn core clean in DRC (Magic and KLayout) and matched in LVS (netgen).
 
-The figures below come from `.ci/run` on a clean clone of commit 2285875 (2026-12-25, 12:40 to
-13:21 UTC), read from its run folders, the same run as the datasheet's. "Worst" is over every
+The figures below come from `.ci/run` on a clean clone of commit f225b50 (2026-12-25, 17:53 to
+18:43 UTC), read from its run folders, the same run as the datasheet's. "Worst" is over every
 corner and mismatch sample of the row.
 
 | row | limit | worst | where | from | status |
@@ -64,11 +64,16 @@ corner and mismatch sample of the row.
 | write time, 20 samples | at most 2 ns | 0.96 ns | sf_cold, sample 17 | column schematic | met |
 | wake-up to first correct read | at most 30 ns | 21.3 ns | ss_cold | extracted core | met |
 | standby leakage per bit | at most 4 nA | 1.06 nA | ff_hot | extracted core | met |
-| read energy per word | at most 3 pJ | 3.92 pJ | tt | extracted core | missed, pending |
-| model's bitline differential against the extracted core | at most 15 % | | | model | not built, pending |
+| read energy per word | at most 3 pJ | 4.04 pJ | tt | extracted core | missed, pending |
+| model's bitline differential against the extracted core | at most 15 % | 7.70 % | sf_cold | model against extracted core | met |
 | checkerboard errors | 0 | 0 | every corner | extracted core | met |
+| read bitline swing (project row) | at most 0.5 V | 1.23 V | ff_hot | extracted core | missed, pending |
 | active-idle leakage per bit, measured only | | 9.42 nA | ff_hot | extracted core | |
 | core area, reported | | 5134 µm² | | drawn layout | |
+
+The PD sweeps (make pd-rise-sweep, make pd-fall-sweep; runs/dr7_pd_phase_sweep/ and
+runs/dr9_wake_phase_sweep/) add 80 runs on the extracted core with no failure and a longest
+wake-up of 24.9 ns.
 
 doc/datasheet.md gives every row with its typical figure, the project's own rows and the run
 behind each figure.

@@ -97,7 +97,7 @@ isolates the bitlines from the sense amplifiers and latches Q. The falling edge 
 access. CSUP returns to VDD, the word line is held shut and precharge comes back on.
 
 The table gives the edges of one read, measured from the CLK pin's rise at 50 % on the macro
-bench's read of row 0 (extracted core, CI run of 2285875). Edges are at half of VDD except CSUP,
+bench's read of row 0 (extracted core, CI run of f225b50). Edges are at half of VDD except CSUP,
 which is at 90 % of its swing to VDD2.
 
 | edge | tt | ss_cold | ff_hot |
@@ -118,7 +118,7 @@ delays, while the bitline slope follows the cell current.
 
 ![Read waveforms](read.png)
 
-Read of row 0, column 0, at tt on the extracted core (macro bench, CI run of 2285875, run folder
+Read of row 0, column 0, at tt on the extracted core (macro bench, CI run of f225b50, run folder
 spec/macro/tt), plotted by `make plots` (scripts/plots.py).
 
 ### 4.2 Write
@@ -136,7 +136,7 @@ The pin timing at the slow and fast corners is given below. The request and cloc
 from the sequencer's flow at its own Liberty corners (ss_n40C_1v40 and ff_n40C_1v65, 5 % derate),
 which times the request latches from the pins (setup slack 0.000 ns, hold slack 0.526 ns). The
 macro bench changes the request pins at their hold bound at every corner and counts no change
-under an open word line. The other figures are from the CI run of 2285875.
+under an open word line. The other figures are from the CI run of f225b50.
 
 | parameter | ss_cold | ff_hot | source |
 |---|---|---|---|
@@ -178,7 +178,7 @@ although every word read back correctly once both rails were up.
 
 ## 5. Characteristics
 
-Every figure of this section comes from the CI run of 2285875 (section 11). "Extracted core"
+Every figure of this section comes from the CI run of f225b50 (section 11). "Extracted core"
 means the whole macro with the drawn core extracted (C only) and the other blocks as schematics.
 "Typical" is the tt figure without mismatch, and "worst" is over every corner, and over every
 mismatch sample where the row has them.
@@ -196,8 +196,8 @@ The rows of the specification (signoff/rinboostsram.limits.toml) are given below
 | write time after word-line assertion, 20 samples | ≤ 2 ns | 0.36 ns | 0.96 ns | sf_cold, sample 17 | column schematic | write |
 | standby leakage per bit, VDD and VDD2 | ≤ 4 nA | not run | 1.06 nA | ff_hot, the only corner | extracted core | leakage |
 | wake-up to first correct read | ≤ 30 ns | 19.8 ns | 21.3 ns | ss_cold | extracted core | wakeup |
-| read energy per word, VDD and VDD2 | ≤ 3 pJ | 3.92 pJ (missed) | 3.92 pJ | tt, the only corner | extracted core | energy |
-| model's bitline differential at SAE against the extracted core | ≤ 15 % | not built | not built | | model | model |
+| read energy per word, VDD and VDD2 | ≤ 3 pJ | 4.04 pJ (missed) | 4.04 pJ | tt, the only corner | extracted core | energy |
+| model's bitline differential at SAE against the extracted core | ≤ 15 % | 5.19 % | 7.70 % | sf_cold | model against the extracted core | model |
 | checkerboard errors, rows 0 and 15, at tt | 0 | 0 | 0 | tt | extracted core | macro |
 | checkerboard errors, rows 0 and 15, every corner | 0 | 0 | 0 | every corner | extracted core | macro |
 | sequencer bench failures against its reference | 0 | 0 | 0 | Icarus | logic | seqbench |
@@ -208,9 +208,10 @@ The rows of the specification (signoff/rinboostsram.limits.toml) are given below
 | core area, reported | none | | 5134 µm² | bounding box | drawn layout | |
 
 Read energy misses its limit. Three recorded attempts (runs/read_energy/) brought it from
-6.02 pJ to 3.92 pJ, and signoff/pending holds it as open. The model and its bench are not built,
-so the model's row is not measured (section 9). The boosted-over-unboosted stretch misses at
-nominal too, at every corner but sf_cold (section 8).
+6.02 pJ to 3.92 pJ. With the sequencer's kit cells simulated from their extracted layouts, as the
+Liberty estimate requires (runs/dr4_liberty_estimate/), it reads 4.04 pJ, and signoff/pending
+holds it as open. The boosted-over-unboosted stretch misses at nominal too, at every corner but
+sf_cold (section 8).
 
 ### 5.2 Rows of the project
 
@@ -237,12 +238,12 @@ in section 8 and those of leakage in section 7.
 | mean VDD current from PD falling to PDA falling | ≤ 2000 µA | 886 µA | 1362 µA | ff_hot | extracted core | wakeup |
 | highest RDY in power-down against a 1 µA pull-up | ≤ 0.1 V | 0.003 V | 0.005 V | ff_hot | extracted core | wakeup |
 | words wrong or missing, PD falling while CLK is high | 0 | | 0 | ss_cold and ff_hot | extracted core | wakeup_early |
-| sequencer's share of the read energy, measured only | none | 0.10 pJ | 0.10 pJ | tt only | kit transistor cells | energy |
-| p+ to n-well forward bias, VDD2 first | ≤ 0.3 V | | 0.012 V | ff_hot | extracted core | powerup_vdd2_first |
-| peak current into VDD with PD high, VDD2 first | ≤ 10 µA | | 7.72 µA | ss_cold | extracted core | powerup_vdd2_first |
+| sequencer's share of the read energy, measured only | none | 0.22 pJ | 0.22 pJ | tt only | kit cells, extracted from their layouts | energy |
+| p+ to n-well forward bias, VDD2 first | ≤ 0.3 V | | 0.0115 V | ff_hot | extracted core | powerup_vdd2_first |
+| peak current into VDD with PD high, VDD2 first | ≤ 10 µA | | 7.68 µA | ss_cold | extracted core | powerup_vdd2_first |
 | checkerboard errors after power-up, VDD2 first | 0 | | 0 | ss_cold and ff_hot | extracted core | powerup_vdd2_first |
-| p+ to n-well forward bias, rails together | ≤ 0.3 V | | 0.012 V | ff_hot | extracted core | powerup_together |
-| peak current into VDD with PD high, rails together | ≤ 10 µA | | 5.38 µA | ss_cold | extracted core | powerup_together |
+| p+ to n-well forward bias, rails together | ≤ 0.3 V | | 0.0115 V | ff_hot | extracted core | powerup_together |
+| peak current into VDD with PD high, rails together | ≤ 10 µA | | 5.75 µA | ss_cold | extracted core | powerup_together |
 | checkerboard errors after power-up, rails together | 0 | | 0 | ss_cold and ff_hot | extracted core | powerup_together |
 
 The power-up rows and the wake-up row with PD falling in the high phase are run at ss_cold and
@@ -263,31 +264,34 @@ The figures of the macro, wakeup and sa_offset benches at each corner are these.
 
 ## 6. Read energy
 
-A read costs 3.92 pJ from VDD and VDD2 at tt against the 3 pJ limit (energy bench, extracted
-core, CI run of 2285875). The bench writes two words of opposite data and reads them alternately
+A read costs 4.04 pJ from VDD and VDD2 at tt against the 3 pJ limit (energy bench, extracted
+core, CI run of f225b50). The bench writes two words of opposite data and reads them alternately
 six times, so every read moves every Q, bitline pair and sense amplifier, and the energy is taken
-over the reads' whole clock cycles. The sequencer's synthesised netlist on kit cells runs beside
-the d_cosim view on its own rail, because d_cosim draws no current.
+over the reads' whole clock cycles. The sequencer's synthesised netlist runs beside the d_cosim
+view on its own rail, because d_cosim draws no current. Its kit cells are simulated from their
+extracted layouts, since the kit's SPICE netlists carry no junctions or wiring: the bench's
+0.219 pJ a read then agrees with the Liberty estimate of 0.224 pJ (runs/dr4_liberty_estimate/).
 
-The energy by block family is given below (`make energy-breakdown` on the circuits of 2285875,
-runs/energy_breakdown/2026-12-25-1509.md, extracted core). Its families sum to 3.920 pJ, the
-same as the CI run's energy bench. VDDP is the gated periphery supply, counted at VDDP. A
-negative VDD share of the core is CSUP returning from VDD2 to VDD through the headers.
+The energy by block family is given below (`make energy-breakdown` on commit f225b50 with
+documentation changes only, runs/energy_breakdown/2026-12-25-1843.md, extracted core). Its
+families sum to 4.040 pJ, the same as the CI run's energy bench. VDDP is the gated periphery
+supply, counted at VDDP. A negative VDD share of the core is CSUP returning from VDD2 to VDD
+through the headers.
 
 | block family | VDDP (pJ) | VDD (pJ) | VDD2 (pJ) | sequencer rail (pJ) | total (pJ) |
 |---|---:|---:|---:|---:|---:|
-| sense amplifiers (VDDP) and Q latches (VDD) | 0.653 | 0.417 | | | 1.070 |
-| timer | 0.847 | | | | 0.847 |
-| precharge | 0.644 | | | | 0.644 |
-| boost driver | | 0.015 | 0.586 | | 0.602 |
+| sense amplifiers (VDDP) and Q latches (VDD) | 0.653 | 0.419 | | | 1.071 |
+| timer | 0.849 | | | | 0.849 |
+| precharge | 0.643 | | | | 0.643 |
+| boost driver | | 0.015 | 0.586 | | 0.601 |
+| sequencer (gate netlist, and the view's kit buffers on VDDP) | 0.085 | | | 0.219 | 0.305 |
 | row decoder and word-line drivers | 0.145 | 0.113 | | | 0.257 |
-| sequencer (gate netlist, and the view's kit buffers on VDDP) | 0.084 | | | 0.103 | 0.187 |
 | core (CSUP from VDD2, returned to VDD through the headers) | | −0.860 | 1.033 | | 0.173 |
-| column-select drivers | 0.105 | | | | 0.105 |
+| column-select drivers | 0.104 | | | | 0.104 |
 | power control (rbs_pwr without the switch) | | 0.027 | 0.000 | | 0.027 |
 | power switch (VDD to VDDP drop) | | 0.008 | | | 0.008 |
 | write drivers | 0.000 | | | | 0.000 |
-| total | | | | | 3.920 |
+| total | | | | | 4.040 |
 
 Precharge restores the bitline that each read swings by about 1.2 V (section 5.2). A
 replica-bitline timer that ends the word line at the needed differential would cut that share,
@@ -295,7 +299,7 @@ and the pending list names it as the remedy.
 
 ## 7. Leakage
 
-Leakage was run at ff_hot only, the corner of the standby row (CI run of 2285875, extracted
+Leakage was run at ff_hot only, the corner of the standby row (CI run of f225b50, extracted
 core). The standby figure is taken from the power-down equilibrium, with VDDP and the bitlines
 discharged at the start, and the active-idle figure with PD low, the clock stopped after one
 pulse, and every CS and WLB high.
@@ -326,7 +330,7 @@ the ngspice library, over the limit. That is an estimate, not a run.
 ![N-curves of rbs_cell](ncurve.png)
 
 Boosted and unboosted read N-curves of rbs_cell at tt without mismatch (ncurve bench, bit-cell
-schematic, CI run of 2285875, run folder spec/ncurve/tt), plotted by `make plots`. The word line
+schematic, CI run of f225b50, run folder spec/ncurve/tt), plotted by `make plots`. The word line
 is on, both bitlines are held at VDD and the node holding 0 is swept from 0 V past the cell
 supply.
 
@@ -334,7 +338,7 @@ The figures follow the N-curve definitions of "Read stability and write-ability 
 SRAM cells for nanometer technologies" (Grossar et al.). SVNM and SINM are the voltage and the
 peak current between the first two zero crossings, WTV and WTI those between the last two. Each
 figure is the weaker of the cell's two halves. The table gives them at each corner without
-mismatch (bit-cell schematic, CI run of 2285875).
+mismatch (bit-cell schematic, CI run of f225b50).
 
 | figure | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
@@ -389,7 +393,28 @@ The model's differential is compared with a read of row 15 on the extracted core
 periphery and free bitlines (bench/model_column.sp), at column 0. The differential needed for a
 bit-error probability of 1e-12 is 7.03 σ of offset.
 
-FIGURES_MODEL
+The model's figures at each corner are given below (model bench, CI run of f225b50). The
+differential is column 0's in a read of row 15, the model's from its block simulations and the
+column's from the extracted core.
+
+| corner | ΔV at SAE, model (mV) | ΔV at SAE, extracted core (mV) | error (%) | offset σ (mV) | leakage term (µV) | coupling term (mV) | ΔV for 1e-12 (mV) | log10 bit error | log10 word error | log10 macro error |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 796.9 | 840.5 | 5.19 | 12.12 | 1.65 | −3.43 | 85.3 | −941.0 | −939.8 | −938.6 |
+| ss_cold | 844.9 | 858.0 | 1.52 | 11.85 | 2.67 | −3.86 | 83.3 | −1106.7 | −1105.5 | −1104.3 |
+| ff_hot | 781.1 | 841.1 | 7.14 | 12.02 | 12.41 | −3.29 | 84.5 | −919.4 | −918.2 | −917.0 |
+| sf_cold | 222.7 | 241.3 | 7.70 | 11.60 | 2.35 | −0.94 | 81.6 | −81.8 | −80.5 | −79.3 |
+| fs_hot | 791.6 | 837.0 | 5.43 | 12.17 | 1.93 | −3.12 | 85.6 | −921.4 | −920.2 | −919.0 |
+
+The model reads 2 to 8 % low at every corner. Its cell current is a DC table, while in the read
+the storage node's own capacitance takes extra current from BL as C1 opens. Leakage is small on
+the combined models (9.6 pA a cell at ff_hot); on the kit's ngspice library it would be about
+five times larger (section 7). Every corner needs about 85 mV at SAE for 1e-12 and has at least
+241 mV, so the bit-error rate of a read is set by sf_cold's short word-line window.
+
+![bit-error probability against the differential](bit_error.png)
+
+Bit-error probability of one bit against the differential at SAE, for the offset σ of each
+corner (model, CI run of f225b50, `make plots`). The dashed line is 1e-12.
 
 ## 10. Layout
 
@@ -400,13 +425,13 @@ FIGURES_MODEL
 The drawn core and its top-left corner with the header row, made by `make core-png`
 (layout/plot_core.py) from the GDS of layout/rbs_core.py.
 
-The core measures 79.92 µm × 64.24 µm, 5134 µm² for 256 bits (core_area row, CI run of 2285875),
+The core measures 79.92 µm × 64.24 µm, 5134 µm² for 256 bits (core_area row, CI run of f225b50),
 with a column pitch of 4.72 µm, a row pitch of 3.69 µm and a header row of 4.6 µm at the top
 with GLO and GHI. Rows mirror in y and columns repeat unmirrored. Each column carries the met2
 tracks BL, CSUP, CS, CSUP and BLB, with the CSUP tracks over the storage nodes and a VSS shield
 between BLB and the next column's BL, so that BL and BLB face the same aggressors. The word
 lines run horizontally. The core is clean in Magic and KLayout DRC and matches its netlist in
-netgen LVS (`signoff run signoff/core.toml`, CI run of 2285875). That configuration's own row
+netgen LVS (`signoff run signoff/core.toml`, CI run of f225b50). That configuration's own row
 (core_far_row_dv, bench layout/core_read.sp) reads row 15 through the extracted core and takes
 the smallest bitline differential 0.4 ns after each column's C1 rises. It is 1089 mV at tt,
 430 mV at ss_cold and 1466 mV at ff_hot, against at least 120 mV.
@@ -426,8 +451,12 @@ The figures come from the runs below.
 
 | run | command | date (UTC) | record |
 |---|---|---|---|
-| CI run of 2285875 | `.ci/run` on a clean clone of commit 2285875 (unit tests, sequencer benches, flow, `signoff run` on signoff/rinboostsram.toml and signoff/core.toml) | 2026-12-25 12:40 to 13:21 | its run folders (build/signoff/), not kept in the project |
-| energy breakdown | `make energy-breakdown` on commit 16c541f, whose circuits are those of 2285875 | 2026-12-25 15:09 | runs/energy_breakdown/2026-12-25-1509.md |
+| CI run of f225b50 | `.ci/run` on a clean clone of commit f225b50 (unit tests, sequencer benches, flow, `signoff run` on signoff/rinboostsram.toml and signoff/core.toml) | 2026-12-25 17:53 to 18:43 | its run folders (build/signoff/), not kept in the project |
+| energy breakdown | `make energy-breakdown` on commit f225b50 with documentation changes only | 2026-12-25 18:43 | runs/energy_breakdown/2026-12-25-1843.md |
+| Liberty estimate | `make seq-liberty-energy` against the CI run's seq_energy_pj | 2026-12-25 18:37 | runs/dr4_liberty_estimate/README.md |
+| PD rise sweep | `make pd-rise-sweep` on commit 8e82e86, whose circuits are those of f225b50 | 2026-12-25 15:36 to 17:52 | runs/dr7_pd_phase_sweep/ |
+| PD fall sweep | `make pd-fall-sweep` on commit 8e82e86 | 2026-12-25 15:57 to 17:35 | runs/dr9_wake_phase_sweep/ |
+| model under the SA fault | the model bench at sf_cold on a copy with tests/faults/sa_pair_minimum.patch | 2026-12-25 15:52 | doc/design_review.rst, section 4 |
 | model sets | `make leakage-models` | 2026-12-25 03:37 | runs/leakage_models/2026-12-25.md |
 | forbidden power-up | `make powerup-forbidden` on the circuits of commit 4967109 | 2026-12-25 11:40 | runs/dr6_forbidden_order/ |
 | sizing tables | `make tables` | 2026-12-25 00:22 | doc/device_tables.csv, doc/fo4_delays.csv, doc/gmid.png |
