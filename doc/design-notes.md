@@ -84,6 +84,14 @@ R1 and its block benches.
 
 ### 1.4 Power-up and power-down
 
+- **Power-up window end.** powerup_post.py takes CLK's dip to about -0.1 V from its driver as
+  still low, so the rails-together figure at ss_cold (5.75 µA in the CI run of f225b50) is the
+  sample at the first CLK edge, which is coupling. The largest current before that edge is
+  2.2 µA. Open: the window must end before the edge's own dip.
+- **Held-state sequencer view.** bench/seq_gates_view.spice, used by the leakage and idle
+  benches, lacks the routed block's port cells and clock buffers that the power-up view
+  (bench/seq_gates_ports_view.spice) has, so their leakage is left out of the standby and
+  active-idle figures. Open.
 - **Access dropped with RDY high.** In the PD rise sweep (make pd-rise-sweep, extracted core)
   PD rising 0.5 ns before CLK's rising edge drops that access at every corner while RDY is still
   high at the edge: rbs_pwr takes PD in the low phase and closes the request latch, but RDY
