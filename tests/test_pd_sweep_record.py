@@ -98,21 +98,24 @@ HEAD = "date: 2026-12-25 16:00 UTC\ncommit: abc1234\ncommand: signoff sim x --co
 
 
 def test_record_written(tmp_path):
-    log = tmp_path / "rise_ss_cold.log"
-    log.write_text(HEAD.format(c="ss_cold") + rise_log())
-    status = rec.main([str(tmp_path / "rec"), str(log), str(tmp_path / "rise_ff_hot.log"),
-                       "--sweep", "rise", "--benches", "pd_rise_write",
+    logs = []
+    for k, line in enumerate(rise_log().splitlines()[:2]):
+        logs.append(tmp_path / f"run{k}.log")
+        logs[-1].write_text(HEAD.format(c="ss_cold") + line + "\n")
+    logs.append(tmp_path / "absent.log")
+    status = rec.main([str(tmp_path / "rec")] + [str(p) for p in logs] +
+                      ["--sweep", "rise", "--benches", "pd_rise_write",
                        "--corners", "ss_cold,ff_hot", "--phases=-0.5n,0.5n,1.5n",
                        "--target", "make x"])
     assert status == 1
     text = (tmp_path / "rec" / "README.md").read_text()
     assert "| pd_rise_write | ss_cold | 1.5 | no result in the output |" in text
     assert "| pd_rise_write | ff_hot | 0.5 | no result in the output |" in text
-    assert "| rise_ss_cold.log | 2026-12-25 16:00 UTC | abc1234 |" in text
-    assert "| rise_ff_hot.log | missing | | |" in text
-    assert "6, 4 failed" in text
+    assert "| commits | abc1234 (2 runs) |" in text
+    assert "6, 4 failed, 1 without a log" in text
     lines = (tmp_path / "rec" / "runs.csv").read_text().splitlines()
     assert len(lines) == 8 and lines[0].startswith("# ")
+    assert lines[2].endswith(",pass,,2026-12-25 16:00 UTC,abc1234")
 
 
 def test_log_without_header_fails(tmp_path):
