@@ -37,7 +37,7 @@ pd_list = $(subst $(space),$(comma),$(strip $(1)))
 
 $(PD_CFG): pd_sweep.mk
 	@mkdir -p $(PD_OUT)/logs
-	printf '%s\n' 'include = ["signoff/rinboostsram.toml"]' 'name = "rinboostsram"' \
+	printf '%s\n' 'include = ["signoff/rinboostsram.toml"]' 'name = "pdsweep"' \
 	  '[[bench]]' 'name = "pd_rise_read"' 'deck = "bench/pd_rise_read.sp"' \
 	  'post = "python3 bench/pd_rise_post.py tests/cases/pd_rise_read_accesses.csv tests/cases/pd_rise_read_words.csv"' \
 	  'minutes = 30' \
