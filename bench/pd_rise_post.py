@@ -186,8 +186,8 @@ def main(folder, table, words_file):
                 read_cells(os.path.join(folder, "cells.txt")))
     minutes, size = read_usage(os.path.join(folder, "usage.txt"))
     print(f"pd_phase_ns = {f['pd_phase_ns']:.3f}")
-    for name in ("access_taken", "rdy_at_access", "interrupted_flipped_bits", "word_errors", "read_errors",
-                 "access_errors", "stray_word_lines"):
+    for name in ("access_taken", "rdy_at_access", "interrupted_flipped_bits", "word_errors",
+                 "read_errors", "access_errors", "stray_word_lines"):
         print(f"{name} = {f[name]}")
     print(f"c1_pd_max_v = {f['c1_pd_max_v']:.4f}")
     print(f"c1_pd_row = {f['c1_pd_row']}")

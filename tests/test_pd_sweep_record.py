@@ -11,9 +11,9 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(
 import pd_sweep_record as rec  # noqa: E402
 
 LIMITS = {"c1": 0.1, "vddp": 0.1, "wakeup": 30.0}
-GOOD = ("pd_phase_ns=0.48, access_taken=1, rdy_at_access=1, interrupted_flipped_bits=16, word_errors=0, "
-        "read_errors=0, access_errors=0, stray_word_lines=0, c1_pd_max_v={c1}, c1_pd_row=15, "
-        "vddp_at_pd_fall_v=-0.004, run_minutes=3.2, ngspice_gb=3.4")
+GOOD = ("pd_phase_ns=0.48, access_taken=1, rdy_at_access=1, interrupted_flipped_bits=16, "
+        "word_errors=0, read_errors=0, access_errors=0, stray_word_lines=0, c1_pd_max_v={c1}, "
+        "c1_pd_row=15, vddp_at_pd_fall_v=-0.004, run_minutes=3.2, ngspice_gb=3.4")
 
 
 def rise_log(c1a=0.0002, c1b=0.0003):
@@ -115,7 +115,8 @@ def test_record_written(tmp_path):
     assert "6, 4 failed, 1 without a log" in text
     lines = (tmp_path / "rec" / "runs.csv").read_text().splitlines()
     assert len(lines) == 8 and lines[0].startswith("# ")
-    assert lines[2].endswith(",pass,,2026-12-25 16:00 UTC,abc1234")
+    assert lines[2].endswith(",pass,,2026-12-25 16:00 UTC,abc1234,signoff sim x --corner ss_cold")
+    assert "| `signoff sim` commands | 1 |" in text
 
 
 def test_log_without_header_fails(tmp_path):
