@@ -22,6 +22,10 @@ EB        ``make energy-breakdown`` on the extracted core at tt (runs/energy_bre
 LM        ``make leakage-models`` (runs/leakage_models/)
 XR        the crossings, once outside CI (runs/crossings/2026-12-25.md)
 PF        ``make powerup-forbidden``, VDD ahead of VDD2 (runs/dr6_forbidden_order/)
+PR        ``make pd-rise-sweep``: PD rising at ten phases of a read and of a write, extracted
+          core (runs/dr7_pd_phase_sweep/)
+PW        ``make pd-fall-sweep``: PD falling at ten phases of the clock, extracted core
+          (runs/dr9_wake_phase_sweep/)
 ========  ======================================================================================
 
 1. Findings on the plan
@@ -52,16 +56,20 @@ DR-6   two-rail power-up undefined                 VDD-gated defaults in rbs_pwr
                                                    benches in both allowed orders                   VDD against 10 uA
                                                    (bench/powerup_*.sp), rows dr6_* at ss_cold and
                                                    ff_hot; forbidden order: make powerup-forbidden
-DR-7   power-down not ordered against an access    rbs_pwr takes PD in CLK's low phase once         C1 in power-down met; the phase sweep is  CI
-                                                   precharge is on; row dr7_c1_in_power_down; the   not built (signoff/pending)
-                                                   PD phase sweep is not built
+DR-7   power-down not ordered against an access    rbs_pwr takes PD in CLK's low phase once         C1 in power-down met; sweep: 60 runs,     CI, PR
+                                                   precharge is on; row dr7_c1_in_power_down;       none failed, highest C1 4.0 mV (ff_hot)
+                                                   make pd-rise-sweep: PD rising at ten phases
+                                                   of a read and a write at ss_cold, sf_cold and
+                                                   ff_hot (runs/dr7_pd_phase_sweep/)
 DR-8   no isolation between VDDP and always-on     isolation gates; rows                            met                                       CI
                                                    dr8_always_on_inputs_at_rail and
                                                    dr8_rdy_held_low (RDY against a 1 uA
                                                    pull-up through power-down)
-DR-9   wake-up met 30 ns at one phase only         one-flop synchroniser on CLK falling; wakeup     wakeup met; the phase sweep is not built  CI
-                                                   bench with PD at the worst phase; the sweep is
-                                                   not built
+DR-9   wake-up met 30 ns at one phase only         one-flop synchroniser on CLK falling; wakeup     wakeup met; sweep: 30 runs, none failed,  CI, PW
+                                                   bench with PD at one phase; make                 longest 24.86 ns (ss_cold, PD 8.7 ns
+                                                   pd-fall-sweep: PD falling at ten phases at       after CLK rising), at most 1 ns more
+                                                   ss_cold, sf_cold and ff_hot                      between phases; not the wakeup bench's
+                                                   (runs/dr9_wake_phase_sweep/)                     phase (doc/design-notes.md)
 DR-10  leakage measured before settling            leakage from the power-down equilibrium; rows    met                                       CI
                                                    dr10_leakage_settled, dr10_vddp_at_wake,
                                                    dr10_vddp_charge_share and the switch current
@@ -77,8 +85,9 @@ The second review worked these cases through the plan.
 =====  ==========================================  ===============================================  ========================================  ====
 #      case                                        test or run                                      result                                    run
 =====  ==========================================  ===============================================  ========================================  ====
-C-1    PD just after CLK rising cancels an access  the request latch sets only in CLK's low phase   fixed; the PD phase sweep that would      --
-                                                   with precharge on                                hold it is not built
+C-1    PD just after CLK rising cancels an access  the request latch sets only in CLK's low phase   every access taken and completed; PD 0.4  PR
+                                                   with precharge on; make pd-rise-sweep (PD        ns before CLK rising drops the access
+                                                   0.5 to 6.5 ns after the access's CLK rising)     while RDY is high (doc/design-notes.md)
 C-2    no address settles before the word line     request latches shut at CLK rising and the       met at every corner                       CI
                                                    launch gates need CLK high; row
                                                    r23_request_still_under_word_line with the

@@ -123,6 +123,28 @@ R1 and its block benches.
   the leakage bench now takes under 5 min at ff_hot, and the sequencer's leakage is that of the
   real gates on VDDP rather than a shadow copy beside a view whose outputs sat at VDD.
 
+### 1.7 Power-down phases
+
+- **Access dropped while RDY is high.** With PD rising 0.4 ns before CLK rising, power-down is
+  taken in that low phase: PDA rises about 0.2 ns after the edge, RSTB clears the request
+  latches before any word line opens, and RDY falls 0.8 to 0.9 ns after the edge (ss_cold and
+  sf_cold). The access launched at that edge is dropped cleanly, with no word line moving and
+  every word old, at ss_cold, sf_cold and ff_hot for a read and a write (`make pd-rise-sweep`,
+  phase −0.5 ns, runs/dr7_pd_phase_sweep/, extracted core). RDY was still high at the edge, so
+  a host that samples RDY there takes the access as done. The datasheet asks PD to be high 1 ns
+  before the CLK rising edge that ends the low phase in which power-down is taken, but does not
+  say that a later PD may drop the access at that edge. Open: the datasheet should state it, or
+  the host must hold CE low in the cycle in which it raises PD.
+- **Wake-up bench not at the worst phase.** Wake-up shortens by 1 ns for each ns that PD falls
+  later, and grows by one clock period where PDA's fall (t_rst after PD) misses the CLK falling
+  edge that raises RDY. At ss_cold the step lies between PD 7.7 and 8.7 ns after CLK rising:
+  15.86 ns before it, 24.86 ns after it, against 21.27 ns at the wakeup bench's 2.1 ns. At ff_hot
+  the step lies between 1.6 and 2.6 ns (9.79 and 18.79 ns). Every run met 30 ns, and the worst
+  over all phases is at most 1 ns above the swept one, about 25.9 ns at ss_cold (`make
+  pd-fall-sweep`, runs/dr9_wake_phase_sweep/, extracted core; 21.27 ns from `signoff sim` of the
+  wakeup bench at ss_cold on the same circuits). Open: the wakeup bench's PD fall moves to just
+  after the ss_cold step, so that its row holds the worst phase.
+
 ## 2. First cut
 
 - **Timer.** Minimum-inverter chains set SAE 1 ns late at ss_cold; NOR/NAND gating with a large
