@@ -67,11 +67,12 @@ DR-8   no isolation between VDDP and always-on     isolation gates; rows        
                                                    dr8_always_on_inputs_at_rail and
                                                    dr8_rdy_held_low (RDY against a 1 uA
                                                    pull-up through power-down)
-DR-9   wake-up met 30 ns at one phase only         one-flop synchroniser on CLK falling; wakeup     wakeup met; sweep: 20 runs, 0 failed,     CI, PF2
+DR-9   wake-up met 30 ns at one phase only         one-flop synchroniser on CLK falling; wakeup     wakeup met; sweep: 30 runs, 0 failed,     CI, PF2
                                                    bench with PD at the worst phase; the Icarus     longest wake-up 24.9 ns at ss_cold
                                                    benches release reset on and 1 ps beside both
                                                    CLK edges (rows seq_bench, seq_reset); make
-                                                   pd-fall-sweep, ten phases at ss_cold and ff_hot
+                                                   pd-fall-sweep, ten phases at ss_cold, sf_cold
+                                                   and ff_hot
                                                    (runs/dr9_wake_phase_sweep/)
 DR-10  leakage measured before settling            leakage from the power-down equilibrium; rows    met                                       CI
                                                    dr10_leakage_settled, dr10_vddp_at_wake,

@@ -72,7 +72,7 @@ corner and mismatch sample of the row.
 | core area, reported | | 5134 µm² | | drawn layout | |
 
 The PD sweeps (make pd-rise-sweep, make pd-fall-sweep; runs/dr7_pd_phase_sweep/ and
-runs/dr9_wake_phase_sweep/) add 80 runs on the extracted core with no failure and a longest
+runs/dr9_wake_phase_sweep/) add 90 runs on the extracted core with no failure and a longest
 wake-up of 24.9 ns.
 
 doc/datasheet.md gives every row with its typical figure, the project's own rows and the run

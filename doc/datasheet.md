@@ -148,7 +148,7 @@ under an open word line. The other figures are from the CI run of f225b50.
 | CLK rising to the last Q edge (read access) | 3.59 ns | 1.41 ns | macro bench, extracted core |
 | write time, word line at 50 % to the flipped node at 90 % | 0.69 ns | 0.24 ns | write bench, schematic column, no mismatch |
 | PD steady before a CLK rise that carries an access | 1.5 ns | 1.5 ns | PD rise sweep: at 1.5 ns RDY is low at the edge as it should be; PD rising 0.5 ns before the edge drops the access while RDY is still high (runs/dr7_pd_phase_sweep/) |
-| PD falling to the first correct read (wake-up), over ten phases of PD | 24.9 ns | 18.8 ns | PD fall sweep, extracted core (runs/dr9_wake_phase_sweep/) |
+| PD falling to the first correct read (wake-up), over ten phases of PD | 24.9 ns | 18.8 ns | PD fall sweep, extracted core (runs/dr9_wake_phase_sweep/); between swept phases at most about 1 ns more |
 
 ### 4.4 Power-down and wake-up
 
@@ -454,8 +454,8 @@ The figures come from the runs below.
 | CI run of f225b50 | `.ci/run` on a clean clone of commit f225b50 (unit tests, sequencer benches, flow, `signoff run` on signoff/rinboostsram.toml and signoff/core.toml) | 2026-12-25 17:53 to 18:43 | its run folders (build/signoff/), not kept in the project |
 | energy breakdown | `make energy-breakdown` on commit f225b50 with documentation changes only | 2026-12-25 18:43 | runs/energy_breakdown/2026-12-25-1843.md |
 | Liberty estimate | `make seq-liberty-energy` against the CI run's seq_energy_pj | 2026-12-25 18:37 | runs/dr4_liberty_estimate/README.md |
-| PD rise sweep | `make pd-rise-sweep` on commit 8e82e86, whose circuits are those of f225b50 | 2026-12-25 15:36 to 17:52 | runs/dr7_pd_phase_sweep/ |
-| PD fall sweep | `make pd-fall-sweep` on commit 8e82e86 | 2026-12-25 15:57 to 17:35 | runs/dr9_wake_phase_sweep/ |
+| PD rise sweep | `make pd-rise-sweep` (runs.csv names each run's commit and command; the circuits are those of f225b50) | 2026-12-25 15:36 to 19:10 | runs/dr7_pd_phase_sweep/ |
+| PD fall sweep | `make pd-fall-sweep` at ss_cold, sf_cold and ff_hot (runs.csv names each run's commit and command) | 2026-12-25 15:57 to 20:00 | runs/dr9_wake_phase_sweep/ |
 | model under the SA fault | the model bench at sf_cold on a copy with tests/faults/sa_pair_minimum.patch | 2026-12-25 15:52 | doc/design_review.rst, section 4 |
 | model sets | `make leakage-models` | 2026-12-25 03:37 | runs/leakage_models/2026-12-25.md |
 | forbidden power-up | `make powerup-forbidden` on the circuits of commit 4967109 | 2026-12-25 11:40 | runs/dr6_forbidden_order/ |

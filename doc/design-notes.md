@@ -92,6 +92,14 @@ R1 and its block benches.
   benches, lacks the routed block's port cells and clock buffers that the power-up view
   (bench/seq_gates_ports_view.spice) has, so their leakage is left out of the standby and
   active-idle figures. Open.
+- **Power-up window end.** powerup_post.py takes CLK's dip to about -0.1 V from its driver as
+  still low, so the rails-together figure at ss_cold (5.75 µA in the CI run of f225b50) is the
+  sample at the first CLK edge, which is coupling. The largest current before that edge is
+  2.2 µA. Open: the window must end before the edge's own dip.
+- **Held-state sequencer view.** bench/seq_gates_view.spice, used by the leakage and idle
+  benches, lacks the routed block's port cells and clock buffers that the power-up view
+  (bench/seq_gates_ports_view.spice) has, so their leakage is left out of the standby and
+  active-idle figures. Open.
 - **Access dropped with RDY high.** In the PD rise sweep (make pd-rise-sweep, extracted core)
   PD rising 0.5 ns before CLK's rising edge drops that access at every corner while RDY is still
   high at the edge: rbs_pwr takes PD in the low phase and closes the request latch, but RDY
@@ -157,6 +165,27 @@ R1 and its block benches.
   sequencer as its synthesised kit-cell netlist (bench/seq_gates_view.spice);
   the leakage bench now takes under 5 min at ff_hot, and the sequencer's leakage is that of the
   real gates on VDDP rather than a shadow copy beside a view whose outputs sat at VDD.
+
+### 1.7 Power-down phases
+
+- **Access dropped while RDY is high.** With PD rising 0.4 ns before CLK rising, power-down is
+  taken in that low phase: PDA rises about 0.2 ns after the edge, RSTB clears the request
+  latches before any word line opens, and RDY falls 0.8 to 0.9 ns after the edge (ss_cold and
+  sf_cold). The access launched at that edge is dropped cleanly, with no word line moving and
+  every word old, at ss_cold, sf_cold and ff_hot for a read and a write (`make pd-rise-sweep`,
+  phase −0.5 ns, runs/dr7_pd_phase_sweep/, extracted core). RDY was still high at the edge, so
+  a host that samples RDY there takes the access as done. The datasheet now asks PD to be
+  steady from 1.5 ns before a CLK rising edge that carries an access, the nearest swept phase at
+  which RDY is already low. Open: RDY itself does not yet announce the dropped access.
+- **Wake-up bench not at the worst phase.** Wake-up shortens by 1 ns for each ns that PD falls
+  later, and grows by one clock period where PDA's fall (t_rst after PD) misses the CLK falling
+  edge that raises RDY. At ss_cold the step lies between PD 7.7 and 8.7 ns after CLK rising:
+  15.86 ns before it, 24.86 ns after it, against 21.27 ns at the wakeup bench's 2.1 ns. At ff_hot
+  the step lies between 1.6 and 2.6 ns (9.79 and 18.79 ns). Every run met 30 ns, and the worst
+  over all phases is at most 1 ns above the swept one, about 25.9 ns at ss_cold (`make
+  pd-fall-sweep`, runs/dr9_wake_phase_sweep/, extracted core; 21.27 ns from `signoff sim` of the
+  wakeup bench at ss_cold on the same circuits). Open: the wakeup bench's PD fall moves to just
+  after the ss_cold step, so that its row holds the worst phase.
 
 ## 2. First cut
 
