@@ -17,6 +17,44 @@ import seq_liberty_energy as sle  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 KNOWN_LIB = CASES / "seq_energy_known.lib"
+
+# a dump of the shape Icarus writes: CLK and n1 inside dut, a bus the reader skips
+KNOWN_VCD = """\
+$date
+	known answer of the VCD reader
+$end
+$timescale
+	1ps
+$end
+$scope module tb $end
+$var reg 1 ! CLK $end
+$scope module dut $end
+$var wire 1 " CLK $end
+$var wire 1 # n1 $end
+$var wire 4 $ bus $end
+$upscope $end
+$upscope $end
+$enddefinitions $end
+$comment Show the parameter values. $end
+#0
+$dumpvars
+x"
+0#
+bxxxx $
+$end
+#1000
+1"
+b0001 $
+#1500
+1#
+0#
+#2000
+0"
+1#
+#3000
+1"
+0#
+"""
 ACCESSES = CASES / "energy_accesses.csv"
 KIT_LIB = (Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
            / "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib")
@@ -98,7 +136,7 @@ def test_table_lookup():
 
 
 def test_vcd_settled_toggles():
-    changes = sle.read_vcd((CASES / "seq_energy_known.vcd").read_text())
+    changes = sle.read_vcd(KNOWN_VCD)
     assert set(changes) == {"CLK", "n1"}
     tog = sle.toggles(changes)
     assert tog["CLK"] == [(2.0, "fall"), (3.0, "rise")]
@@ -181,7 +219,7 @@ def test_garbled_liberty_fails():
 
 
 def test_garbled_vcd_fails():
-    text = (CASES / "seq_energy_known.vcd").read_text()
+    text = KNOWN_VCD
     with pytest.raises(ValueError):
         sle.read_vcd(text.replace("#2000", "2000"))
     with pytest.raises(ValueError):
