@@ -143,14 +143,24 @@ R1 and its block benches.
   every word at both corners (signoff sim runs g2, p1, p3 and p4 in a separate clone, extracted
   core, not kept).
 
-### 1.5 Model sets
+### 1.5 Bitline model
+
+- **Model timing from a schematic row.** The first model took C1 from the timer and decoder
+  driving a row of sixteen schematic cells with the extracted wire capacitance lumped. Its C1
+  rose 35 to 40 ps early, and at sf_cold, where SAE samples on C1's ramp, the model read 20 %
+  high (29 % with CS's wire added). Cause: the drawn cell's C1 node carries larger junctions
+  than the schematic's and couples to its neighbours. Fix: the timing run drives the extracted
+  core itself with every bitline held at VDD; the model is then within 7.7 % at every corner
+  (model bench runs of 15:10 to 15:45 UTC, CI run of f225b50).
+
+### 1.6 Model sets
 
 - **Hold leakage on the two model sets** (`make leakage-models`, runs/leakage_models/): rbs_cell
   holding a 1 at ff_hot draws 1.017 nA from its cell supply on the combined models that signoff
   loads and 5.365 nA on the kit's ngspice library (ratio 5.3). The standby row is judged on the
   former; on the latter the macro would read about 5.5 nA a bit against the 4 nA limit.
 
-### 1.6 Output latch and benches
+### 1.7 Output latch and benches
 
 - **Q keeper against its driver at sf_cold.** With the feedback inverter of the Q latch at
   L = 1 µm, its NMOS sank 43 µA against the 44 µA of the Q pull-up at sf_cold (slow PMOS, fast
@@ -166,7 +176,7 @@ R1 and its block benches.
   the leakage bench now takes under 5 min at ff_hot, and the sequencer's leakage is that of the
   real gates on VDDP rather than a shadow copy beside a view whose outputs sat at VDD.
 
-### 1.7 Power-down phases
+### 1.8 Power-down phases
 
 - **Access dropped while RDY is high.** With PD rising 0.4 ns before CLK rising, power-down is
   taken in that low phase: PDA rises about 0.2 ns after the edge, RSTB clears the request
