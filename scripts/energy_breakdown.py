@@ -26,12 +26,14 @@ TOLERANCE = 0.01
 # key, label, instance names (whole match); every instance of the top level must fall in one
 FAMILIES = [
     ("sa",     "sense amplifiers (VDDP) and Q latches (VDD)", r"xsa\d+"),
-    ("csdrv",  "column-select drivers",                       r"xcs\d+"),
+    ("csdrv",  "column-select drivers, replica column's too",   r"xcs\d+|xcsr"),
     ("pre",    "precharge",                                   r"xpre\d+"),
     ("wdrv",   "write drivers",                               r"xwd\d+"),
     ("timer",  "timer",                                       r"xtim"),
     ("boost",  "boost driver",                                r"xbst"),
     ("rowdec", "row decoder and word-line drivers",           r"xdec"),
+    ("rrow",   "replica row driver",                          r"xrrow"),
+    ("rpre",   "replica bitline precharge",                   r"xprer"),
     ("core",   "core (CSUP from VDD2, VDD through headers)",  r"xcore"),
     ("pwr",    "power control (rbs_pwr)",                     r"xpwr"),
     ("seq",    "sequencer (gate netlist on vseq, view's kit buffers)", r"xseq"),
@@ -95,8 +97,12 @@ def probe_netlist(text):
             if not line.startswith("*"):
                 out.append(line)
             continue
-        key = family_of(tokens[0])
         nodes = tokens[1:-1]
+        if not any(rail in nodes for rail in RAILS):
+            # the wire loads have no rails: their charge is drawn through their drivers' families
+            out += wrap(tokens)
+            continue
+        key = family_of(tokens[0])
         for rail in RAILS:
             if rail in nodes and (key, rail) not in probes:
                 probes.append((key, rail))

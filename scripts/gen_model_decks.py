@@ -23,7 +23,7 @@ def core_instance():
             "+ " + " ".join(f"blb{c}" for c in range(COLS)),
             "+ " + " ".join(f"wlb{r}" for r in range(ROWS)),
             "+ " + " ".join(f"cs{c}" for c in range(COLS)),
-            "+ glo ghi vdd vdd2 vss  rbs_core"]
+            "+ rbl rwlb rcs glo ghi vdd vdd2 vss  rbs_core"]
 
 
 def read_data(columns, one):
@@ -59,11 +59,15 @@ def read_path():
             "xbdr      src_lo vss vss vdd vdd dr   sky130_fd_sc_hd__buf_2",
             "xldpre    pre vss vss vdd vdd ldpre   sky130_fd_sc_hd__inv_1", "",
             "* --- timer, decoder, boost driver " + "-" * 61,
-            "xtim  clk rd wr act boost preb pre csen wden wlen sae vdd vss  rbs_timer",
+            "xtim  clk rd wr rbl act boost preb pre csen wden wlen sae trip vdd vss  rbs_timer",
             "xdec  ar0 ar1 ar2 ar3 wlen pda",
-            "+ " + " ".join(f"wlb{r}" for r in range(ROWS)),
+            "+ " + " ".join(f"wlb{r}" for r in range(ROWS)) + " enb",
             "+ vdd vdd vss  rbs_rowdec",
+            "xrrow enb rd trip pda rwlb vdd vdd vss  rbs_rrow",
             "xbst  boost pda glo ghi vdd vdd2 vss  rbs_boostdrv", "",
+            "* --- replica column's precharge and CS " + "-" * 56,
+            "xprer  rbl vdd preb vdd  rbs_colpre",
+            "xcsr   csen vdd pda rcs vdd vss  rbs_csdrv", "",
             "* --- column periphery " + "-" * 73]
     for c in range(COLS):
         out += [f"xpre{c}  bl{c} blb{c} preb vdd  rbs_colpre",
@@ -91,7 +95,8 @@ def model_timing():
         "model_timing: word-line, C1 and SAE timing of a read of row 15, extracted core",
         "model_timing.sp", "read timing on the extracted core, bitlines held",
         ["* Every bitline is held at VDD, so the word line, C1 and SAE move as in a read while no",
-         "* bitline develops: the periphery's timing with the drawn array as its load."])
+         "* bitline develops: the periphery's timing with the drawn array as its load. The replica",
+         "* bitline is free, since it sets the word line's width and SAE."])
     for c in range(COLS):
         out += [f"vbl{c}    bl{c}   0  {{vdd}}", f"vblb{c}   blb{c}  0  {{vdd}}"]
     out += [""] + read_data(range(COLS), "{vdd}")
@@ -121,7 +126,7 @@ def model_bitline():
             "+ " + " ".join(f"blb{c}" for c in range(COLS)),
             "+ " + " ".join(["vdd"] * ROWS),
             "+ " + " ".join(["vdd"] * COLS),
-            "+ vdd2 vss vdd vdd2 vss  rbs_core", "",
+            "+ vdd vdd vdd vdd2 vss vdd vdd2 vss  rbs_core", "",
             "* --- column 0 and its periphery, idle " + "-" * 57,
             "vpreb  preb  0  PWL(0 0 0.2n 0 0.25n {vdd})",
             "xpre0  bl0 blb0 preb vdd  rbs_colpre",
