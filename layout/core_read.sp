@@ -15,7 +15,8 @@ vvss  vss  0 0
 xcore bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
 + wlb0 wlb1 wlb2 wlb3 wlb4 wlb5 wlb6 wlb7 wlb8 wlb9 wlb10 wlb11 wlb12 wlb13 wlb14 wlb15
-+ cs0 cs1 cs2 cs3 cs4 cs5 cs6 cs7 cs8 cs9 cs10 cs11 cs12 cs13 cs14 cs15 glo ghi vdd vdd2 vss rbs_core
++ cs0 cs1 cs2 cs3 cs4 cs5 cs6 cs7 cs8 cs9 cs10 cs11 cs12 cs13 cs14 cs15 rbl rwlb rcs
++ glo ghi vdd vdd2 vss rbs_core
 
 * --- drivers: kit inverters with real edges ---------------------------------------------------
 * boost: GLO up at 0.3 ns, GHI down at 0.6 ns (break before make)
@@ -44,6 +45,8 @@ xdwl12 vss vss vss vdd vdd wlb12 sky130_fd_sc_hd__inv_4
 xdwl13 vss vss vss vdd vdd wlb13 sky130_fd_sc_hd__inv_4
 xdwl14 vss vss vss vdd vdd wlb14 sky130_fd_sc_hd__inv_4
 xdwl15 awl vss vss vdd vdd wlb15 sky130_fd_sc_hd__inv_4
+* replica word line held shut: the replica column boosts with the others and reads nothing
+xdrwl vss vss vss vdd vdd rwlb sky130_fd_sc_hd__inv_4
 * column selects idle high
 xdcs0 vss vss vss vdd vdd cs0 sky130_fd_sc_hd__inv_2
 xdcs1 vss vss vss vdd vdd cs1 sky130_fd_sc_hd__inv_2
@@ -61,6 +64,7 @@ xdcs12 vss vss vss vdd vdd cs12 sky130_fd_sc_hd__inv_2
 xdcs13 vss vss vss vdd vdd cs13 sky130_fd_sc_hd__inv_2
 xdcs14 vss vss vss vdd vdd cs14 sky130_fd_sc_hd__inv_2
 xdcs15 vss vss vss vdd vdd cs15 sky130_fd_sc_hd__inv_2
+xdrcs vss vss vss vdd vdd rcs sky130_fd_sc_hd__inv_2
 
 * --- bitline loads: precharge and sense amplifier of every column, SAE held low ---------------
 xpre0 bl0 blb0 preb vdd rbs_colpre
@@ -95,6 +99,8 @@ xpre14 bl14 blb14 preb vdd rbs_colpre
 xsa14 bl14 blb14 vss vss q14 vdd vdd vss rbs_sa
 xpre15 bl15 blb15 preb vdd rbs_colpre
 xsa15 bl15 blb15 vss vss q15 vdd vdd vss rbs_sa
+* RBL precharged like a bitline (its precharge's BLB side on a node of its own)
+xprer rbl rblbx preb vdd rbs_colpre
 
 * --- data: row 15 a checkerboard (D = 0 on even columns), rows 0-14 its complement ------------
 * Row 15 is the farthest from the bitline ports, and the fifteen unselected cells of each column

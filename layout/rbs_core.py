@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ==============================================================================================
-# rbs_core.py  draws the core and its column headers
+# rbs_core.py  draws the core, its replica column and their column headers
 # ==============================================================================================
 import sys
 from pathlib import Path
@@ -26,6 +26,7 @@ PIN   = {MET1: (68, 16), MET2: (69, 16)}
 
 # --- array and cell pitch (um) ----------------------------------------------------------------
 ROWS, COLS = 16, 16
+K = 4                             # replica cells on RWLB (scripts/gen_core.py's K); rows 0..K-1
 W = 4.72                          # column pitch
 H = 3.69                          # row pitch
 HEAD = 4.60                       # header row height
@@ -46,6 +47,7 @@ X_C1      = 3.64                  # N5/P3 drains
 X_WLB     = 4.04                  # N5/P3 gate
 X_RIGHT   = 4.44                  # N5 source (VSS), P3 source (CS)
 X_C1_POLY = 3.54                  # C1 poly contact
+X_RWL     = 4.06                  # replica cell's N5/P3 gate contact, beside C1's at Y_C1
 Y_N       = 0.94                  # n diffusion bottom
 Y_NC      = Y_N + W_ACCESS / 2    # n contacts
 Y_DB      = Y_N + W_PULLDOWN + 0.285                # DB line, N1 gate contact, WLB
@@ -107,9 +109,14 @@ def rail(cell, implant, y, x0, x1, pitch=0.47):
 
 
 # --- bit cell ---------------------------------------------------------------------------------
-def bit_cell():
-    """rbs_cell: latch strip BL-N3-D-N1-VSS-N2-DB-N4-BLB over P1/P2, N5/P3 beside it"""
-    cell = gdstk.Cell("rbs_core_bit")
+def bit_cell(replica=False):
+    """rbs_cell: latch strip BL-N3-D-N1-VSS-N2-DB-N4-BLB over P1/P2, N5/P3 beside it.
+
+    replica: rbs_rcell, the same devices with DB and N4's BLB side on CSUP, no BLB jumper, and
+    the N5/P3 gate taken down to a met1 strap that ends under the BLB track's place, where the
+    replica column's word-line track (RWLB, or VDD in a shut cell) picks it up; the row's WLB
+    met1 strip crosses the cell uncontacted."""
+    cell = gdstk.Cell("rbs_core_rbit" if replica else "rbs_core_bit")
     c0, g1, c1, g2, c2, g3, c3, g4, c4 = X_LATCH
     y_pt = Y_P + W_ACCESS
 
@@ -145,13 +152,18 @@ def bit_cell():
     poly_contact(cell, g2, Y_DB)
     poly_contact(cell, g3, Y_D)
     box(cell, NPC, 0, Y_DB - 0.185, W, Y_D + 0.185)
-    box(cell, NPC, X_C1_POLY - 0.185, Y_C1 - 0.185, X_C1_POLY + 0.185, Y_C1 + 0.185)
+    box(cell, NPC, X_C1_POLY - 0.185, Y_C1 - 0.185,
+        (X_RWL if replica else X_C1_POLY) + 0.185, Y_C1 + 0.185)
     for x in (c1, c3):
         cut(cell, LICON, x, Y_NC)
         cut(cell, LICON, x, Y_PC)
         box(cell, LI, x - LICON_HALF, Y_NC - 0.175, x + LICON_HALF, Y_PC + 0.175)
     box(cell, LI, c1 - LICON_HALF, Y_D - LICON_HALF, g3 + LICON_HALF, Y_D + LICON_HALF)
     box(cell, LI, g2 - LICON_HALF, Y_DB - LICON_HALF, c3 + LICON_HALF, Y_DB + LICON_HALF)
+    if replica:
+        # DB on CSUP (mcon under the CSUP strap), and N4's BLB side to DB in li
+        mcon(cell, c3, Y_PC)
+        box(cell, LI, c3, Y_NC - LICON_HALF, c4, Y_NC + LICON_HALF)
 
     # VSS: pull-down sources and N5
     cut(cell, LICON, c2, Y_NC)
@@ -171,6 +183,8 @@ def bit_cell():
         cut(cell, LICON, x, Y_NC)
         box(cell, LI, x - 2 * LICON_HALF, Y_NC - LICON_HALF, x + 2 * LICON_HALF,
             Y_NC + LICON_HALF)
+        if replica and x == c4:
+            continue              # no BLB line: N4's contact stays on CSUP
         mcon(cell, x, Y_NC)
         box(cell, MET1, min(x, track) - 0.16, Y_NC - 0.13, max(x, track) + 0.16, Y_NC + 0.13)
         via(cell, track, Y_NC)
@@ -180,8 +194,17 @@ def bit_cell():
     via(cell, SHIELD, 0)
 
     # WLB
-    mcon(cell, X_WLB, Y_DB)
     box(cell, MET1, 0, Y_DB - 0.13, W, Y_DB + 0.13)
+    if not replica:
+        mcon(cell, X_WLB, Y_DB)
+    else:
+        # N5's gate runs on down past its diffusion to a contact beside C1's, then met1 to a via
+        # under the BLB track's place
+        box(cell, POLY, X_WLB - L / 2, Y_C1, X_WLB + L / 2, Y_N - 0.13)
+        poly_contact(cell, X_RWL, Y_C1)
+        mcon(cell, X_RWL, Y_C1)
+        box(cell, MET1, BLB - 0.16, Y_C1 - 0.13, X_RWL + 0.16, Y_C1 + 0.13)
+        via(cell, BLB, Y_C1)
 
     # CS: P3 source to the middle track; the jumper runs under BL as under BLB, so both see
     # the same CS
@@ -270,12 +293,23 @@ def header_cell():
 
 
 # --- array ------------------------------------------------------------------------------------
-# The left VSS strap's inner edge stands where a shield track's would, for column 0's BL.
+# The replica column is column -1: beside column 0, on the decoder's side (x < 0), drawn like a
+# real column with its own header, RCS on the CS track and RBL on the BL track (a real bitline's
+# wire), and the word-line track in the BLB track's place: RWLB for rows 0..K-1, VDD above.
+# The left VSS strap's inner edge stands where a shield track's would, for RBL.
 EDGE_VSS, EDGE_VDD2, EDGE_PORT = 0.75, 1.8, 2.4    # strap and port distance from the array
+X_LEFT = -W                                        # the array's left edge, past the replica
+Y_RWLB = -0.44                                     # RWLB's met1 entry under row 0: m1.2 to
+                                                   # the VSS rail, m2.5 to the ports' edge
 
 
 def wlb_y(r):
     return r * H + (Y_DB if r % 2 == 0 else H - Y_DB)
+
+
+def rwl_y(r):
+    """the replica cell's gate via in row r"""
+    return r * H + (Y_C1 if r % 2 == 0 else H - Y_C1)
 
 
 def place(top, cell, c, y0, height, flip_y=False):
@@ -298,11 +332,12 @@ def track_x(c, track):
 
 def array():
     top = gdstk.Cell("rbs_core")
-    bit, head = bit_cell(), header_cell()
+    bit, rbit, head = bit_cell(), bit_cell(replica=True), header_cell()
     width, y_head = COLS * W, ROWS * H
-    for c in range(COLS):
+    x_port = X_LEFT - EDGE_PORT
+    for c in range(-1, COLS):
         for r in range(ROWS):
-            place(top, bit, c, r * H, H, flip_y=r % 2 == 1)
+            place(top, rbit if c < 0 else bit, c, r * H, H, flip_y=r % 2 == 1)
         place(top, head, c, y_head, HEAD)
 
     # column tracks
@@ -317,14 +352,36 @@ def array():
                 label(top, MET2, f"{name}{c}", x, y0 + 0.2,
                       x - TRACK / 2, y0, x + TRACK / 2, y0 + 0.4)
 
+    # replica column: RBL and RCS as a real column's BL and CS, its CSUP tracks, and the word-line
+    # track, RWLB up to row K-1 and VDD (from the header's VDD line) down to row K
+    for name, track, y0, y1 in (("RBL", BL, -0.6, y_head), ("RCS", CS, -0.6, y_head),
+                                (None, CSUP_L, 0.3, y_head + HY[4] + 0.16),
+                                (None, CSUP_R, 0.3, y_head + HY[4] + 0.16)):
+        x = track_x(-1, track)
+        box(top, MET2, x - TRACK / 2, y0, x + TRACK / 2, y1)
+        if name:
+            label(top, MET2, name, x, y0 + 0.2, x - TRACK / 2, y0, x + TRACK / 2, y0 + 0.4)
+    x = track_x(-1, BLB)
+    if K > 0:
+        box(top, MET2, x - TRACK / 2, -0.6, x + TRACK / 2, rwl_y(K - 1) + 0.16)
+        via(top, x, Y_RWLB)
+        box(top, MET1, x_port, Y_RWLB - 0.13, x + 0.16, Y_RWLB + 0.13)
+        label(top, MET1, "RWLB", x_port + 0.15, Y_RWLB,
+              x_port, Y_RWLB - 0.13, x_port + 0.3, Y_RWLB + 0.13)
+    if K < ROWS:
+        y_vdd = y_head + HY[6]
+        box(top, MET2, x - TRACK / 2, rwl_y(K) - 0.16, x + TRACK / 2, y_vdd + 0.16)
+        via(top, x, y_vdd)
+
     # well and tap ends past the outer columns
     for r in range(1, ROWS, 2):
-        box(top, NWELL, -0.3, r * H - (H - Y_P + 0.18), width + 0.3, r * H + (H - Y_P + 0.18))
-    box(top, NWELL, -0.3, y_head + 0.31, width + 0.3, y_head + HEAD)
+        box(top, NWELL, X_LEFT - 0.3, r * H - (H - Y_P + 0.18), width + 0.3,
+            r * H + (H - Y_P + 0.18))
+    box(top, NWELL, X_LEFT - 0.3, y_head + 0.31, width + 0.3, y_head + HEAD)
 
     # supply rails out to the edge straps
-    x_vss = (-EDGE_VSS, width + EDGE_VSS)
-    x_vdd2 = (-EDGE_VDD2, width + EDGE_VDD2)
+    x_vss = (X_LEFT - EDGE_VSS, width + EDGE_VSS)
+    x_vdd2 = (X_LEFT - EDGE_VDD2, width + EDGE_VDD2)
     vss_rails = [r * H for r in range(0, ROWS + 1, 2)]
     vdd2_rails = [r * H for r in range(1, ROWS, 2)] + [y_head + HY[2], y_head + H_TAP]
     for y in vss_rails:
@@ -341,15 +398,16 @@ def array():
     label(top, MET2, "VSS", x_vss[0], y_lo + 0.3, x_vss[0] - 0.2, y_lo, x_vss[0] + 0.2, y_lo + 0.6)
     label(top, MET2, "VDD2", x_vdd2[0], y_lo + 0.3, x_vdd2[0] - 0.2, y_lo, x_vdd2[0] + 0.2, y_lo + 0.6)
 
-    # word lines and header lines to the left edge
+    # word lines and header lines to the left edge; each WLB crosses the replica column on its
+    # cells' uncontacted met1 strip
     for r in range(ROWS):
         y = wlb_y(r)
-        box(top, MET1, -EDGE_PORT, y - 0.13, 0, y + 0.13)
-        label(top, MET1, f"WLB{r}", -EDGE_PORT + 0.15, y, -EDGE_PORT, y - 0.13, -EDGE_PORT + 0.3, y + 0.13)
+        box(top, MET1, x_port, y - 0.13, X_LEFT, y + 0.13)
+        label(top, MET1, f"WLB{r}", x_port + 0.15, y, x_port, y - 0.13, x_port + 0.3, y + 0.13)
     for name, y in (("GHI", HY[1]), ("GLO", HY[5]), ("VDD", HY[6])):
         y += y_head
-        box(top, MET1, -EDGE_PORT, y - 0.13, width + 0.2, y + 0.13)
-        label(top, MET1, name, -EDGE_PORT + 0.15, y, -EDGE_PORT, y - 0.13, -EDGE_PORT + 0.3, y + 0.13)
+        box(top, MET1, x_port, y - 0.13, width + 0.2, y + 0.13)
+        label(top, MET1, name, x_port + 0.15, y, x_port, y - 0.13, x_port + 0.3, y + 0.13)
 
     top.flatten()
     return top
