@@ -108,7 +108,26 @@ def figures(w, accesses, period=10e-9):
     out["wden_pre_overlap_ns"] = 1e9 * time_where(
         t, lambda k: pre_on[k] and w["xdut.wden"][k] > half, t_first)
     out.update(request_figures(w, accesses, half, period))
+    out.update(pre_latency(w, accesses, half, period))
     return out
+
+
+def pre_latency(w, accesses, half, period):
+    """CLK pin falling to PRE rising (the access reported closed), latest and earliest over every
+    access: the input delay that the flow's SDC gives PRE."""
+    t = w["time"]
+    late, early = 0.0, float("inf")
+    for a in accesses:
+        tc = clock_edge(w, half, a["clk"])
+        fall = crossings(t, w["clk"], half, False, tc, tc + period)
+        if not fall:
+            raise ValueError(f"no CLK fall after the edge at {tc * 1e9:.1f} ns")
+        rise = crossings(t, w["xdut.pre"], half, True, fall[0], tc + period)
+        if not rise:
+            raise ValueError(f"PRE does not rise after the CLK fall at {fall[0] * 1e9:.1f} ns")
+        late = max(late, rise[0] - fall[0])
+        early = min(early, rise[0] - fall[0])
+    return {"pre_latency_max_ns": late * 1e9, "pre_latency_min_ns": early * 1e9}
 
 
 def request_figures(w, accesses, half, period):
@@ -140,7 +159,7 @@ def _index(t, tx):
 
 
 def main(folder, table):
-    need = ["time", "clk", "vdd", "rdy", "xdut.sae", "xdut.preb", "xdut.wden"]
+    need = ["time", "clk", "vdd", "rdy", "xdut.sae", "xdut.preb", "xdut.wden", "xdut.pre"]
     need += [f"q{b}" for b in range(BITS)] + [f"xdut.wlb{r}" for r in range(ROWS)]
     need += [f"xdut.bl{c}" for c in range(BITS)] + [f"xdut.blb{c}" for c in range(BITS)]
     need += REQUEST
@@ -150,7 +169,7 @@ def main(folder, table):
               "req_changes_under_wl"):
         print(f"{k} = {f[k]}")
     for k in ("access_ns", "pre_c1_overlap_ns", "wden_pre_overlap_ns", "bl_swing_max_v",
-              "req_setup_min_ns"):
+              "req_setup_min_ns", "pre_latency_max_ns", "pre_latency_min_ns"):
         print(f"{k} = {f[k]:.4f}")
     for k in ("bl_diff_at_wl_mv", "dv_sae_min_mv", "dv_sae_max_mv"):
         print(f"{k} = {f[k]:.2f}")

@@ -83,11 +83,11 @@ cwrcs xdut.rcs 0 31f
 cwrwl xdut.rwlb 0 6f
 
 * --- record -----------------------------------------------------------------------------------
-.save v(clk) v(vdd) v(xdut.wlen) v(xdut.rwlb) v(xdut.rbl) v(xdut.trip) v(xdut.sae) v(xdut.preb)
+.save v(clk) v(vdd) v(xdut.wlen) v(xdut.rwlb) v(xdut.rbl) v(xdut.xtim.trip) v(xdut.sae) v(xdut.preb)
 + v(xdut.wlb15) v(xdut.xcore.xr15c15.c1) v(xdut.xcore.xr15c0.c1) v(xdut.xcore.xrr0.c1)
-+ v(xdut.bl0) v(xdut.blb0) v(xdut.bl15) v(xdut.blb15) v(xdut.vddp) v(q15) v(xdut.enb)
-+ v(xdut.xdec.x15) v(xdut.xrrow.xr) v(xdut.xcore.xr15c0.c1) v(xdut.wlb0) v(xdut.xtim.rdt)
-+ v(xdut.xtim.tripb)
++ v(xdut.bl0) v(xdut.blb0) v(xdut.bl15) v(xdut.blb15) v(xdut.vddp) v(q15) v(xdut.xdec.enb)
++ v(xdut.xdec.x15) v(xdut.rwlb) v(xdut.xcore.xr15c0.c1) v(xdut.wlb0) v(xdut.xtim.rdt)
++ v(xdut.tripb)
 .tran 0.1n 66n
 
 * --- figures ----------------------------------------------------------------------------------
@@ -101,7 +101,7 @@ meas tran wlen_down  when v(xdut.wlen)=$&half fall=1 td=$&t_read
 meas tran c1_up      when v(xdut.xcore.xr15c15.c1)=0.5 rise=1 td=$&t_read
 meas tran c1_down    when v(xdut.xcore.xr15c15.c1)=0.5 fall=1 td=$&t_read
 meas tran sae_up     when v(xdut.sae)=$&half rise=1 td=$&t_read
-meas tran trip_up    when v(xdut.trip)=$&half rise=1 td=$&t_read
+meas tran trip_up    when v(xdut.xtim.rdt)=$&half rise=1 td=$&t_read
 meas tran clk_up     when v(clk)=$&half rise=1 td=$&t_read
 meas tran bl_at_sae  find v(xdut.bl15) at=$&sae_up
 meas tran blb_at_sae find v(xdut.blb15) at=$&sae_up
@@ -141,6 +141,6 @@ echo "bl_swing_max_v = $&bl_swing_max_v"
 echo "rbl_swing_v = $&rbl_swing_v"
 set wr_singlescale
 set wr_vecnames
-wrdata loop.txt v(clk) v(xdut.wlen) v(xdut.enb) v(xdut.xdec.x15) v(xdut.wlb15) v(xdut.xcore.xr15c15.c1) v(xdut.rwlb) v(xdut.xcore.xrr0.c1) v(xdut.rbl) v(xdut.xtim.rdt) v(xdut.xtim.tripb) v(xdut.trip) v(xdut.sae) v(xdut.bl15) v(xdut.blb15) v(xdut.preb) v(q15)
+wrdata loop.txt v(clk) v(xdut.wlen) v(xdut.xdec.enb) v(xdut.xdec.x15) v(xdut.wlb15) v(xdut.xcore.xr15c15.c1) v(xdut.rwlb) v(xdut.xcore.xrr0.c1) v(xdut.rbl) v(xdut.xtim.rdt) v(xdut.tripb) v(xdut.xtim.trip) v(xdut.sae) v(xdut.bl15) v(xdut.blb15) v(xdut.preb) v(q15)
 .endc
 .end

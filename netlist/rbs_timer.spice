@@ -1,7 +1,7 @@
 * ==============================================================================================
 * rbs_timer.spice  launch gates and edge order of one access
 * ==============================================================================================
-.subckt rbs_timer CLK RD WR RBL ACT BOOST PREB PRE CSEN WDEN WLEN SAE TRIP VDDP VSS
+.subckt rbs_timer CLK RD WR RBL ACT BOOST PREB PRE CSEN WDEN WLEN SAE TRIPB VDDP VSS
 
 * --- launch -----------------------------------------------------------------------------------
 * CLK pin buffer: the only stage between the pin and the launch gates
@@ -95,16 +95,17 @@ XNPR   PREB  hpb   VSS   VSS  sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0
 XPPE   PRE   actx  VDDP  VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XNPE   PRE   actx  VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* --- WLEN = ACT * PREB * TRIPB ----------------------------------------------------------------
-* PREB, sensed on the driven net, arrives last and sits next to the output
+* --- WLEN = ACT * PREB * TRIPB ---------------------------------------------------------------
+* PREB, sensed on the driven net, arrives last and sits next to the output. TRIPB's pull-up and
+* WLEN's pull-down are the word line's shut path on reads.
 XPWN0  wn    PREB  VDDP  VDDP sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-XPWN1  wn    tripb  VDDP  VDDP sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XPWN1  wn    TRIPB VDDP  VDDP sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 XPWN2  wn    ACT   VDDP  VDDP sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 XNWN0  wn    PREB  wn1   VSS  sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XNWN1  wn1   tripb  wn2   VSS  sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XNWN1  wn1   TRIPB wn2   VSS   sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XNWN2  wn2   ACT   VSS   VSS  sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XPWL   WLEN  wn    VDDP  VDDP sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XNWL   WLEN  wn    VSS   VSS  sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XNWL   WLEN  wn    VSS   VSS  sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * --- WDEN = CSEN * PREB -----------------------------------------------------------------------
 XPDN0  dn    PREB  VDDP  VDDP sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
@@ -114,31 +115,33 @@ XNDN1  dn1   CSEN  VSS   VSS  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as
 XPWD   WDEN  dn    VDDP  VDDP sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XNWD   WDEN  dn    VSS   VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * --- replica bitline detector ----------------------------------------------------------------
-* Skewed high (P 1.5 against N 0.42) so that it trips early in RBL's fall; RBL carries only this
+* Skewed high (P 2.5 against N 0.42) so that it trips early in RBL's fall; RBL carries only this
 * gate beside the replica column's own cells and precharge.
-XPDT   rdt   RBL   VDDP  VDDP sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XPDT   rdt   RBL   VDDP  VDDP sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 XNDT   rdt   RBL   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* --- TRIP latch: set by the detector, cleared while precharge is on ---------------------------
+* --- trip latch: set by the detector, cleared while precharge is on ---------------------------
 * RBL stops wherever the shut replica row leaves it, so the latch, not RBL, holds the word line
-* shut and SAE up until precharge returns. tripb = NOR(rdt, TRIP), TRIP = NOR(tripb, hpb)
+* shut and SAE up until precharge returns. TRIPB = NOR(rdt, trip), trip = NOR(TRIPB, hpb)
 XPTA0  ta1   rdt   VDDP  VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XPTA1  tripb TRIP  ta1   VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XNTA0  tripb rdt   VSS   VSS  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-XNTA1  tripb TRIP  VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* TRIP drives the replica row's shut device and the SAE delay
+XPTA1  TRIPB trip  ta1   VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNTA0  TRIPB rdt   VSS   VSS  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XNTA1  TRIPB trip  VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* trip holds TRIPB low and SAE up
 XPTB0  tb1   hpb   VDDP  VDDP sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPTB1  TRIP  tripb tb1   VDDP sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNTB0  TRIP  tripb VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNTB1  TRIP  hpb   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPTB1  trip  TRIPB tb1   VDDP sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNTB0  trip  TRIPB VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNTB1  trip  hpb   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* --- SAE = actx * TRIP: set once, held until actx falls at t_close1 ---------------------------
-* The replica cells open before the farthest column's and discharge RBL k times faster, so SAE
-* follows TRIP with no further delay.
-XPEN0  saen  TRIP  VDDP  VDDP sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPEN1  saen  actx  VDDP  VDDP sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNEN0  saen  TRIP  en1   VSS  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-XNEN1  en1   actx  VSS   VSS  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+* --- SAE = actx * (rdt + trip): set once, held until actx falls at t_close1 ------------------
+* SAE follows the detector itself, since the real bitline goes on falling through every stage
+* after the trip; the latch only holds it once RBL stops.
+XPEN0  sp1   rdt   VDDP  VDDP sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XPEN1  saen  trip  sp1   VDDP sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XPEN2  saen  actx  VDDP  VDDP sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+XNEN0  saen  rdt   en1   VSS  sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNEN1  saen  trip  en1   VSS  sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNEN2  en1   actx  VSS   VSS  sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 16 sense amplifiers, ~50 fF
 XPSA   SAE   saen  VDDP  VDDP sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XNSA   SAE   saen  VSS   VSS  sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58

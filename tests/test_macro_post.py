@@ -25,7 +25,7 @@ ACCESSES = [
 
 
 def synth(delays=None, dv_sae=0.15, dv_wl=0.002, drop=None, flip=None, rdy_low_at=None,
-          extra_sae=False, late_preb=0.0, ar0_edges=()):
+          extra_sae=False, late_preb=0.0, ar0_edges=(), pre_after_fall=None):
     """Waveforms of the three accesses above. delays[(read index, bit)] sets a Q edge's delay
     after the clock (default 2 ns); drop removes a Q edge; flip makes a bit end wrong."""
     delays = delays or {}
@@ -60,6 +60,10 @@ def synth(delays=None, dv_sae=0.15, dv_wl=0.002, drop=None, flip=None, rdy_low_a
         w[f"xdut.xcore.xr0c{c}_c1"] = [0.0] * len(t)
     for n in mp.REQUEST:
         w[n] = [0.0] * len(t)
+    # PRE low through each access, back up pre_after_fall[i] after CLK falls (default 1.6 ns)
+    lat = pre_after_fall or [1.6 * NS] * len(ACCESSES)
+    w["xdut.pre"] = [0.0 if any(a["clk"] - 0.1 * NS <= x < a["clk"] + 5 * NS + d
+                                for a, d in zip(ACCESSES, lat)) else VDD for x in t]
     for e in ar0_edges:
         w["xdut.ar0"] = [VDD - v if x >= e else v for x, v in zip(t, w["xdut.ar0"])]
     for a in ACCESSES:
@@ -175,3 +179,23 @@ def test_request_change_under_an_open_word_line():
 def test_request_settle_takes_the_latest_change():
     for edges in ([26 * NS, 29 * NS], [29 * NS, 26 * NS]):
         assert mp.figures(synth(ar0_edges=edges), ACCESSES)["req_setup_min_ns"] == pytest.approx(1.0, abs=0.02)
+
+
+def test_pre_latency_known_answer():
+    f = mp.figures(synth(), ACCESSES)
+    assert f["pre_latency_max_ns"] == pytest.approx(1.6, abs=0.03)
+    assert f["pre_latency_min_ns"] == pytest.approx(1.6, abs=0.03)
+
+
+@pytest.mark.parametrize("lat", [[1.0, 2.5, 1.6], [2.5, 1.0, 1.6], [1.6, 2.5, 1.0]])
+def test_pre_latency_worst_and_best_in_any_order(lat):
+    f = mp.figures(synth(pre_after_fall=[x * NS for x in lat]), ACCESSES)
+    assert f["pre_latency_max_ns"] == pytest.approx(2.5, abs=0.03)
+    assert f["pre_latency_min_ns"] == pytest.approx(1.0, abs=0.03)
+
+
+def test_pre_that_never_rises_fails():
+    w = synth()
+    w["xdut.pre"] = [0.0] * len(w["time"])
+    with pytest.raises(ValueError):
+        mp.figures(w, ACCESSES)
