@@ -65,6 +65,11 @@ def read_path():
             "+ vdd vdd vss  rbs_rowdec",
             "xrrow wlen rd tripb pda rwlb vdd vss  rbs_rrow",
             "xbst  boost pda glo ghi vdd vdd2 vss  rbs_boostdrv", "",
+            "* --- wire loads; every column's DR and BMR on the one shared line " + "-" * 29,
+            "xwires preb sae csen wden pda glo ghi rbl wlen tripb rd pre boost rwlb ar0 ar1 ar2 ar3",
+            "+ " + " ".join(["dr"] * COLS),
+            "+ " + " ".join(["bmr"] * COLS),
+            "+ " + " ".join(f"q{c}" for c in range(COLS)) + " vss  rbs_wires", "",
             "* --- replica column's precharge and CS " + "-" * 56,
             "xprer  rbl vdd preb vdd  rbs_colpre",
             "xcsr   csen vdd pda rcs vdd vss  rbs_csdrv", "",
@@ -141,9 +146,34 @@ def model_bitline():
     return out + transient(["v(bl0)", "v(blb0)"], "bitline.txt")
 
 
+def replica_read():
+    out = read_of_row(
+        "replica_read: differential at SAE of a read of row 15, replica timing, extracted core",
+        "replica_read.sp", "read of row 15 timed by the replica",
+        ["* Row 15 holds 0 on the BL side and rows 0-14 the opposite data. Under mismatch the read",
+         "* cells, the replica cells and the sense amplifiers all vary."])
+    out += read_data(range(COLS), "{vdd}")
+    out += ["", ".save v(vdd) v(sae) " + " ".join(f"v(bl{c}) v(blb{c})" for c in range(COLS)),
+            ".tran 5p {t_stop}", ".control", "run",
+            "let half = vecmax(v(vdd)) / 2",
+            "meas tran t_sae when v(sae)=$&half rise=1",
+            "let dv_min = 10"]
+    for c in range(COLS):
+        out += [f"meas tran dv{c} find v(blb{c}) at=$&t_sae",
+                f"meas tran d{c} find v(bl{c}) at=$&t_sae",
+                f"let dv{c} = abs(dv{c} - d{c})",
+                f"if dv{c} < dv_min", f"  let dv_min = dv{c}", "end"]
+    out += ["let dv_sae_read_min_mv = dv_min * 1000",
+            "let dv_sae_far_mv = dv15 * 1000",
+            'echo "dv_sae_read_min_mv = $&dv_sae_read_min_mv"',
+            'echo "dv_sae_far_mv = $&dv_sae_far_mv"', ".endc", ".end"]
+    return out
+
+
 def main():
     decks = {"read_path.spice": read_path(), "model_timing.sp": model_timing(),
-             "model_column.sp": model_column(), "model_bitline.sp": model_bitline()}
+             "model_column.sp": model_column(), "model_bitline.sp": model_bitline(),
+             "replica_read.sp": replica_read()}
     folder = Path(sys.argv[1]) if len(sys.argv) > 1 else BENCH
     for name, lines in decks.items():
         (folder / name).write_text("\n".join(lines) + "\n")
