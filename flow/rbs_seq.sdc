@@ -17,16 +17,6 @@ set request [get_ports {CE WE A[*] D[*] BM[*]}]
 set_input_delay -max 2.2 -clock clk $request
 set_input_delay -min 0.5 -clock clk $request
 
-# PRE, the access closed, rises after CLK falling: CLK to ACT falling plus t_close1, at the
-# slow and fast ends of the periphery. It opens the D and BM latches through their enable, a
-# clock pin, so it is a clock here: its rise, late by that delay, launches DR and BMR through
-# the latches to the output check at the next CLK rising edge. CLK rising shuts the latches
-# before PRE falls, so the fall is put at that edge with no delay.
-create_clock -name pre -period 10.0 -waveform {5.0 10.0} [get_ports PRE]
-set_clock_latency -source -rise -early 0.4 [get_clocks pre]
-set_clock_latency -source -rise -late 1.6 [get_clocks pre]
-set_clock_latency -source -fall 0.0 [get_clocks pre]
-set_driving_cell -lib_cell sky130_fd_sc_hd__buf_1 [get_ports PRE]
 
 # RSTB is released through the synchroniser; the latches hold their cleared value until RDY
 set_false_path -from [get_ports RSTB]
@@ -44,9 +34,27 @@ set f [open $::env(RBS_SEQ_DELAYS)]
 while {[gets $f line] >= 0} {
   if {[regexp -nocase {^\s*\.param\s+seq_(max|min)_(\w+)\s*=\s*(\S+)} $line -> kind out value]} {
     set bound($kind,[string toupper $out]) [expr {$value * 1e9}]
+  } elseif {[regexp -nocase {^\s*\.param\s+pre_latency_(early|late)\s*=\s*(\S+)} $line -> kind value]} {
+    set pre($kind) [expr {$value * 1e9}]
   }
 }
 close $f
+
+# PRE, the access closed, rises after CLK falling, at the latency that the macro bench measures
+# at ss_cold (late) and ff_hot (early). It opens the D and BM latches through their enable, a
+# clock pin, so it is a clock here: its rise, late by that latency, launches DR and BMR through
+# the latches to the output check at the next CLK rising edge. CLK rising shuts the latches
+# before PRE falls, so the fall is put at that edge with no delay.
+foreach kind {early late} {
+  if {![info exists pre($kind)]} {
+    error "rbs_seq.sdc: no pre_latency_$kind in $::env(RBS_SEQ_DELAYS)"
+  }
+}
+create_clock -name pre -period 10.0 -waveform {5.0 10.0} [get_ports PRE]
+set_clock_latency -source -rise -early $pre(early) [get_clocks pre]
+set_clock_latency -source -rise -late $pre(late) [get_clocks pre]
+set_clock_latency -source -fall 0.0 [get_clocks pre]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_1 [get_ports PRE]
 
 foreach {out ports} {AR {AR[*]} DR {DR[*]} BMR {BMR[*]} RD RD WR WR RDY RDY} {
   foreach kind {max min} {
