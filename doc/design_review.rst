@@ -6,7 +6,8 @@ rinboostsram design review
 ==========================
 
 The plan was reviewed before any circuit (findings DR-1 to DR-11), a second time as cases worked
-through the plan (C-1 to C-5), and again after Revision 2 of the architecture (R2-1 to R2-6).
+through the plan (C-1 to C-5), and again after Revisions 2 and 3 of the architecture (R2-1 to
+R2-6, R3-1 to R3-5).
 Each line names the test or run that covers the finding and its result. Figures come from the
 extracted core in the whole macro unless the line says schematic.
 
@@ -27,6 +28,9 @@ PR        ``make pd-rise-sweep`` (runs/dr7_pd_phase_sweep/)
 PF2       ``make pd-fall-sweep`` (runs/dr9_wake_phase_sweep/)
 MF        the model bench at sf_cold on a copy with tests/faults/sa_pair_minimum.patch applied
           (``signoff sim signoff/rinboostsram.toml model --corner sf_cold``, 2026-12-25 15:52 UTC)
+RL        bench/replica_loop.sp on the schematic core with the drawn core's wiring as estimated
+          loads, at tt, ff_hot and sf_cold, before the replica column was drawn
+          (runs/r3_1_replica_loop/)
 ========  ======================================================================================
 
 1. Findings on the plan
@@ -131,7 +135,32 @@ R2-6   standby margin on one model set             make leakage-models: rbs_cell
                                                    ff_hot on both model sets                        ngspice library)
 =====  ==========================================  ===============================================  ========================================  ====
 
-4. Planted faults
+4. Review of Revision 3
+-----------------------
+
+The review of Revision 3 found these faults.
+
+=====  ==========================================  ===============================================  ========================================  ====
+#      finding                                     test or run                                      result                                    run
+=====  ==========================================  ===============================================  ========================================  ====
+R3-1   a replica at the far end puts the whole     replica column beside the decoder, RWLB in one   tracks: differential at SAE 371 to 437    RL, CI
+       open path inside its loop                   NAND on WLEN, WLEN in the row gate; the          mV over three corners; the word line
+                                                   replica_loop bench prints WLEN's width, the      stays open 0.47 to 0.90 ns, so the
+                                                   far C1's open time, the swing and the far        swing row misses (see its pending row)
+                                                   differential at every corner
+R3-2   replica and load-set lines booked below     replica row, RBL precharge and the replica       replica row and RBL precharge are         EB
+       their floors                                column's CS as families of their own in the      families; the replica column's header
+                                                   energy breakdown                                 stays inside the core family (listed)
+R3-3   Q latch energy is its keeper                see signoff/pending (r3_3_q_latch)               not built                                 
+R3-4   wire loads lengthen the close; PRE typed    rbs_wires in every whole-macro bench; the        0.52 to 1.24 ns; written into             CI
+                                                   macro bench prints CLK falling to PRE rising     rtl/rbs_seq_delays.spice, read by the
+                                                   (pre_latency_max_ns, pre_latency_min_ns); the    SDC; DR-2 rows met
+                                                   SDC reads PRE's latency from the constants
+R3-5   energy bench runs the synthesised           see signoff/pending (r3_5_routed_sequencer)      not built
+       sequencer, not the routed block
+=====  ==========================================  ===============================================  ========================================  ====
+
+5. Planted faults
 -----------------
 
 Each planted fault is a patch in tests/faults/ that ``signoff run`` applies to a copy of the
