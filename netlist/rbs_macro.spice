@@ -24,7 +24,7 @@ xseq CLK RSTB PRE CE WE A0 A1 A2 A3
 xtim CLK RD WR RBL ACT BOOST PREB PRE CSEN WDEN WLEN SAE TRIPB VDDP VSS rbs_timer
 
 * row decoder with the replica row, boost driver and core
-xdec AR0 AR1 AR2 AR3 WLEN PDA
+xdec AR0 AR1 AR2 AR3 WLEN TRIPB PDA
 + WLB0 WLB1 WLB2 WLB3 WLB4 WLB5 WLB6 WLB7 WLB8 WLB9 WLB10 WLB11 WLB12 WLB13 WLB14 WLB15
 + VDDP VDD VSS rbs_rowdec
 xrrow WLEN RD TRIPB PDA RWLB VDD VSS rbs_rrow

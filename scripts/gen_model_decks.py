@@ -60,7 +60,7 @@ def read_path():
             "xldpre    pre vss vss vdd vdd ldpre   sky130_fd_sc_hd__inv_1", "",
             "* --- timer, decoder, boost driver " + "-" * 61,
             "xtim  clk rd wr rbl act boost preb pre csen wden wlen sae tripb vdd vss  rbs_timer",
-            "xdec  ar0 ar1 ar2 ar3 wlen pda",
+            "xdec  ar0 ar1 ar2 ar3 wlen tripb pda",
             "+ " + " ".join(f"wlb{r}" for r in range(ROWS)),
             "+ vdd vdd vss  rbs_rowdec",
             "xrrow wlen rd tripb pda rwlb vdd vss  rbs_rrow",
