@@ -26,7 +26,7 @@ PIN   = {MET1: (68, 16), MET2: (69, 16)}
 
 # --- array and cell pitch (um) ----------------------------------------------------------------
 ROWS, COLS = 16, 16
-K = 4                             # replica cells on RWLB (scripts/gen_core.py's K); rows 0..K-1
+K = 8                             # replica cells on RWLB (scripts/gen_core.py's K); rows 0..K-1
 W = 4.72                          # column pitch
 H = 3.69                          # row pitch
 HEAD = 4.60                       # header row height

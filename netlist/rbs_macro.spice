@@ -25,9 +25,9 @@ xtim CLK RD WR RBL ACT BOOST PREB PRE CSEN WDEN WLEN SAE TRIPB VDDP VSS rbs_time
 
 * row decoder with the replica row, boost driver and core
 xdec AR0 AR1 AR2 AR3 WLEN TRIPB PDA
-+ WLB0 WLB1 WLB2 WLB3 WLB4 WLB5 WLB6 WLB7 WLB8 WLB9 WLB10 WLB11 WLB12 WLB13 WLB14 WLB15
++ WLB0 WLB1 WLB2 WLB3 WLB4 WLB5 WLB6 WLB7 WLB8 WLB9 WLB10 WLB11 WLB12 WLB13 WLB14 WLB15 ENB
 + VDDP VDD VSS rbs_rowdec
-xrrow WLEN RD TRIPB PDA RWLB VDD VSS rbs_rrow
+xrrow ENB RD TRIPB PDA RWLB VDDP VDD VSS rbs_rrow
 xbst BOOST PDA GLO GHI VDD VDD2 VSS rbs_boostdrv
 xcore BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
 + BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15
@@ -35,9 +35,13 @@ xcore BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
 + CS0 CS1 CS2 CS3 CS4 CS5 CS6 CS7 CS8 CS9 CS10 CS11 CS12 CS13 CS14 CS15 RBL RWLB RCS
 + GLO GHI VDD VDD2 VSS rbs_core
 
-* replica column: precharge with the bitlines, CS never masked
+* replica column: precharge with the bitlines, CS never masked. Four drivers on RCS, since the
+* replica's k cells raise their C1 from it at once where a real CS feeds one cell.
 xprer RBL VDDP PREB VDDP rbs_colpre
-xcsr CSEN VDDP PDA RCS VDDP VSS rbs_csdrv
+xcsr0 CSEN VDDP PDA RCS VDDP VSS rbs_csdrv
+xcsr1 CSEN VDDP PDA RCS VDDP VSS rbs_csdrv
+xcsr2 CSEN VDDP PDA RCS VDDP VSS rbs_csdrv
+xcsr3 CSEN VDDP PDA RCS VDDP VSS rbs_csdrv
 
 * estimated wire loads of the periphery
 xwires PREB SAE CSEN WDEN PDA GLO GHI RBL WLEN TRIPB RD PRE BOOST RWLB AR0 AR1 AR2 AR3

@@ -2,7 +2,7 @@
 * rbs_rowdec.spice  static 4:16 row decoder, active-low word lines
 * ==============================================================================================
 .subckt rbs_rowdec A0 A1 A2 A3 WLEN TRIPB PDA WLB0 WLB1 WLB2 WLB3 WLB4 WLB5 WLB6 WLB7 WLB8
-+ WLB9 WLB10 WLB11 WLB12 WLB13 WLB14 WLB15 VDDP VDD VSS
++ WLB9 WLB10 WLB11 WLB12 WLB13 WLB14 WLB15 ENB VDDP VDD VSS
 
 * --- address complements ----------------------------------------------------------------------
 * each drives two predecoder inputs (~5 fF); minimum N, 2x P
@@ -70,8 +70,8 @@ XNQ23 pc3 A2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 p
 * PDAB: always-on, so that ENB reads high through power-down whatever WLEN does
 XPDN PDAB PDA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPDP PDAB PDA VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* ENB drives the row header and sixteen row pull-downs, ~35 fF with the decoder's wire. Its rise
-* starts the word line's close.
+* ENB drives the row and replica headers (4.0 each) and seventeen row pull-downs, ~45 fF with
+* the decoder's wire. Its rise starts the word line's close.
 XPEN0 ENB WLEN VDDP VDDP sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XPEN1 ENB PDAB VDDP VDDP sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPEN2 ENB TRIPB VDDP VDDP sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58

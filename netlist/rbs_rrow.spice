@@ -1,23 +1,29 @@
 * ==============================================================================================
 * rbs_rrow.spice  replica row driver, reads only
 * ==============================================================================================
-.subckt rbs_rrow WLEN RD TRIPB PDA RWLB VDD VSS
+.subckt rbs_rrow ENB RD TRIPB PDA RWLB VDDP VDD VSS
 
-* RWLB = NAND(WLEN, RD, TRIPB) in one stage on VDD, so that the replica cells open ahead of the
-* decoder's rows (ENB, row gate, WLB driver) and TRIPB shuts them at once. Opening the replica
-* early narrows WLEN, and the farthest column's word line with it.
-* 3-stack N 2.0 pulls RWLB (~7 fF of wire and four cells) down in ~50 ps at tt
-XNR0 RWLB WLEN  rn1 VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNR1 rn1  RD    rn2 VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNR2 rn2  PDAB  rn3 VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNR3 rn3  TRIPB VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* TRIPB's pull-up is the shut edge; the others only restore RWLB after the access
-XPR0 RWLB WLEN  VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XPR1 RWLB RD    VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XPR2 RWLB PDAB  VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XPR3 RWLB TRIPB VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* A copy of a decoder row's gate and WLB driver, with the same stack and sizes, so that RWLB
+* falls with the selected WLB at every corner. xr = NOR(ENB, RDB, TRIP): it fires on reads only,
+* and TRIP shuts it at once when the replica bitline trips.
 
-* always-on PDAB: PDA holds RWLB high through power-down whatever the VDDP inputs do
-XPDN PDAB PDA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPDP PDAB PDA VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* read and trip
+XPRI RDB RD VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNRI RDB RD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPTI TRIP TRIPB VDDP VDDP sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XNTI TRIP TRIPB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* row gate: enable header, group device, row device, as a decoder row
+XPHR VHR ENB VDDP VDDP sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPGR VGR RDB VHR VDDP sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XPRR xr TRIP VGR VDDP sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XNBR xr RDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNER xr ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* TRIP's pull-down is the replica's shut path, wider than a row's: RBL falls k times faster
+XNTR xr TRIP VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XNCR xr PDA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* driver on VDD, as a WLB driver
+XPWR RWLB xr VDD VDD sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XNWR RWLB xr VSS VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 .ends rbs_rrow

@@ -26,7 +26,7 @@ TOLERANCE = 0.01
 # key, label, instance names (whole match); every instance of the top level must fall in one
 FAMILIES = [
     ("sa",     "sense amplifiers (VDDP) and Q latches (VDD)", r"xsa\d+"),
-    ("csdrv",  "column-select drivers, replica column's too",   r"xcs\d+|xcsr"),
+    ("csdrv",  "column-select drivers, replica column's too",   r"xcs\d+|xcsr\d+"),
     ("pre",    "precharge",                                   r"xpre\d+"),
     ("wdrv",   "write drivers",                               r"xwd\d+"),
     ("timer",  "timer",                                       r"xtim"),

@@ -3,7 +3,7 @@
 # gen_core.py  writes the rbs_core netlist
 # ==============================================================================================
 ROWS, COLS = 16, 16
-K = 4                             # replica cells on RWLB; the column's other cells are shut
+K = 8                             # replica cells on RWLB; the column's other cells are shut
 RULE = "* " + "=" * 94
 
 
