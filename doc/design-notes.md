@@ -5,11 +5,37 @@ are from ngspice on the kit's combined models. Entries under "Revision 2" come f
 `signoff sim` runs of the whole macro (first on the schematic core, then on the extracted core)
 and from the sequencer's flow, 2026-12-25; the run folders were under build/ and are not kept,
 and the records under runs/ name them. Entries under "First cut" come from the first cut's run
-R1 and its block benches.
+R1 and its block benches. Entries under "Revision 3" come from `signoff sim` runs of the block
+benches bench/boost_driver.sp, bench/delay_chain.sp and bench/colpre.sp (schematic blocks, drawn
+core extracted), 2026-12-25, with run folders under build/ that are not kept.
 
-## 1. Revision 2
+## 1. Revision 3
 
-### 1.1 Launch and request
+- **Precharge released ahead of the boost.** The c4 tap is meant to release precharge once CSUP
+  reaches 90 % of its boost. On the drawn core it never did: with Revision 2's boost driver and
+  chain, PREB rises 0.27 ns (ss_cold), 0.34 ns (sf_cold), 0.41 ns (ff_hot), 0.42 ns (tt) and
+  0.49 ns (fs_hot) before the slowest column's CSUP gets there (boost_driver bench, runs bd0).
+  Cause: the CSUP edge is set by the VDD2 header and GHI, both on VDD2, while the chain runs on
+  VDDP. From tt to ss_cold the chain's PREB slows by 1.8 times and CSUP by 1.35 times; from tt to
+  fs_hot they change by 0.80 and 0.96 times. A chain that holds PREB behind CSUP at fs_hot and
+  ff_hot would add about 1.1 ns to the access at ss_cold. Fix: t_bw (d2 at L = 0.8) now keeps
+  PREB's lead no longer than in Revision 2 at every corner with the slower boost driver, and the
+  split at the word line falls to 0.82 mV at ss_cold (macro bench, extracted core). Open: a
+  release sensed from the replica column's CSUP would follow the boost itself.
+- **First long-channel chain.** With t_bw in one PMOS at L = 1.35, c4 held PREB 0.05 ns behind
+  CSUP at tt but 0.63 ns behind it at ss_cold, and let it go 0.12 ns and 0.15 ns ahead at ff_hot
+  and fs_hot (runs bd1). A first try at L = 2 gave c4 2.2 ns after ACT at tt. Cause: as above, and
+  a long channel slows more than the old short-channel chain from tt to ss_cold. Fix: L = 0.8,
+  set at fs_hot, the corner where the chain runs fastest against CSUP.
+- **Minimum precharge pull-ups too slow at sf_cold.** With 0.42 µm pull-ups a bitline written to
+  0 V reached 95 % of VDDP 1.92 ns after PREB fell at sf_cold, 0.46 ns before the next CLK rise,
+  and BL and BLB still differed by 7.5 mV at that edge (colpre bench, run cp1). sf_cold, not
+  ss_cold (1.71 ns), is the slowest restore. Fix: 0.55 µm pull-ups, 1.43 ns and 0.94 ns of margin
+  at sf_cold (run cp2).
+
+## 2. Revision 2
+
+### 2.1 Launch and request
 
 - **Request latches opened late by PRE.** With every request latch gated by PRE (the access
   closed), the path PRE → enable gate → the flow's clock tree → latch → RD took about 4.2 ns at
@@ -28,7 +54,7 @@ R1 and its block benches.
   missed the 0.1 ns before CLK rising by 0.07 ns at the slow corner. Fix: RD and WR are latched
   whole.
 
-### 1.2 Read timing on the drawn core
+### 2.2 Read timing on the drawn core
 
 - **Interim runs without wire loads.** Once gen_core.py stopped writing the estimated wiring
   (for LVS), the schematic core carried no wire load until the drawn core went in; runs in that
@@ -64,7 +90,7 @@ R1 and its block benches.
   boost only at 1.18 ns (macro bench, CI run of 2285875, extracted core). The track order keeps
   the resulting split within its row. Open.
 
-### 1.3 Energy
+### 2.3 Energy
 
 - **Read energy.** 6.02 pJ in the first cut, 3.92 pJ on the extracted core in the CI run of
   2285875 against 3 pJ (3.47 pJ with a shorter word-line pulse that failed at sf_cold): the
@@ -82,7 +108,7 @@ R1 and its block benches.
   two contacts 0.34 µm apart, under Magic's mcon.2 spacing. Fix: one mcon where the row is too
   short for two.
 
-### 1.4 Power-up and power-down
+### 2.4 Power-up and power-down
 
 - **Power-up window end.** powerup_post.py takes CLK's dip to about -0.1 V from its driver as
   still low, so the rails-together figure at ss_cold (5.75 µA in the CI run of f225b50) is the
@@ -143,7 +169,7 @@ R1 and its block benches.
   every word at both corners (signoff sim runs g2, p1, p3 and p4 in a separate clone, extracted
   core, not kept).
 
-### 1.5 Bitline model
+### 2.5 Bitline model
 
 - **Model timing from a schematic row.** The first model took C1 from the timer and decoder
   driving a row of sixteen schematic cells with the extracted wire capacitance lumped. Its C1
@@ -153,14 +179,14 @@ R1 and its block benches.
   core itself with every bitline held at VDD; the model is then within 7.7 % at every corner
   (model bench runs of 15:10 to 15:45 UTC, CI run of f225b50).
 
-### 1.6 Model sets
+### 2.6 Model sets
 
 - **Hold leakage on the two model sets** (`make leakage-models`, runs/leakage_models/): rbs_cell
   holding a 1 at ff_hot draws 1.017 nA from its cell supply on the combined models that signoff
   loads and 5.365 nA on the kit's ngspice library (ratio 5.3). The standby row is judged on the
   former; on the latter the macro would read about 5.5 nA a bit against the 4 nA limit.
 
-### 1.7 Output latch and benches
+### 2.7 Output latch and benches
 
 - **Q keeper against its driver at sf_cold.** With the feedback inverter of the Q latch at
   L = 1 µm, its NMOS sank 43 µA against the 44 µA of the Q pull-up at sf_cold (slow PMOS, fast
@@ -176,7 +202,7 @@ R1 and its block benches.
   the leakage bench now takes under 5 min at ff_hot, and the sequencer's leakage is that of the
   real gates on VDDP rather than a shadow copy beside a view whose outputs sat at VDD.
 
-### 1.8 Power-down phases
+### 2.8 Power-down phases
 
 - **Access dropped while RDY is high.** With PD rising 0.4 ns before CLK rising, power-down is
   taken in that low phase: PDA rises about 0.2 ns after the edge, RSTB clears the request
@@ -197,7 +223,7 @@ R1 and its block benches.
   wakeup bench at ss_cold on the same circuits). Open: the wakeup bench's PD fall moves to just
   after the ss_cold step, so that its row holds the worst phase.
 
-## 2. First cut
+## 3. First cut
 
 - **Timer.** Minimum-inverter chains set SAE 1 ns late at ss_cold; NOR/NAND gating with a large
   final inverter and PMOS-limited stages fixed it. Precharge release and return came from one
