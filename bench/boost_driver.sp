@@ -25,7 +25,7 @@ xbrd  vdrv vss vss vdrv vdrv rd  sky130_fd_sc_hd__buf_1
 xbpda apda vss vss vddb vddb pda sky130_fd_sc_hd__buf_1
 
 * --- timer: launch gates, c chain and PREB ----------------------------------------------------
-xtim clk rd vss act boost preb pre csen wden wlen sae vddp vss rbs_timer
+xtim clk rd vss vddp act boost preb pre csen wden wlen sae tripb vddp vss rbs_timer
 csae  sae   0 50f
 ccsen csen  0 40f
 cwden wden  0 30f
@@ -44,7 +44,7 @@ xcore bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
 + vdrv vdrv vdrv vdrv vdrv vdrv vdrv vdrv vdrv vdrv vdrv vdrv vdrv vdrv vdrv vdrv
 + vdrv vdrv vdrv vdrv vdrv vdrv vdrv vdrv vdrv vdrv vdrv vdrv vdrv vdrv vdrv vdrv
-+ glo ghi vddc vdd2c vss rbs_core
++ vdrv vdrv vdrv glo ghi vddc vdd2c vss rbs_core
 xpre0  bl0  blb0  preb vddp rbs_colpre
 xpre1  bl1  blb1  preb vddp rbs_colpre
 xpre2  bl2  blb2  preb vddp rbs_colpre

@@ -24,7 +24,7 @@ xbrd  ard  vss vss vdrv vdrv rd  sky130_fd_sc_hd__buf_1
 xbwr  awr  vss vss vdrv vdrv wr  sky130_fd_sc_hd__buf_1
 
 * --- timer; row 0's word line follows WLEN through a kit inverter on VDD -----------------------
-xtim clk rd wr act boost preb pre csen wden wlen sae vddp vss rbs_timer
+xtim clk rd wr vddp act boost preb pre csen wden wlen sae tripb vddp vss rbs_timer
 ccsen csen 0 40f
 cpre  pre  0 5f
 cwlen wlen 0 20f
@@ -40,7 +40,7 @@ xcore bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
 + wlb0 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp
-+ glo ghi vdd vdd2 vss rbs_core
++ vddp vdd vddp glo ghi vdd vdd2 vss rbs_core
 
 * --- column periphery: every bit written 0, unmasked ------------------------------------------
 xpre0  bl0 blb0 preb vpre rbs_colpre

@@ -13,7 +13,7 @@ vvdd2 vdd2 0 {vdd2}
 * --- record -----------------------------------------------------------------------------------
 .save v(clk) v(vdd) v(xdut.rcs) v(xdut.xcore.rcsup) v(xdut.xcore.csup15) v(xdut.cs15) v(xdut.wlen) v(xdut.rwlb) v(xdut.rbl) v(xdut.xtim.trip) v(xdut.sae) v(xdut.preb)
 + v(xdut.wlb15) v(xdut.xcore.xr15c15_c1) v(xdut.xcore.xr15c0_c1)
-+ v(xdut.bl0) v(xdut.blb0) v(xdut.bl15) v(xdut.blb15) v(xdut.vddp) v(q15) v(xdut.xdec.enb)
++ v(xdut.bl0) v(xdut.blb0) v(xdut.bl15) v(xdut.blb15) v(xdut.vddp) v(q15) v(xdut.enb)
 + v(xdut.xdec.x15) v(xdut.rwlb) v(xdut.xcore.xr15c0_c1) v(xdut.wlb0) v(xdut.xtim.rdt)
 + v(xdut.tripb)
 .tran 0.1n 66n
@@ -69,6 +69,6 @@ echo "bl_swing_max_v = $&bl_swing_max_v"
 echo "rbl_swing_v = $&rbl_swing_v"
 set wr_singlescale
 set wr_vecnames
-wrdata loop.txt v(clk) v(xdut.rcs) v(xdut.xcore.rcsup) v(xdut.xcore.csup15) v(xdut.cs15) v(xdut.wlen) v(xdut.xdec.enb) v(xdut.xdec.x15) v(xdut.wlb15) v(xdut.xcore.xr15c15_c1) v(xdut.rwlb) v(xdut.rbl) v(xdut.xtim.rdt) v(xdut.tripb) v(xdut.xtim.trip) v(xdut.sae) v(xdut.bl15) v(xdut.blb15) v(xdut.preb) v(q15)
+wrdata loop.txt v(clk) v(xdut.rcs) v(xdut.xcore.rcsup) v(xdut.xcore.csup15) v(xdut.cs15) v(xdut.wlen) v(xdut.enb) v(xdut.xdec.x15) v(xdut.wlb15) v(xdut.xcore.xr15c15_c1) v(xdut.rwlb) v(xdut.rbl) v(xdut.xtim.rdt) v(xdut.tripb) v(xdut.xtim.trip) v(xdut.sae) v(xdut.bl15) v(xdut.blb15) v(xdut.preb) v(q15)
 .endc
 .end
