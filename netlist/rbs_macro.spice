@@ -21,13 +21,13 @@ xseq CLK RSTB PRE CE WE A0 A1 A2 A3
 + RD WR RDYI VDDP VSS rbs_seq
 
 * launch gates and edge order
-xtim CLK RD WR RBL ACT BOOST PREB PRE CSEN WDEN WLEN SAE TRIPB VDDP VSS rbs_timer
+xtim CLK RD WR RBL ACT BOOST PREB PRE CSEN WDEN WLEN SAE TRIPB RDC VDDP VSS rbs_timer
 
 * row decoder with the replica row, boost driver and core
-xdec AR0 AR1 AR2 AR3 WLEN TRIPB PDA
+xdec AR0 AR1 AR2 AR3 WLEN TRIPB RDC PDA
 + WLB0 WLB1 WLB2 WLB3 WLB4 WLB5 WLB6 WLB7 WLB8 WLB9 WLB10 WLB11 WLB12 WLB13 WLB14 WLB15 ENB
 + VDDP VDD VSS rbs_rowdec
-xrrow ENB RD TRIPB PDA RWLB VDDP VDD VSS rbs_rrow
+xrrow ENB RD TRIPB RDC PDA RWLB VDDP VDD VSS rbs_rrow
 xbst BOOST PDA GLO GHI VDD VDD2 VSS rbs_boostdrv
 xcore BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
 + BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15
@@ -44,7 +44,7 @@ xcsr2 CSEN VDDP PDA RCS VDDP VSS rbs_csdrv
 xcsr3 CSEN VDDP PDA RCS VDDP VSS rbs_csdrv
 
 * estimated wire loads of the periphery
-xwires PREB SAE CSEN WDEN PDA GLO GHI RBL WLEN TRIPB RD PRE BOOST RWLB AR0 AR1 AR2 AR3
+xwires PREB SAE CSEN WDEN PDA GLO GHI RBL WLEN TRIPB RDC RD PRE BOOST RWLB AR0 AR1 AR2 AR3
 + DR0 DR1 DR2 DR3 DR4 DR5 DR6 DR7 DR8 DR9 DR10 DR11 DR12 DR13 DR14 DR15
 + BMR0 BMR1 BMR2 BMR3 BMR4 BMR5 BMR6 BMR7 BMR8 BMR9 BMR10 BMR11 BMR12 BMR13 BMR14 BMR15
 + Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 VSS rbs_wires

@@ -1,7 +1,7 @@
 * ==============================================================================================
 * rbs_rrow.spice  replica row driver, reads only
 * ==============================================================================================
-.subckt rbs_rrow ENB RD TRIPB PDA RWLB VDDP VDD VSS
+.subckt rbs_rrow ENB RD TRIPB RDC PDA RWLB VDDP VDD VSS
 
 * A decoder row's gate and WLB driver at the same sizes, so that RWLB follows the selected WLB
 * at every corner. xr = NOR(ENB, RDB, TRIP): it fires on reads only, and TRIP shuts it at once
@@ -22,6 +22,7 @@ XNBR xr RDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd
 XNER xr ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * TRIP's pull-down is the replica's shut path, wider than a row's: RBL falls k times faster
 XNTR xr TRIP VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XNDR xr RDC VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XNCR xr PDA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * driver on VDD, as a WLB driver

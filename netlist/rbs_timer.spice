@@ -1,7 +1,7 @@
 * ==============================================================================================
 * rbs_timer.spice  launch gates and edge order of one access
 * ==============================================================================================
-.subckt rbs_timer CLK RD WR RBL ACT BOOST PREB PRE CSEN WDEN WLEN SAE TRIPB VDDP VSS
+.subckt rbs_timer CLK RD WR RBL ACT BOOST PREB PRE CSEN WDEN WLEN SAE TRIPB RDC VDDP VSS
 
 * --- launch -----------------------------------------------------------------------------------
 * CLK pin buffer: the only stage between the pin and the launch gates
@@ -113,6 +113,10 @@ XNWD   WDEN  dn    VSS   VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58
 * gate beside the replica column's own cells and precharge.
 XPDT   rdt   RBL   VDDP  VDDP sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 XNDT   rdt   RBL   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* RDC: a second detector that pulls the selected row's gate down directly, two gates ahead of
+* ENB, into seventeen row pull-downs and the decoder's height of wire (~30 fF)
+XPDC   RDC   RBL   VDDP  VDDP sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNDC   RDC   RBL   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 
 * --- trip latch: set by the detector, cleared while precharge is on ---------------------------
 * RBL stops wherever the shut replica row leaves it, so the latch, not RBL, holds the word line

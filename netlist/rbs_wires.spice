@@ -5,7 +5,7 @@
 * (sky130A.tech, nominal style): metal1 25.78 aF/um2 area and 40.57 aF/um a side, metal2 17.5 and
 * 37.76, at the 0.14 um minimum width. Coupling between lines and wire resistance (under 100 ohm
 * on the longest) are left out. A line leaves this block when its block is drawn.
-.subckt rbs_wires PREB SAE CSEN WDEN PDA GLO GHI RBL WLEN TRIPB RD PRE BOOST RWLB
+.subckt rbs_wires PREB SAE CSEN WDEN PDA GLO GHI RBL WLEN TRIPB RDC RD PRE BOOST RWLB
 + AR0 AR1 AR2 AR3
 + DR0 DR1 DR2 DR3 DR4 DR5 DR6 DR7 DR8 DR9 DR10 DR11 DR12 DR13 DR14 DR15
 + BMR0 BMR1 BMR2 BMR3 BMR4 BMR5 BMR6 BMR7 BMR8 BMR9 BMR10 BMR11 BMR12 BMR13 BMR14 BMR15
@@ -36,6 +36,7 @@ CGHI   GHI   VSS {c_m2*corner_run}
 CRBL   RBL   VSS {c_m2*corner_run}
 CWLEN  WLEN  VSS {c_m2*corner_run}
 CTRIPB TRIPB VSS {c_m2*corner_run}
+CRDC   RDC   VSS {c_m2*corner_run}
 CRD    RD    VSS {c_m2*2*corner_run}
 CPRE   PRE   VSS {c_m2*corner_run}
 CBOOST BOOST VSS {c_m2*corner_run}
