@@ -136,12 +136,13 @@ xcfix xdut.vddp cg cfix vdrv sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1
 + v(xdut.xsa4.outt) v(xdut.xsa4.outf) v(xdut.xsa5.outt) v(xdut.xsa5.outf) v(xdut.xsa6.outt) v(xdut.xsa6.outf) v(xdut.xsa7.outt) v(xdut.xsa7.outf)
 + v(xdut.xsa8.outt) v(xdut.xsa8.outf) v(xdut.xsa9.outt) v(xdut.xsa9.outf) v(xdut.xsa10.outt) v(xdut.xsa10.outf) v(xdut.xsa11.outt) v(xdut.xsa11.outf)
 + v(xdut.xsa12.outt) v(xdut.xsa12.outf) v(xdut.xsa13.outt) v(xdut.xsa13.outf) v(xdut.xsa14.outt) v(xdut.xsa14.outf) v(xdut.xsa15.outt) v(xdut.xsa15.outf)
++ v(xdut.sae)
 .tran 10n 1.1u
 .control
 set wr_singlescale
 set wr_vecnames
 run
 linearize
-wrdata leakage.txt @m.xdut.xpwr.xsw.msky130_fd_pr__pfet_01v8[id] @m.xdut.xpwr.xsw.msky130_fd_pr__pfet_01v8[ibd] @m.xdut.xpwr.xsw.msky130_fd_pr__pfet_01v8[igidl] i(vcfix) v(vdd) v(vdd2) i(vvdd) i(vvdd2) v(xdut.vddp) v(xdut.xdec.x0) v(xdut.xdec.x1) v(xdut.xdec.x2) v(xdut.xdec.x3) v(xdut.xdec.x4) v(xdut.xdec.x5) v(xdut.xdec.x6) v(xdut.xdec.x7) v(xdut.xdec.x8) v(xdut.xdec.x9) v(xdut.xdec.x10) v(xdut.xdec.x11) v(xdut.xdec.x12) v(xdut.xdec.x13) v(xdut.xdec.x14) v(xdut.xdec.x15) v(xdut.xsa0.outt) v(xdut.xsa0.outf) v(xdut.xsa1.outt) v(xdut.xsa1.outf) v(xdut.xsa2.outt) v(xdut.xsa2.outf) v(xdut.xsa3.outt) v(xdut.xsa3.outf) v(xdut.xsa4.outt) v(xdut.xsa4.outf) v(xdut.xsa5.outt) v(xdut.xsa5.outf) v(xdut.xsa6.outt) v(xdut.xsa6.outf) v(xdut.xsa7.outt) v(xdut.xsa7.outf) v(xdut.xsa8.outt) v(xdut.xsa8.outf) v(xdut.xsa9.outt) v(xdut.xsa9.outf) v(xdut.xsa10.outt) v(xdut.xsa10.outf) v(xdut.xsa11.outt) v(xdut.xsa11.outf) v(xdut.xsa12.outt) v(xdut.xsa12.outf) v(xdut.xsa13.outt) v(xdut.xsa13.outf) v(xdut.xsa14.outt) v(xdut.xsa14.outf) v(xdut.xsa15.outt) v(xdut.xsa15.outf)
+wrdata leakage.txt @m.xdut.xpwr.xsw.msky130_fd_pr__pfet_01v8[id] @m.xdut.xpwr.xsw.msky130_fd_pr__pfet_01v8[ibd] @m.xdut.xpwr.xsw.msky130_fd_pr__pfet_01v8[igidl] i(vcfix) v(vdd) v(vdd2) i(vvdd) i(vvdd2) v(xdut.vddp) v(xdut.xdec.x0) v(xdut.xdec.x1) v(xdut.xdec.x2) v(xdut.xdec.x3) v(xdut.xdec.x4) v(xdut.xdec.x5) v(xdut.xdec.x6) v(xdut.xdec.x7) v(xdut.xdec.x8) v(xdut.xdec.x9) v(xdut.xdec.x10) v(xdut.xdec.x11) v(xdut.xdec.x12) v(xdut.xdec.x13) v(xdut.xdec.x14) v(xdut.xdec.x15) v(xdut.xsa0.outt) v(xdut.xsa0.outf) v(xdut.xsa1.outt) v(xdut.xsa1.outf) v(xdut.xsa2.outt) v(xdut.xsa2.outf) v(xdut.xsa3.outt) v(xdut.xsa3.outf) v(xdut.xsa4.outt) v(xdut.xsa4.outf) v(xdut.xsa5.outt) v(xdut.xsa5.outf) v(xdut.xsa6.outt) v(xdut.xsa6.outf) v(xdut.xsa7.outt) v(xdut.xsa7.outf) v(xdut.xsa8.outt) v(xdut.xsa8.outf) v(xdut.xsa9.outt) v(xdut.xsa9.outf) v(xdut.xsa10.outt) v(xdut.xsa10.outf) v(xdut.xsa11.outt) v(xdut.xsa11.outf) v(xdut.xsa12.outt) v(xdut.xsa12.outf) v(xdut.xsa13.outt) v(xdut.xsa13.outf) v(xdut.xsa14.outt) v(xdut.xsa14.outf) v(xdut.xsa15.outt) v(xdut.xsa15.outf) v(xdut.sae)
 .endc
 .end

@@ -65,7 +65,7 @@ def figures(w, early=EARLY, late=LATE):
     v0 = mean_over(t, v, late[0], late[0] + tenth)
     v1 = mean_over(t, v, late[1] - tenth, late[1])
     slope = (v1 - v0) / (late[1] - late[0] - tenth)
-    ao = [n for n in w if n.startswith("xdut.xdec.x") or
+    ao = [n for n in w if n.startswith("xdut.xdec.x") or n == "xdut.sae" or
           (n.startswith("xdut.xsa") and n.endswith((".outt", ".outf")))]
     if not ao:
         raise ValueError("no always-on input recorded")

@@ -9,7 +9,7 @@ US = 1e-6
 
 
 def synth(i_vdd=300e-9, i_vdd2=212e-9, early_extra=0.0, vddp_slope=0.0, x3=0.0, outf7=1.5,
-          c_vddp=5e-12, i_fix=2e-6, fix_leak=0.0, switch=(100e-9, -50e-9, 30e-9)):
+          sae=0.0, c_vddp=5e-12, i_fix=2e-6, fix_leak=0.0, switch=(100e-9, -50e-9, 30e-9)):
     """Constant supply currents (delivered, A; ngspice's i(V) is their negative), with an extra
     current over the early window, and VDDP = 0.05 V + slope * t. From 1.0 us the fixture feeds
     i_fix into VDDP's c_vddp. switch: the switch device's id, ibd and igidl."""
@@ -31,6 +31,7 @@ def synth(i_vdd=300e-9, i_vdd2=212e-9, early_extra=0.0, vddp_slope=0.0, x3=0.0, 
     for b in range(16):
         w[f"xdut.xsa{b}.outt"] = [0.0] * len(t)
         w[f"xdut.xsa{b}.outf"] = [outf7 if b == 7 else 0.0] * len(t)
+    w["xdut.sae"] = [sae] * len(t)
     return w
 
 
@@ -91,10 +92,12 @@ def test_always_on_input_distance_from_rail():
     assert lp.figures(synth(outf7=1.2))["ao_input_from_rail_mv"] == pytest.approx(300, abs=1e-3)
     assert lp.figures(synth(x3=0.2, outf7=1.1))["ao_input_from_rail_mv"] == pytest.approx(400, abs=1e-3)
     assert lp.figures(synth(x3=0.4, outf7=1.3))["ao_input_from_rail_mv"] == pytest.approx(400, abs=1e-3)
+    # SAE enters the Q latch's stacks: at 0.25 V it is 250 mV from ground
+    assert lp.figures(synth(sae=0.25))["ao_input_from_rail_mv"] == pytest.approx(250, abs=1e-3)
 
 
 def test_no_always_on_input_fails():
-    w = {k: v for k, v in synth().items() if not k.startswith(("xdut.xdec", "xdut.xsa"))}
+    w = {k: v for k, v in synth().items() if not k.startswith(("xdut.xdec", "xdut.xsa", "xdut.sae"))}
     with pytest.raises(ValueError):
         lp.figures(w)
 

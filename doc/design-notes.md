@@ -1,15 +1,48 @@
 # rinboostsram design notes
 
 Each entry is a design failure met while building the macro, with its cause and fix. Figures
-are from ngspice on the kit's combined models. Entries under "Revision 2" come from
-`signoff sim` runs of the whole macro (first on the schematic core, then on the extracted core)
-and from the sequencer's flow, 2026-12-25; the run folders were under build/ and are not kept,
-and the records under runs/ name them. Entries under "First cut" come from the first cut's run
-R1 and its block benches.
+are from ngspice on the kit's combined models. Entries under "Revision 3" come from
+`signoff sim` runs of the sa_offset and sa_energy benches on the schematic, 30 samples where a
+range is given, and from the same decks run alone on signoff's model headers while sizing.
+Entries under "Revision 2" come from `signoff sim` runs of the whole macro (first on the
+schematic core, then on the extracted core) and from the sequencer's flow, 2026-12-25; the run
+folders were under build/ and are not kept, and the records under runs/ name them. Entries under
+"First cut" come from the first cut's run R1 and its block benches.
 
-## 1. Revision 2
+## 1. Revision 3
 
-### 1.1 Launch and request
+### 1.1 Sense amplifier and Q latch
+
+- **Q pull-up too weak at the cold corners.** With the keeper cut while a driver conducts and
+  the set path still a NOR with SAEB into a NAND, a 1.26 µm pull-up took 0.81 ns from SAE to Q
+  at ss_cold from a 120 mV split (0.33 ns of it after SETB), against about 0.5 ns. The keeper was
+  not the cause: the same run without it was 1 ps faster. pfet_01v8 at L = 0.2 carries 28 µA/µm
+  at ss_cold and 24 µA/µm at sf_cold (44 and 40 at L = 0.15), and Q carries about 17 fF with the
+  kit gate and its wire. Fix: XQP at 2.52 µm and a NAND stack of 1.26 µm; L stays at 0.2 for
+  standby leakage.
+- **SAEB gating cost more than the latch.** The NOR gating put the SAEB inverter and the NOR
+  pull-ups at about 18 of the 21.5 fJ that VDDP gave a read (tt). Fix: OUTT and OUTF are plain
+  inverters, and SAE enters the set and reset stacks of the Q latch beside PDAB, which also cuts
+  them in power-down. VDDP fell to 12.0 fJ a read, and SAE's load rose from 3.9 to 5.8 fF an
+  amplifier. SAE is now an always-on input, so the leakage bench records it with OUTT and OUTF.
+- **Tail charge moved onto the bitlines.** Without the tail pull-up on SAE, TAIL floats up to one
+  threshold below the latch nodes between reads, through the pass devices: the charge that the
+  amplifier takes from the bitlines rose from 5.8 to 16.4 fJ a read (tt), booked to the
+  precharge. The pull-up itself cost 12 fJ from VDDP, so the change still saves about 4 fJ a
+  read.
+- **A shorter pair at the same area.** 2.5/0.18 and 3.0/0.15 NMOS pairs were no faster than
+  1.8/0.25 and raised the offset sigma at tt from 12.4 to 13.8 and 14.4 mV; 1.5/0.25 gave 14.2 mV.
+  The pair stays at 1.8/0.25.
+- **SAE's edge sets part of the access.** With 50 fF standing for the other fifteen amplifiers
+  the bench read SAE to Q in 0.54 ns at ss_cold; the heavier SAE load makes that 90 fF, and the
+  figure 0.61 ns. Over 30 samples SAE to Q is 0.57 to 0.65 ns at ss_cold and 0.51 to 0.58 ns at
+  sf_cold, against 0.94 to 1.05 and 0.93 to 1.09 ns with the Revision 2 amplifier on the same
+  bench. The rest of the 0.5 ns goal needs a faster SAE edge from the timer or a wider Q
+  pull-up, at about 1 fJ a read for each 10 ps.
+
+## 2. Revision 2
+
+### 2.1 Launch and request
 
 - **Request latches opened late by PRE.** With every request latch gated by PRE (the access
   closed), the path PRE → enable gate → the flow's clock tree → latch → RD took about 4.2 ns at
@@ -28,7 +61,7 @@ R1 and its block benches.
   missed the 0.1 ns before CLK rising by 0.07 ns at the slow corner. Fix: RD and WR are latched
   whole.
 
-### 1.2 Read timing on the drawn core
+### 2.2 Read timing on the drawn core
 
 - **Interim runs without wire loads.** Once gen_core.py stopped writing the estimated wiring
   (for LVS), the schematic core carried no wire load until the drawn core went in; runs in that
@@ -64,7 +97,7 @@ R1 and its block benches.
   boost only at 1.18 ns (macro bench, CI run of 2285875, extracted core). The track order keeps
   the resulting split within its row. Open.
 
-### 1.3 Energy
+### 2.3 Energy
 
 - **Read energy.** 6.02 pJ in the first cut, 3.92 pJ on the extracted core in the CI run of
   2285875 against 3 pJ (3.47 pJ with a shorter word-line pulse that failed at sf_cold): the
@@ -82,7 +115,7 @@ R1 and its block benches.
   two contacts 0.34 µm apart, under Magic's mcon.2 spacing. Fix: one mcon where the row is too
   short for two.
 
-### 1.4 Power-up and power-down
+### 2.4 Power-up and power-down
 
 - **Power-up window end.** powerup_post.py takes CLK's dip to about -0.1 V from its driver as
   still low, so the rails-together figure at ss_cold (5.75 µA in the CI run of f225b50) is the
@@ -143,7 +176,7 @@ R1 and its block benches.
   every word at both corners (signoff sim runs g2, p1, p3 and p4 in a separate clone, extracted
   core, not kept).
 
-### 1.5 Bitline model
+### 2.5 Bitline model
 
 - **Model timing from a schematic row.** The first model took C1 from the timer and decoder
   driving a row of sixteen schematic cells with the extracted wire capacitance lumped. Its C1
@@ -153,14 +186,14 @@ R1 and its block benches.
   core itself with every bitline held at VDD; the model is then within 7.7 % at every corner
   (model bench runs of 15:10 to 15:45 UTC, CI run of f225b50).
 
-### 1.6 Model sets
+### 2.6 Model sets
 
 - **Hold leakage on the two model sets** (`make leakage-models`, runs/leakage_models/): rbs_cell
   holding a 1 at ff_hot draws 1.017 nA from its cell supply on the combined models that signoff
   loads and 5.365 nA on the kit's ngspice library (ratio 5.3). The standby row is judged on the
   former; on the latter the macro would read about 5.5 nA a bit against the 4 nA limit.
 
-### 1.7 Output latch and benches
+### 2.7 Output latch and benches
 
 - **Q keeper against its driver at sf_cold.** With the feedback inverter of the Q latch at
   L = 1 µm, its NMOS sank 43 µA against the 44 µA of the Q pull-up at sf_cold (slow PMOS, fast
@@ -176,7 +209,7 @@ R1 and its block benches.
   the leakage bench now takes under 5 min at ff_hot, and the sequencer's leakage is that of the
   real gates on VDDP rather than a shadow copy beside a view whose outputs sat at VDD.
 
-### 1.8 Power-down phases
+### 2.8 Power-down phases
 
 - **Access dropped while RDY is high.** With PD rising 0.4 ns before CLK rising, power-down is
   taken in that low phase: PDA rises about 0.2 ns after the edge, RSTB clears the request
@@ -197,7 +230,7 @@ R1 and its block benches.
   wakeup bench at ss_cold on the same circuits). Open: the wakeup bench's PD fall moves to just
   after the ss_cold step, so that its row holds the worst phase.
 
-## 2. First cut
+## 3. First cut
 
 - **Timer.** Minimum-inverter chains set SAE 1 ns late at ss_cold; NOR/NAND gating with a large
   final inverter and PMOS-limited stages fixed it. Precharge release and return came from one
