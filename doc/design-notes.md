@@ -1,16 +1,19 @@
 # rinboostsram design notes
 
 Each entry is a design failure met while building the macro, with its cause and fix. Figures
-are from ngspice on the kit's combined models. Entries under "Revision 2" come from
-`signoff sim` runs of the whole macro (first on the schematic core, then on the extracted core)
-and from the sequencer's flow, 2026-12-25; the run folders were under build/ and are not kept,
-and the records under runs/ name them. Entries under "First cut" come from the first cut's run
-R1 and its block benches. Entries under "Revision 3" come from `signoff sim` runs of the block
-benches bench/boost_driver.sp, bench/delay_chain.sp and bench/colpre.sp (schematic blocks, drawn
-core extracted), 2026-12-25, with run folders under build/ that are not kept.
+are from ngspice on the kit's combined models. Entries under "Revision 3" come from
+`signoff sim` runs of the block benches bench/boost_driver.sp, bench/delay_chain.sp,
+bench/colpre.sp and bench/sa_energy.sp and of bench/sa_offset.sp (schematic blocks, drawn core
+extracted, 30 samples where a range is given), and of bench/replica_loop.sp and the whole macro,
+2026-12-25 and 26; the run folders were under build/ and are not kept. Entries under
+"Revision 2" come from `signoff sim` runs of the whole macro (first on the schematic core, then
+on the extracted core) and from the sequencer's flow, 2026-12-25; the run folders were under
+build/ and are not kept, and the records under runs/ name them. Entries under "First cut" come
+from the first cut's run R1 and its block benches.
 
 ## 1. Revision 3
 
+### 1.1 Boost driver, delay chain and precharge
 - **Precharge released ahead of the boost.** The c4 tap is meant to release precharge once CSUP
   reaches 90 % of its boost. On the drawn core it never did: with Revision 2's boost driver and
   chain, PREB rises 0.27 ns (ss_cold), 0.34 ns (sf_cold), 0.41 ns (ff_hot), 0.42 ns (tt) and
@@ -32,6 +35,35 @@ core extracted), 2026-12-25, with run folders under build/ that are not kept.
   and BL and BLB still differed by 7.5 mV at that edge (colpre bench, run cp1). sf_cold, not
   ss_cold (1.71 ns), is the slowest restore. Fix: 0.55 µm pull-ups, 1.43 ns and 0.94 ns of margin
   at sf_cold (run cp2).
+
+### 1.2 Sense amplifier and Q latch
+
+- **Q pull-up too weak at the cold corners.** With the keeper cut while a driver conducts and
+  the set path still a NOR with SAEB into a NAND, a 1.26 µm pull-up took 0.81 ns from SAE to Q
+  at ss_cold from a 120 mV split (0.33 ns of it after SETB), against about 0.5 ns. The keeper was
+  not the cause: the same run without it was 1 ps faster. pfet_01v8 at L = 0.2 carries 28 µA/µm
+  at ss_cold and 24 µA/µm at sf_cold (44 and 40 at L = 0.15), and Q carries about 17 fF with the
+  kit gate and its wire. Fix: XQP at 2.52 µm and a NAND stack of 1.26 µm; L stays at 0.2 for
+  standby leakage.
+- **SAEB gating cost more than the latch.** The NOR gating put the SAEB inverter and the NOR
+  pull-ups at about 18 of the 21.5 fJ that VDDP gave a read (tt). Fix: OUTT and OUTF are plain
+  inverters, and SAE enters the set and reset stacks of the Q latch beside PDAB, which also cuts
+  them in power-down. VDDP fell to 12.0 fJ a read, and SAE's load rose from 3.9 to 5.8 fF an
+  amplifier. SAE is now an always-on input, so the leakage bench records it with OUTT and OUTF.
+- **Tail charge moved onto the bitlines.** Without the tail pull-up on SAE, TAIL floats up to one
+  threshold below the latch nodes between reads, through the pass devices: the charge that the
+  amplifier takes from the bitlines rose from 5.8 to 16.4 fJ a read (tt), booked to the
+  precharge. The pull-up itself cost 12 fJ from VDDP, so the change still saves about 4 fJ a
+  read.
+- **A shorter pair at the same area.** 2.5/0.18 and 3.0/0.15 NMOS pairs were no faster than
+  1.8/0.25 and raised the offset sigma at tt from 12.4 to 13.8 and 14.4 mV; 1.5/0.25 gave 14.2 mV.
+  The pair stays at 1.8/0.25.
+- **SAE's edge sets part of the access.** With 50 fF standing for the other fifteen amplifiers
+  the bench read SAE to Q in 0.54 ns at ss_cold; the heavier SAE load makes that 90 fF, and the
+  figure 0.61 ns. Over 30 samples SAE to Q is 0.57 to 0.65 ns at ss_cold and 0.51 to 0.58 ns at
+  sf_cold, against 0.94 to 1.05 and 0.93 to 1.09 ns with the Revision 2 amplifier on the same
+  bench. The rest of the 0.5 ns goal needs a faster SAE edge from the timer or a wider Q
+  pull-up, at about 1 fJ a read for each 10 ps.
 
 ## 2. Revision 2
 
