@@ -137,11 +137,11 @@ XNTB1  trip  hpb   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as
 XPEN0  sp1   rdt   VDDP  VDDP sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XPEN1  saen  trip  sp1   VDDP sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XPEN2  saen  actx  VDDP  VDDP sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-XNEN0  saen  rdt   en1   VSS  sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XNEN0  saen  rdt   en1   VSS  sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XNEN1  saen  trip  en1   VSS  sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNEN2  en1   actx  VSS   VSS  sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* 16 sense amplifiers and the line, ~60 fF: the bitlines go on splitting while SAE rises, so
-* its rise is sized for ~50 ps
-XPSA   SAE   saen  VDDP  VDDP sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XNEN2  en1   actx  VSS   VSS  sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 16 sense amplifiers and the line, ~100 fF: the bitlines go on splitting while SAE rises, so
+* its rise is sized for ~60 ps
+XPSA   SAE   saen  VDDP  VDDP sky130_fd_pr__pfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58
 XNSA   SAE   saen  VSS   VSS  sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 .ends rbs_timer

@@ -19,8 +19,8 @@
 .param seq_max_rdy   = 2.5e-9
 .param seq_min_rdy   = 0.2e-9
 
-* PRE's rise after CLK falling, from the macro bench's pre_latency_max_ns at ss_cold (1.24 ns)
-* and pre_latency_min_ns at ff_hot (0.52 ns) on the extracted core with the wire loads, rounded
+* PRE's rise after CLK falling, from the macro bench's pre_latency_max_ns at ss_cold (1.33 ns)
+* and pre_latency_min_ns at ff_hot (0.56 ns) on the extracted core with the wire loads, rounded
 * outwards; the SDC gives them to PRE as its source latency.
-.param pre_latency_late  = 1.3e-9
+.param pre_latency_late  = 1.4e-9
 .param pre_latency_early = 0.5e-9

@@ -72,7 +72,10 @@ def read_path():
             "+ " + " ".join(f"q{c}" for c in range(COLS)) + " vss  rbs_wires", "",
             "* --- replica column's precharge and CS " + "-" * 56,
             "xprer  rbl vdd preb vdd  rbs_colpre",
-            "xcsr   csen vdd pda rcs vdd vss  rbs_csdrv", "",
+            "xcsr0  csen vdd pda rcs vdd vss  rbs_csdrv",
+            "xcsr1  csen vdd pda rcs vdd vss  rbs_csdrv",
+            "xcsr2  csen vdd pda rcs vdd vss  rbs_csdrv",
+            "xcsr3  csen vdd pda rcs vdd vss  rbs_csdrv", "",
             "* --- column periphery " + "-" * 73]
     for c in range(COLS):
         out += [f"xpre{c}  bl{c} blb{c} preb vdd  rbs_colpre",

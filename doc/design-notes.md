@@ -65,6 +65,36 @@ from the first cut's run R1 and its block benches.
   bench. The rest of the 0.5 ns goal needs a faster SAE edge from the timer or a wider Q
   pull-up, at about 1 fJ a read for each 10 ps.
 
+### 1.3 Replica read loop
+
+Figures in this section are from bench/replica_loop.sp (a read of row 15; "far" is column 15),
+first on the schematic core with the drawn core's wiring as estimated loads
+(runs/r3_1_replica_loop/), then on the extracted core.
+
+- **SAE two latch stages behind the trip.** TRIP was set two gates after the detector and SAE
+  followed it through two more inverters; the real bitline fell about 0.2 V a stage (3.6 V/ns at
+  tt), so the far differential at SAE was 1.32 V and the bitlines bottomed out (schematic, tt).
+  Fix: SAE from the detector's own output through one OAI gate, with the latch only holding it.
+- **Replica row too fast, then too slow.** A replica row of one NAND on WLEN opened the replica
+  0.35 ns ahead of the far word line at tt, and the trip fell before the far cell opened at
+  ff_hot: 32 mV at SAE there against 196 mV at sf_cold (extracted core). A copy of a decoder
+  row, stack and sizes, opened with the far word line, and the far differential at SAE was 760
+  to 1430 mV, since every gate from the trip to SAE lets the bitline go on falling. Cause: the
+  detector and SAE take 0.11 to 0.19 ns after the trip, and only a replica that leads by about
+  that much, in gate delays that scale as they do, puts SAE near the sense amplifier's need.
+  Fix: the replica row keeps a row's structure with its enable device next to its output (the
+  stack above it charged before ENB falls) and wider devices, so RWLB leads by one gate or so:
+  201 to 291 mV at ff_hot, tt and sf_cold.
+- **Replica cells sharing one CS.** With eight replica cells raising C1 from one RCS line, RCS
+  drooped and the replica cells opened later than a real cell, which alone raises its C1 from
+  its CS. Fix: four column-select drivers on RCS.
+- **The close path inside the pulse.** With the word line shut through TRIPB, WLEN, ENB, the row
+  gate and the WLB driver, the far C1 stayed above 0.5 V for 0.69 ns at tt and every read swung
+  its bitlines 1.4 to 1.5 V (4.54 pJ a read, runs/read_energy/attempt-4.md). Fix: ENB takes
+  TRIPB, a second detector (RDC) pulls the selected row gate down directly, and the WLB driver's
+  pull-up went from 3.5 to 6.0 um; the far C1 is open 0.24 to 0.57 ns and the swing is 0.75 to
+  0.83 V.
+
 ## 2. Revision 2
 
 ### 2.1 Launch and request
