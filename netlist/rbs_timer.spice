@@ -142,6 +142,6 @@ XNEN1  saen  trip  en1   VSS  sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.
 XNEN2  en1   actx  VSS   VSS  sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 16 sense amplifiers and the line, ~100 fF: the bitlines go on splitting while SAE rises, so
 * its rise is sized for ~60 ps
-XPSA   SAE   saen  VDDP  VDDP sky130_fd_pr__pfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58
+XPSA   SAE   saen  VDDP  VDDP sky130_fd_pr__pfet_01v8 w=13 l=0.15 ad=3.77 as=3.77 pd=26.58 ps=26.58
 XNSA   SAE   saen  VSS   VSS  sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 .ends rbs_timer
