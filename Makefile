@@ -37,8 +37,16 @@ check-generated:
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# signoff sim exits non-zero when any row misses at tt, pending or not: the pending list is
+# printed after such a run so that each missed row can be checked against it, and the status is
+# kept.
 sim: build
-	signoff sim $(CONFIG) macro --corner tt
+	@signoff sim $(CONFIG) macro --corner tt; status=$$?; \
+	if [ $$status -ne 0 ]; then \
+	  echo "make sim: signoff sim exited with $$status; the rows that signoff/pending holds:"; \
+	  grep -v '^#' signoff/pending | grep -v '^$$' | cut -d' ' -f1; \
+	fi; \
+	exit $$status
 
 # Six runs at a time: a whole-macro transient holds 3.2-4 GB, and eight of them would not fit in
 # the 24 GB of the machines CI runs on.

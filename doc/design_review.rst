@@ -143,19 +143,22 @@ The review of Revision 3 found these faults.
 =====  ==========================================  ===============================================  ========================================  ====
 #      finding                                     test or run                                      result                                    run
 =====  ==========================================  ===============================================  ========================================  ====
-R3-1   a replica at the far end puts the whole     replica column beside the decoder, RWLB in one   tracks: differential at SAE 371 to 437    RL, CI
-       open path inside its loop                   NAND on WLEN, WLEN in the row gate; the          mV over three corners; the word line
-                                                   replica_loop bench prints WLEN's width, the      stays open 0.47 to 0.90 ns, so the
-                                                   far C1's open time, the swing and the far        swing row misses (see its pending row)
-                                                   differential at every corner
-R3-2   replica and load-set lines booked below     replica row, RBL precharge and the replica       replica row and RBL precharge are         EB
-       their floors                                column's CS as families of their own in the      families; the replica column's header
-                                                   energy breakdown                                 stays inside the core family (listed)
-R3-3   Q latch energy is its keeper                see signoff/pending (r3_3_q_latch)               not built                                 
-R3-4   wire loads lengthen the close; PRE typed    rbs_wires in every whole-macro bench; the        0.52 to 1.24 ns; written into             CI
-                                                   macro bench prints CLK falling to PRE rising     rtl/rbs_seq_delays.spice, read by the
-                                                   (pre_latency_max_ns, pre_latency_min_ns); the    SDC; DR-2 rows met
-                                                   SDC reads PRE's latency from the constants
+R3-1   a replica at the far end puts the whole     replica column beside the decoder, its row a     differential at SAE 133 to 284 mV over    RL, CI
+       open path inside its loop                   decoder row's gate that leads the far word       the five corners; far C1 open 0.24 to
+                                                   line; WLEN in the row gate; RDC shuts the        0.57 ns; swing 0.80 to 0.99 V, so the
+                                                   selected row gate directly; replica_loop and     swing row stays missed (signoff/pending)
+                                                   macro benches at every corner, row
+                                                   r3_dv_at_sae_ceiling
+R3-2   replica and load-set lines booked below     replica row, RBL precharge and the replica       replica row 0.17 pJ, RBL precharge        EB
+       their floors                                column's CS as families of their own in the      0.07 pJ; the replica column's header
+                                                   energy breakdown                                 stays in the core family (listed)
+R3-3   Q latch energy is its keeper                minimum keeper cut while Q is driven; SAE in     16 amplifiers and Q latches 0.59 pJ       EB, CI
+                                                   the Q latch's stacks; rows sa_offset_sigma,      (1.15 before); offset sigma 11.7 to
+                                                   sa_sae_to_q (30 samples, ss_cold and             12.6 mV; SAE to Q see the row
+                                                   sf_cold) and sa_energy_16
+R3-4   wire loads lengthen the close; PRE typed    rbs_wires in every whole-macro bench; the        0.57 to 1.36 ns; 0.5 and 1.4 ns in        CI
+                                                   macro bench prints CLK falling to PRE rising;    rtl/rbs_seq_delays.spice, read by the
+                                                   the SDC reads PRE's latency from the constants   SDC; DR-2 and flow rows met
 R3-5   energy bench runs the synthesised           see signoff/pending (r3_5_routed_sequencer)      not built
        sequencer, not the routed block
 =====  ==========================================  ===============================================  ========================================  ====

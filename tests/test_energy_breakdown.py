@@ -142,3 +142,16 @@ def test_garbled_record_fails(tmp_path):
 def test_missing_record_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         eb.find_record(tmp_path)
+
+
+def test_wire_loads_pass_through_unprobed():
+    text, found = eb.probe_netlist((ROOT / "netlist/rbs_macro.spice").read_text())
+    wires = [line for line in text.splitlines() if line.startswith("xwires")]
+    assert wires and not any("_" in tok for tok in wires[0].split()[1:])
+    assert not any(k == "wires" for k, _ in found)
+
+
+def test_replica_instances_have_their_families():
+    keys = {k for k, _ in probes()}
+    assert {"rrow", "rpre"} <= keys
+    assert eb.family_of("xcsr2") == "csdrv" and eb.family_of("xprer") == "rpre"

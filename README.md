@@ -6,12 +6,14 @@ and pfet_01v8). A read raises the cell supply of its columns from VDD (1.4 to 1.
 conventional 6T dynamic 8T SRAM cell in 45nm technology" (sections 4.1 and 4.2). The macro is a
 scratchpad for a duty-cycled accelerator, with fast reads at low VDD and a power-down pin that
 gates the periphery and keeps the data. Its main figure is the read access time from clock edge
-to latched data at the worst corner after extraction, limited to 6 ns.
+to latched data at the worst corner after extraction, limited to 6 ns. A replica bitline beside
+the row decoder times each read's word line and sense enable, after Amrutur and Horowitz, "A
+replica technique for wordline and sense control in low-power SRAMs" (IEEE JSSC, 1998).
 
-The core (16 × 16 cells and their column headers) is drawn and extracted into every whole-macro
-bench. The other blocks are transistor schematics, and the sequencer's request latches run in
-every macro transient through d_cosim. What is not met stands in
-[signoff/pending](signoff/pending).
+The core (16 × 16 cells, the replica column and their 17 column headers) is drawn and extracted
+into every whole-macro bench. The other blocks are transistor schematics with estimated wire
+loads (netlist/rbs_wires.spice), and the sequencer's request latches run in every macro
+transient through d_cosim. What is not met stands in [signoff/pending](signoff/pending).
 
 ## Block diagram
 
@@ -27,12 +29,13 @@ every macro transient through d_cosim. What is not met stands in
            |                          v          |
            |    CLK ---> rbs_timer: ACT, BOOST = launch gates on CLK --> BOOST
            |             PREB WLEN CSEN WDEN SAE PRE                       v
-           |                          |                    rbs_boostdrv (VDD2): GLO GHI
-           |          AR, WLEN        |                                |
-           |             v            v                                v
-           |        rbs_rowdec --WLB[15:0]--> rbs_core: 16 x 16 rbs_cell + 16 rbs_hdr
+           |             RBL detectors: TRIPB RDC  <---- RBL ---+  rbs_boostdrv (VDD2): GLO GHI
+           |          AR, WLEN, TRIPB, RDC    |                 |              |
+           |             v                    v                 |              v
+           |        rbs_rowdec --WLB[15:0]--> rbs_core: 16 x 16 rbs_cell, replica column
+           |        rbs_rrow   --RWLB------>  (8 rbs_rcell on RWLB), 17 rbs_hdr
            |                                  (CSUP of each column: VDD, or VDD2 on reads)
-           |                                   BL/BLB[15:0]        CS[15:0]
+           |                                   BL/BLB[15:0]        CS[15:0], RCS
            |                                     |                   ^
            |        per column: rbs_colpre, rbs_wdrv, rbs_sa ---> Q[15:0]   rbs_csdrv
    VDD2 ---+--------------------------------------------------------------- boost rail, n-wells
