@@ -21,20 +21,25 @@ SystemVerilog (rtl/rbs_seq.sv).
 | block | function | supply |
 |---|---|---|
 | rbs_cell | 8T bit cell | CSUP, n-well VDD2 |
+| rbs_rcell | replica cell, rbs_cell with a 0 held (DB on CSUP) | CSUP, n-well VDD2 |
 | rbs_hdr | header pair of one column, VDD or VDD2 to CSUP | VDD, VDD2 |
-| rbs_core | 16 × 16 rbs_cell and 16 rbs_hdr, drawn | |
-| rbs_rowdec | static 4:16 decoder with active-low word-line drivers | VDDP, drivers on VDD |
+| rbs_core | 16 × 16 rbs_cell, the replica column (16 rbs_rcell, 8 of them on RWLB) and 17 rbs_hdr, drawn | |
+| rbs_rowdec | static 4:16 decoder with active-low word-line drivers, WLEN in the last gate | VDDP, drivers on VDD |
+| rbs_rrow | replica row driver, reads only | VDDP, driver on VDD |
 | rbs_colpre | bitline precharge and equaliser of one column | VDDP |
 | rbs_csdrv | column-select driver, idles high, low for a masked column of a write | VDDP |
 | rbs_wdrv | write driver of one column | VDDP |
 | rbs_sa | latch sense amplifier with its Q latch | VDDP, Q latch on VDD |
-| rbs_timer | launch gates and edge order of one access | VDDP |
+| rbs_timer | launch gates, replica bitline detectors and edge order of one access | VDDP |
 | rbs_boostdrv | level shifter and break-before-make drivers of the header gates | VDD2 |
 | rbs_pwr | power-down control and the periphery switch VDD to VDDP | VDD, VDD2 |
 | rbs_seq | request latches and reset synchroniser (SystemVerilog) | VDDP |
+| rbs_wires | estimated wire capacitance of the undrawn periphery's global lines | |
 
 The core is drawn with gdstk (layout/rbs_core.py) and extracted by Magic (capacitance only) into
-every whole-macro bench. The other blocks are simulated as transistor schematics. The
+every whole-macro bench. The other blocks are simulated as transistor schematics, with the wire
+loads of rbs_wires on the lines between them and the decoder's own lines in rbs_rowdec (lengths
+from the drawn core, per-µm figures from the kit's Magic extraction rules). The
 whole-macro benches run the request latches as their Icarus model through d_cosim, except the
 benches of a held state (standby and active idle), which run the latches' synthesised netlist on
 kit cells. Section 11 lists the runs behind every figure.
@@ -90,31 +95,41 @@ The pins are listed below.
 The request latches (rbs_seq) are transparent while CLK is low and close at its rising edge. The
 launch gates ACT and BOOST sit on the CLK pin's own buffer in rbs_timer, so no flip-flop or
 clock tree lies between the pin and the word line. A read raises BOOST with ACT. The boost driver
-then lifts GLO to VDD2 and pulls GHI low, and every CSUP rises to VDD2. Precharge stays on
-through the start of the CSUP edge. The timer then releases precharge, opens the word line
-(WLB falls, C1 rises), shuts it again from a tap of the sense-enable chain and fires SAE, which
-isolates the bitlines from the sense amplifiers and latches Q. The falling edge of CLK closes the
-access. CSUP returns to VDD, the word line is held shut and precharge comes back on.
+then lifts GLO to VDD2 and pulls GHI low, and every CSUP rises to VDD2, the replica column's
+too. Precharge stays on through the start of the CSUP edge. The timer then releases precharge and
+raises WLEN, which enters the last gate before each word-line driver: the selected WLB falls and
+C1 rises in the addressed row.
+
+The read's word line is timed by a replica bitline, after Amrutur and Horowitz, "A replica
+technique for wordline and sense control in low-power SRAMs" (IEEE JSSC, 1998). The replica
+column sits beside column 0, next to the decoder. Its replica row (rbs_rrow) drops RWLB on reads
+only, a little ahead of the far word line, and eight replica cells, each holding a 0, discharge
+RBL eight times faster than one cell discharges its bitline. RBL carries a bitline's cells, wire
+and precharge. When RBL crosses a detector's threshold, SAE rises through one gate, a second
+detector (RDC) pulls the selected row gate down at once, and a latch holds the word line shut and
+SAE up until precharge returns. The sense amplifiers cut themselves from the bitlines as SAE
+rises and latch Q. The falling edge of CLK closes the access. CSUP returns to VDD, and
+precharge comes back on, RBL's with the bitlines.
 
 The table gives the edges of one read, measured from the CLK pin's rise at 50 % on the macro
-bench's read of row 0 (extracted core, CI run of f225b50). Edges are at half of VDD except CSUP,
+bench's first read of row 0 (extracted core, CI_RUN). Edges are at half of VDD except CSUP,
 which is at 90 % of its swing to VDD2.
 
 | edge | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| precharge released (PREB rises) | 0.71 ns | 1.26 ns | 0.49 ns |
-| word line opens (WLB0 falls) | 1.12 ns | 1.92 ns | 0.81 ns |
-| CSUP0 at 90 % of its boost | 1.18 ns | 1.56 ns | 0.96 ns |
-| C1 of row 0 rises | 1.31 ns | 2.29 ns | 0.93 ns |
-| SAE rises | 1.63 ns | 2.87 ns | 1.14 ns |
-| word line shut (WLB0 rises) | 1.67 ns | 2.89 ns | 1.19 ns |
-| C1 of row 0 falls | 1.75 ns | 3.05 ns | 1.24 ns |
-| Q0 rises | 2.01 ns | 3.57 ns | 1.40 ns |
-| lowest BLB0 of the read | 0.33 V | 0.24 V | 0.41 V |
+| precharge released (PREB rises) | 0.96 ns | 1.76 ns | 0.64 ns |
+| CSUP0 at 90 % of its boost | 1.31 ns | 1.85 ns | 1.04 ns |
+| word line opens (WLB0 falls) | 1.59 ns | 2.76 ns | 1.14 ns |
+| C1 of row 0 rises | 1.79 ns | 3.14 ns | 1.26 ns |
+| SAE rises | 1.91 ns | 3.45 ns | 1.32 ns |
+| word line shut (WLB0 rises) | 2.06 ns | 3.65 ns | 1.43 ns |
+| C1 of row 0 falls | 2.12 ns | 3.78 ns | 1.47 ns |
+| Q0 rises | 2.21 ns | 3.91 ns | 1.54 ns |
+| lowest BLB0 of the read | 0.64 V | 0.44 V | 0.82 V |
 
-Note that C1 falls 0.1 to 0.2 ns after SAE rises, and that the bitline swings by more than 1 V,
-which misses the project's 0.5 V row (section 5.2). The word-line pulse is a count of gate
-delays, while the bitline slope follows the cell current.
+Note that C1 falls after SAE rises: the close after the trip (detector, row gate, WLB driver,
+the word line's far end, C1) lies inside the far cell's open time, so the bitlines swing by
+0.8 to 1.0 V, which misses the project's 0.5 V row (section 5.2).
 
 ![Read waveforms](read.png)
 
@@ -264,38 +279,46 @@ The figures of the macro, wakeup and sa_offset benches at each corner are these.
 
 ## 6. Read energy
 
-A read costs 4.04 pJ from VDD and VDD2 at tt against the 3 pJ limit (energy bench, extracted
-core, CI run of f225b50). The bench writes two words of opposite data and reads them alternately
-six times, so every read moves every Q, bitline pair and sense amplifier, and the energy is taken
-over the reads' whole clock cycles. The sequencer's synthesised netlist runs beside the d_cosim
-view on its own rail, because d_cosim draws no current. Its kit cells are simulated from their
-extracted layouts, since the kit's SPICE netlists carry no junctions or wiring: the bench's
-0.219 pJ a read then agrees with the Liberty estimate of 0.224 pJ (runs/dr4_liberty_estimate/).
+A read costs ENERGY_CI pJ from VDD and VDD2 at tt against the 3 pJ limit (energy bench,
+extracted core with the periphery's wire loads, CI_RUN). The bench writes two words of opposite
+data and reads them alternately six times, so every read moves every Q, bitline pair and sense
+amplifier, and the energy is taken over the reads' whole clock cycles. The sequencer's
+synthesised netlist runs beside the d_cosim view on its own rail, because d_cosim draws no
+current, with its kit cells simulated from their extracted layouts (runs/dr4_liberty_estimate/).
+The flow's routed block, with its clock tree and port buffers, is not yet in the bench.
 
-The energy by block family is given below (`make energy-breakdown` on commit f225b50 with
-documentation changes only, runs/energy_breakdown/2026-12-25-1843.md, extracted core). Its
-families sum to 4.040 pJ, the same as the CI run's energy bench. VDDP is the gated periphery
-supply, counted at VDDP. A negative VDD share of the core is CSUP returning from VDD2 to VDD
-through the headers.
+The energy by block family is given below (`make energy-breakdown` on tree a4270c6 with
+documentation changes only, 2026-12-26 00:58 UTC, runs/energy_breakdown/2026-12-26-0058.md,
+extracted core). VDDP is the gated periphery supply, counted at VDDP. A negative VDD share of
+the core is CSUP returning from VDD2 to VDD through the headers. The last column is the line of
+the energy budget that each family would have to reach for 2.9 pJ.
 
-| block family | VDDP (pJ) | VDD (pJ) | VDD2 (pJ) | sequencer rail (pJ) | total (pJ) |
-|---|---:|---:|---:|---:|---:|
-| sense amplifiers (VDDP) and Q latches (VDD) | 0.653 | 0.419 | | | 1.071 |
-| timer | 0.849 | | | | 0.849 |
-| precharge | 0.643 | | | | 0.643 |
-| boost driver | | 0.015 | 0.586 | | 0.601 |
-| sequencer (gate netlist, and the view's kit buffers on VDDP) | 0.085 | | | 0.219 | 0.305 |
-| row decoder and word-line drivers | 0.145 | 0.113 | | | 0.257 |
-| core (CSUP from VDD2, returned to VDD through the headers) | | −0.860 | 1.033 | | 0.173 |
-| column-select drivers | 0.104 | | | | 0.104 |
-| power control (rbs_pwr without the switch) | | 0.027 | 0.000 | | 0.027 |
-| power switch (VDD to VDDP drop) | | 0.008 | | | 0.008 |
-| write drivers | 0.000 | | | | 0.000 |
-| total | | | | | 4.040 |
+| block family | VDDP (pJ) | VDD (pJ) | VDD2 (pJ) | sequencer rail (pJ) | total (pJ) | budget (pJ) |
+|---|---:|---:|---:|---:|---:|---:|
+| timer | 0.941 | | | | 0.941 | 0.45 |
+| precharge | 0.699 | | | | 0.699 | 0.35 |
+| sense amplifiers (VDDP) and Q latches (VDD) | 0.243 | 0.342 | | | 0.585 | 0.55 |
+| row decoder and word-line drivers | 0.293 | 0.115 | | | 0.408 | 0.28 with the replica row |
+| boost driver | | 0.012 | 0.356 | | 0.368 | 0.45 |
+| sequencer (gate netlist, and the view's kit buffers on VDDP) | 0.080 | | | 0.220 | 0.300 | 0.35 |
+| core (CSUP from VDD2, returned to VDD through the headers) | | −0.890 | 1.071 | | 0.181 | 0.20 with RBL |
+| replica row driver | 0.096 | 0.071 | | | 0.167 | in the decoder's line |
+| column-select drivers, the replica column's included | 0.156 | | | | 0.156 | 0.09 |
+| replica bitline precharge | 0.068 | | | | 0.068 | in the core's line |
+| power control (rbs_pwr without the switch) | | 0.027 | 0.000 | | 0.027 | 0.03 with the switch |
+| power switch (VDD to VDDP drop) | | 0.012 | | | 0.012 | |
+| write drivers | 0.000 | | | | 0.000 | |
+| total | | | | | 3.912 | 2.90 |
 
-Precharge restores the bitline that each read swings by about 1.2 V (section 5.2). A
-replica-bitline timer that ends the word line at the needed differential would cut that share,
-and the pending list names it as the remedy.
+The sense amplifiers, the boost driver, the core and the sequencer are at or under their lines.
+The timer drives SAE, which now carries about 100 fF (sixteen amplifiers whose Q latches take
+SAE, and the wire), through a 13 µm pull-up so that SAE rises within the bitlines' split, and
+adds the replica's detectors, its trip latch and RDC's seventeen gates. The precharge restores a
+swing of 0.8 to 1.0 V, since the close after the trip lies inside the far cell's open time, and
+the sense amplifiers' tail now draws its charge through the bitlines. The decoder's drivers and
+enable line are sized for that close, and the replica row for its lead. Six recorded attempts
+(runs/read_energy/) brought the figure from 6.02 pJ, and signoff/pending holds the row as open
+with this breakdown.
 
 ## 7. Leakage
 
@@ -425,16 +448,23 @@ corner (model, CI run of f225b50, `make plots`). The dashed line is 1e-12.
 The drawn core and its top-left corner with the header row, made by `make core-png`
 (layout/plot_core.py) from the GDS of layout/rbs_core.py.
 
-The core measures 79.92 µm × 64.24 µm, 5134 µm² for 256 bits (core_area row, CI run of f225b50),
-with a column pitch of 4.72 µm, a row pitch of 3.69 µm and a header row of 4.6 µm at the top
-with GLO and GHI. Rows mirror in y and columns repeat unmirrored. Each column carries the met2
-tracks BL, CSUP, CS, CSUP and BLB, with the CSUP tracks over the storage nodes and a VSS shield
-between BLB and the next column's BL, so that BL and BLB face the same aggressors. The word
-lines run horizontally. The core is clean in Magic and KLayout DRC and matches its netlist in
-netgen LVS (`signoff run signoff/core.toml`, CI run of f225b50). That configuration's own row
-(core_far_row_dv, bench layout/core_read.sp) reads row 15 through the extracted core and takes
-the smallest bitline differential 0.4 ns after each column's C1 rises. It is 1089 mV at tt,
-430 mV at ss_cold and 1466 mV at ff_hot, against at least 120 mV.
+The core measures 84.64 µm × 64.24 µm, 5437 µm² for 256 bits and the replica column
+(core_area row, CI_RUN), with a column pitch of 4.72 µm, a row pitch of 3.69 µm and a header
+row of 4.6 µm at the top with GLO and GHI. Rows mirror in y and columns repeat unmirrored. Each
+column carries the met2 tracks BL, CSUP, CS, CSUP and BLB, with the CSUP tracks over the storage
+nodes and a VSS shield between BLB and the next column's BL, so that BL and BLB face the same
+aggressors. The word lines run horizontally on met1.
+
+The replica column sits at the decoder's edge, left of column 0, with its own header. Its cells
+are the bit cell with DB strapped to CSUP. The row word lines cross it uncontacted, and the
+replica cells' C1 inverters take their gate from a met2 track in BLB's place, RWLB for rows 0 to
+7 and VDD above. RBL runs on a bitline's track over the whole column height, so it carries a
+bitline's wire (11.8 fF against 12.2 fF for BL0 in the extraction).
+
+The core is clean in Magic and KLayout DRC and matches its netlist in netgen LVS (`signoff run
+signoff/core.toml`, CI_RUN). That configuration's own row (core_far_row_dv, bench
+layout/core_read.sp) reads row 15 through the extracted core and takes the smallest bitline
+differential 0.4 ns after each column's C1 rises. It is CORE_ROW.
 
 ## 11. Simulation set-up and runs
 

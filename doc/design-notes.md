@@ -95,6 +95,14 @@ first on the schematic core with the drawn core's wiring as estimated loads
   pull-up went from 3.5 to 6.0 um; the far C1 is open 0.24 to 0.57 ns and the swing is 0.75 to
   0.83 V.
 
+- **A lighter mismatch bench that did not track.** A deck with one schematic column and a
+  schematic replica column, the other columns as lumped loads, read the far column at sf_cold
+  with 16 mV at SAE without mismatch, against 230 mV in the macro bench on the extracted core:
+  its replica tripped 0.75 ns after WLEN against 1.23 ns. Its replica column lacks the drawn
+  one's parasitics (the drawn replica column's cell supply alone carries 43.5 fF of wiring
+  against a real column's 31 fF); which of them accounts for the gap was not run down. Fix: the
+  replica's timing is taken only from runs on the extracted core, and the deck was not kept.
+
 ## 2. Revision 2
 
 ### 2.1 Launch and request
