@@ -19,13 +19,14 @@ run       what was run
 CI        ``.ci/run`` on a clean clone: the unit tests, the sequencer benches, the flow,
           ``signoff run`` on signoff/rinboostsram.toml and signoff/core.toml (the README names
           its date and commit)
-EB        ``make energy-breakdown`` on the extracted core at tt (runs/energy_breakdown/)
+EB        ``make energy-breakdown`` on the extracted core at tt (runs/energy_breakdown/, the
+          latest 2026-12-26-0058.md)
 LM        ``make leakage-models`` (runs/leakage_models/)
 XR        the crossings, once outside CI (runs/crossings/2026-12-25.md)
 PF        ``make powerup-forbidden``, VDD ahead of VDD2 (runs/dr6_forbidden_order/)
 LE        ``make seq-liberty-energy`` (runs/dr4_liberty_estimate/)
-PR        ``make pd-rise-sweep`` (runs/dr7_pd_phase_sweep/)
-PF2       ``make pd-fall-sweep`` (runs/dr9_wake_phase_sweep/)
+PR        ``make pd-rise-sweep`` (runs/dr7_pd_phase_sweep/), on the circuits before the replica
+PF2       ``make pd-fall-sweep`` (runs/dr9_wake_phase_sweep/), on the circuits before the replica
 MF        the model bench at sf_cold on a copy with tests/faults/sa_pair_minimum.patch applied
           (``signoff sim signoff/rinboostsram.toml model --corner sf_cold``, 2026-12-25 15:52 UTC)
 RL        bench/replica_loop.sp on the schematic core with the drawn core's wiring as estimated
@@ -57,10 +58,10 @@ DR-4   read energy left out the sequencer          energy bench carries the synt
 DR-5   a read that never happened could pass       complement read order, a missing Q edge is an    caught                                    CI
                                                    error; fault tests/faults/dead_sae.patch must
                                                    fail function_tt
-DR-6   two-rail power-up undefined                 VDD-gated defaults in rbs_pwr and rbs_boostdrv,  forward bias 0.01 V, errors 0; VDD2       CI, PF
-                                                   a MOS capacitor from SWG to VDD2; powerup        first at ss_cold 7.7 uA into the absent
-                                                   benches in both allowed orders                   VDD against 10 uA
-                                                   (bench/powerup_*.sp), rows dr6_* at ss_cold and
+DR-6   two-rail power-up undefined                 VDD-gated defaults in rbs_pwr and rbs_boostdrv,  forward bias 0.01 V; met at ff_hot; at    CI, PF
+                                                   a MOS capacitor from SWG to VDD2; powerup        ss_cold, since the replica, 16 bits
+                                                   benches in both allowed orders                   wrong (rails together) and 15.5 and
+                                                   (bench/powerup_*.sp), rows dr6_* at ss_cold and  20.9 uA into VDD, missed (pending)
                                                    ff_hot; forbidden order: make powerup-forbidden
 DR-7   power-down not ordered against an access    rbs_pwr takes PD in CLK's low phase once         C1 in power-down met; sweep: 60 runs, 0   CI, PR
                                                    precharge is on; row dr7_c1_in_power_down;       failed, highest C1 4 mV; PD rising 0.5 ns
@@ -102,8 +103,9 @@ C-2    no address settles before the word line     request latches shut at CLK r
                                                    r23_request_still_under_word_line with the
                                                    pins at their hold bound
 C-3    word-line pull-ups fed VDDP backwards       last WLB stage on VDD, its input clamped by PDA  fixed                                     CI
-C-4    no row fails on a small differential        row dr3_dv_at_sae and the sa_offset row; the     met; model within 7.7 % of the extracted  CI
-                                                   model bench (row model_agreement)                column, log10 bit error -81.8 at sf_cold
+C-4    no row fails on a small differential        row dr3_dv_at_sae and the sa_offset row; the     133 mV at least (ff_hot); the model       CI
+                                                   model bench (row model_agreement)                misses at tt (15.74 %, pending), log10
+                                                                                                    bit error -11.4 at tt
 C-5    no bench writes every address               full-address bench at tt, row c5_full_address    see the row                               CI
 =====  ==========================================  ===============================================  ========================================  ====
 
@@ -145,7 +147,7 @@ The review of Revision 3 found these faults.
 =====  ==========================================  ===============================================  ========================================  ====
 R3-1   a replica at the far end puts the whole     replica column beside the decoder, its row a     differential at SAE 133 to 284 mV over    RL, CI
        open path inside its loop                   decoder row's gate that leads the far word       the five corners; far C1 open 0.24 to
-                                                   line; WLEN in the row gate; RDC shuts the        0.57 ns; swing 0.80 to 0.99 V, so the
+                                                   line; WLEN in the row gate; RDC shuts the        0.71 ns; swing 0.80 to 0.99 V, so the
                                                    selected row gate directly; replica_loop and     swing row stays missed (signoff/pending)
                                                    macro benches at every corner, row
                                                    r3_dv_at_sae_ceiling
@@ -153,9 +155,9 @@ R3-2   replica and load-set lines booked below     replica row, RBL precharge an
        their floors                                column's CS as families of their own in the      0.07 pJ; the replica column's header
                                                    energy breakdown                                 stays in the core family (listed)
 R3-3   Q latch energy is its keeper                minimum keeper cut while Q is driven; SAE in     16 amplifiers and Q latches 0.59 pJ       EB, CI
-                                                   the Q latch's stacks; rows sa_offset_sigma,      (1.15 before); offset sigma 11.7 to
-                                                   sa_sae_to_q (30 samples, ss_cold and             12.6 mV; SAE to Q see the row
-                                                   sf_cold) and sa_energy_16
+                                                   the Q latch's stacks; rows sa_offset_sigma,      (1.15 before); offset sigma 11.5 to
+                                                   sa_sae_to_q (30 samples, ss_cold and             12.4 mV; SAE to Q at most 0.65 ns
+                                                   sf_cold) and sa_energy_16                        (ss_cold)
 R3-4   wire loads lengthen the close; PRE typed    rbs_wires in every whole-macro bench; the        0.57 to 1.36 ns; 0.5 and 1.4 ns in        CI
                                                    macro bench prints CLK falling to PRE rising;    rtl/rbs_seq_delays.spice, read by the
                                                    the SDC reads PRE's latency from the constants   SDC; DR-2 and flow rows met
@@ -175,8 +177,9 @@ patch                              slip                                         
 dead_sae.patch                     SAE driver's pull-up source on VSS (rbs_timer)  function_tt                 caught                                           CI
 core_bitlines_swapped.patch        bitline contacts paired with the wrong tracks   LVS of signoff/core.toml    caught                                           CI
 data_latch_ignores_pre.patch       write data latches open without PRE             seq_bench                   caught (12303 failures in the Icarus bench)      CI
-sa_pair_minimum.patch              sense amplifier's NMOS pair at 0.42/0.15        sa_offset_sigma             caught; the model's offset sigma at sf_cold      CI, MF
-                                                                                                               rises from 11.6 to 90.5 mV and its log10 bit-
-                                                                                                               error probability from -81.8 to -2.2
+sa_pair_minimum.patch              sense amplifier's NMOS pair at 0.42/0.15        sa_offset_sigma             caught; on the amplifier before Revision 3 the   CI, MF
+                                                                                                               model's offset sigma at sf_cold rose from 11.6
+                                                                                                               to 90.5 mV and its log10 bit-error probability
+                                                                                                               from -81.8 to -2.2
 =================================  ==============================================  ==========================  ===============================================  ====
 

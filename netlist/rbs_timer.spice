@@ -30,8 +30,8 @@ XNB2   BOOST nrd   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as
 * the close adds no t_bw and the stages that follow a slow edge stay small.
 XPC1    d1    ACT   VDDP  VDDP sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNC1    d1    ACT   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* d2 at L = 0.8 sets t_bw: precharge releases no earlier against CSUP's 90 % point than in
-* Revision 2 at every corner, with the boost driver's slower edges
+* d2 at L = 0.8 sets t_bw: with the boost driver's slow edges, precharge releases no earlier
+* against CSUP's 90 % point than it did with the earlier, faster driver, at every corner
 XPC2    d2    d1    VDDP  VDDP sky130_fd_pr__pfet_01v8 w=0.42 l=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNC2    d2    d1    VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPC3    d3    d2    VDDP  VDDP sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -51,32 +51,38 @@ each review finding with the test that covers it.
 Every row of the specification is run by `signoff run signoff/rinboostsram.toml` on the macro
 with its extracted core (the drawn rbs_core, C only) and the other blocks as schematic
 transistors. The sequencer runs in d_cosim, with its synthesised kit-cell netlist beside it in the
-energy bench; the leakage, idle and power-up benches run the kit-cell netlist alone. `signoff run signoff/core.toml`
-holds the drawn core clean in DRC (Magic and KLayout) and matched in LVS (netgen).
+energy bench; the leakage, idle and power-up benches run the kit-cell netlist alone. `signoff
+run signoff/core.toml` holds the drawn core clean in DRC (Magic and KLayout) and matched in LVS (netgen).
 
-The figures below come from `.ci/run` on a clean clone of commit f225b50 (2026-12-25, 17:53 to
-18:43 UTC), read from its run folders, the same run as the datasheet's. "Worst" is over every
+The figures below come from `.ci/run` on a clean clone of commit 3b59d42 (2026-12-26, from
+02:00 UTC), read from its run folders, the same run as the datasheet's. "Worst" is over every
 corner and mismatch sample of the row.
 
 | row | limit | worst | where | from | status |
 |---|---|---|---|---|---|
-| read access time | at most 6 ns | 3.59 ns | ss_cold | extracted core | met |
-| read access time, stretch | at most 4 ns | 3.59 ns | ss_cold | extracted core | met |
+| read access time | at most 6 ns | 3.91 ns | ss_cold | extracted core | met |
+| read access time, stretch | at most 4 ns | 3.91 ns | ss_cold | extracted core | met |
 | boosted-read SVNM, 30 samples | at least 180 mV | 512 mV | sf_cold, sample 23 | bit-cell schematic | met |
 | boosted over unboosted SVNM, 30 samples, stretch | at least 1.5 | 0.82 | sf_cold, sample 9 | bit-cell schematic | missed |
-| write time, 20 samples | at most 2 ns | 0.96 ns | sf_cold, sample 17 | column schematic | met |
-| wake-up to first correct read | at most 30 ns | 21.3 ns | ss_cold | extracted core | met |
-| standby leakage per bit | at most 4 nA | 1.06 nA | ff_hot | extracted core | met |
-| read energy per word | at most 3 pJ | 4.04 pJ | tt | extracted core | missed, pending |
-| model's bitline differential against the extracted core | at most 15 % | 7.70 % | sf_cold | model against extracted core | met |
+| write time, 20 samples | at most 2 ns | 0.92 ns | sf_cold, sample 2 | column schematic | met |
+| wake-up to first correct read | at most 30 ns | 21.6 ns | ss_cold | extracted core | met |
+| standby leakage per bit | at most 4 nA | 1.14 nA | ff_hot | extracted core | met |
+| read energy per word | at most 3 pJ | 3.91 pJ | tt | extracted core | missed, pending |
+| model's bitline differential against the extracted core | at most 15 % | 15.74 % | tt | model against extracted core | missed, pending |
 | checkerboard errors | 0 | 0 | every corner | extracted core | met |
-| read bitline swing (project row) | at most 0.5 V | 1.23 V | ff_hot | extracted core | missed, pending |
-| active-idle leakage per bit, measured only | | 9.42 nA | ff_hot | extracted core | |
-| core area, reported | | 5134 µm² | | drawn layout | |
+| read bitline swing (project row) | at most 0.5 V | 0.99 V | ss_cold | extracted core | missed, pending |
+| smallest differential at SAE (project row) | at least 120 mV | 133 mV | ff_hot | extracted core | met |
+| largest differential at SAE (project row) | at most 300 mV | 284 mV | sf_cold | extracted core | met |
+| access time budget for energy (project row) | at most 5.0 ns | 3.91 ns | ss_cold | extracted core | met |
+| power-up, rails together, errors (project row) | 0 | 16 | ss_cold | extracted core | missed, pending |
+| power-up, current into VDD (project rows) | at most 10 µA | 20.9 µA | ss_cold, rails together | extracted core | missed, pending |
+| active-idle leakage per bit, measured only | | 13.4 nA | ff_hot | extracted core | |
+| core area, reported | | 5437 µm² | | drawn layout | |
 
-The PD sweeps (make pd-rise-sweep, make pd-fall-sweep; runs/dr7_pd_phase_sweep/ and
-runs/dr9_wake_phase_sweep/) add 90 runs on the extracted core with no failure and a longest
-wake-up of 24.9 ns.
+The access time stays inside the 4 ns stretch, so no access margin was given up for energy. The
+PD sweeps (make pd-rise-sweep, make pd-fall-sweep; runs/dr7_pd_phase_sweep/ and
+runs/dr9_wake_phase_sweep/) were run on the circuits before the replica (90 runs, no failure,
+longest wake-up 24.9 ns) and not again since.
 
 doc/datasheet.md gives every row with its typical figure, the project's own rows and the run
 behind each figure.

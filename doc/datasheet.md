@@ -112,7 +112,7 @@ rises and latch Q. The falling edge of CLK closes the access. CSUP returns to VD
 precharge comes back on, RBL's with the bitlines.
 
 The table gives the edges of one read, measured from the CLK pin's rise at 50 % on the macro
-bench's first read of row 0 (extracted core, CI_RUN). Edges are at half of VDD except CSUP,
+bench's first read of row 0 (extracted core, CI run of 3b59d42). Edges are at half of VDD except CSUP,
 which is at 90 % of its swing to VDD2.
 
 | edge | tt | ss_cold | ff_hot |
@@ -133,7 +133,7 @@ the word line's far end, C1) lies inside the far cell's open time, so the bitlin
 
 ![Read waveforms](read.png)
 
-Read of row 0, column 0, at tt on the extracted core (macro bench, CI run of f225b50, run folder
+Read of row 0, column 0, at tt on the extracted core (macro bench, CI run of 3b59d42, run folder
 spec/macro/tt), plotted by `make plots` (scripts/plots.py).
 
 ### 4.2 Write
@@ -151,7 +151,7 @@ The pin timing at the slow and fast corners is given below. The request and cloc
 from the sequencer's flow at its own Liberty corners (ss_n40C_1v40 and ff_n40C_1v65, 5 % derate),
 which times the request latches from the pins (setup slack 0.000 ns, hold slack 0.526 ns). The
 macro bench changes the request pins at their hold bound at every corner and counts no change
-under an open word line. The other figures are from the CI run of f225b50.
+under an open word line. The other figures are from the CI run of 3b59d42.
 
 | parameter | ss_cold | ff_hot | source |
 |---|---|---|---|
@@ -160,10 +160,10 @@ under an open word line. The other figures are from the CI run of f225b50.
 | CLK low, minimum | 5.0 ns | 5.0 ns | flow at its slow corner, where RD and WR reach the launch gates 0.1 ns before CLK rises, and not characterised below 5 ns at ff_hot |
 | CE, WE, A, D, BM setup to CLK rising | 7.8 ns | 7.8 ns | flow, which lets the pins settle up to 2.2 ns after the previous rising edge |
 | CE, WE, A, D, BM hold after CLK rising | 0.5 ns | 0.5 ns | flow and macro bench |
-| CLK rising to the last Q edge (read access) | 3.59 ns | 1.41 ns | macro bench, extracted core |
-| write time, word line at 50 % to the flipped node at 90 % | 0.69 ns | 0.24 ns | write bench, schematic column, no mismatch |
-| PD steady before a CLK rise that carries an access | 1.5 ns | 1.5 ns | PD rise sweep: at 1.5 ns RDY is low at the edge as it should be; PD rising 0.5 ns before the edge drops the access while RDY is still high (runs/dr7_pd_phase_sweep/) |
-| PD falling to the first correct read (wake-up), over ten phases of PD | 24.9 ns | 18.8 ns | PD fall sweep, extracted core (runs/dr9_wake_phase_sweep/); between swept phases at most about 1 ns more |
+| CLK rising to the last Q edge (read access) | 3.91 ns | 1.54 ns | macro bench, extracted core |
+| write time, word line at 50 % to the flipped node at 90 % | 0.70 ns | 0.25 ns | write bench, schematic column, no mismatch |
+| PD steady before a CLK rise that carries an access | 1.5 ns | 1.5 ns | PD rise sweep on the circuits before the replica, not run again since: at 1.5 ns RDY is low at the edge as it should be; PD rising 0.5 ns before the edge drops the access while RDY is still high (runs/dr7_pd_phase_sweep/) |
+| PD falling to the first correct read (wake-up), over ten phases of PD | 24.9 ns | 18.8 ns | PD fall sweep, extracted core, on the circuits before the replica and not run again since (runs/dr9_wake_phase_sweep/); between swept phases at most about 1 ns more |
 
 ### 4.4 Power-down and wake-up
 
@@ -176,9 +176,9 @@ raises RDY on a falling CLK edge. The next rising edge takes an access. The wake
 fall 2.1 ns after a rising edge, the worst phase, and a second bench lets it fall 0.5 ns after
 one, so that PDA falls inside a high phase at ff_hot.
 
-With PD low and the clock stopped the macro leaks about nine times more than in power-down
-(section 7), because every column select idles high and P3 of every cell then holds VDD across
-it.
+With PD low and the clock stopped the macro leaks about twelve times more than in power-down
+(section 7), because every column select idles high and P3 of every cell, the replica column's
+included, then holds VDD across it.
 
 ### 4.5 Power-up
 
@@ -193,7 +193,8 @@ although every word read back correctly once both rails were up.
 
 ## 5. Characteristics
 
-Every figure of this section comes from the CI run of f225b50 (section 11). "Extracted core"
+Every figure of this section comes from the CI run of 3b59d42 (section 11), except section 8's,
+whose bit cell has not changed since the CI run of f225b50. "Extracted core"
 means the whole macro with the drawn core extracted (C only) and the other blocks as schematics.
 "Typical" is the tt figure without mismatch, and "worst" is over every corner, and over every
 mismatch sample where the row has them.
@@ -204,15 +205,15 @@ The rows of the specification (signoff/rinboostsram.limits.toml) are given below
 
 | row | limit | typical | worst | where | from | bench |
 |---|---|---|---|---|---|---|
-| read access time, CLK rising to latched data | ≤ 6 ns | 2.03 ns | 3.59 ns | ss_cold | extracted core | macro |
-| read access time, stretch | ≤ 4 ns | 2.03 ns | 3.59 ns | ss_cold | extracted core | macro |
+| read access time, CLK rising to latched data | ≤ 6 ns | 2.21 ns | 3.91 ns | ss_cold | extracted core | macro |
+| read access time, stretch | ≤ 4 ns | 2.21 ns | 3.91 ns | ss_cold | extracted core | macro |
 | boosted-read SVNM, minimum over 30 samples | ≥ 180 mV | 684 mV | 512 mV | sf_cold, sample 23 | bit-cell schematic | ncurve |
 | boosted over unboosted SVNM, 30 samples, stretch | ≥ 1.5 | 1.21 | 0.82 (missed) | sf_cold, sample 9 | bit-cell schematic | ncurve |
-| write time after word-line assertion, 20 samples | ≤ 2 ns | 0.36 ns | 0.96 ns | sf_cold, sample 17 | column schematic | write |
-| standby leakage per bit, VDD and VDD2 | ≤ 4 nA | not run | 1.06 nA | ff_hot, the only corner | extracted core | leakage |
-| wake-up to first correct read | ≤ 30 ns | 19.8 ns | 21.3 ns | ss_cold | extracted core | wakeup |
-| read energy per word, VDD and VDD2 | ≤ 3 pJ | 4.04 pJ (missed) | 4.04 pJ | tt, the only corner | extracted core | energy |
-| model's bitline differential at SAE against the extracted core | ≤ 15 % | 5.19 % | 7.70 % | sf_cold | model against the extracted core | model |
+| write time after word-line assertion, 20 samples | ≤ 2 ns | 0.37 ns | 0.92 ns | sf_cold, sample 2 | column schematic | write |
+| standby leakage per bit, VDD and VDD2 | ≤ 4 nA | not run | 1.14 nA | ff_hot, the only corner | extracted core | leakage |
+| wake-up to first correct read | ≤ 30 ns | 20.0 ns | 21.6 ns | ss_cold | extracted core | wakeup |
+| read energy per word, VDD and VDD2 | ≤ 3 pJ | 3.91 pJ (missed) | 3.91 pJ | tt, the only corner | extracted core | energy |
+| model's bitline differential at SAE against the extracted core | ≤ 15 % | 15.74 % (missed) | 15.74 % | tt | model against the extracted core | model |
 | checkerboard errors, rows 0 and 15, at tt | 0 | 0 | 0 | tt | extracted core | macro |
 | checkerboard errors, rows 0 and 15, every corner | 0 | 0 | 0 | every corner | extracted core | macro |
 | sequencer bench failures against its reference | 0 | 0 | 0 | Icarus | logic | seqbench |
@@ -220,13 +221,12 @@ The rows of the specification (signoff/rinboostsram.limits.toml) are given below
 | sequencer setup slack, 5 % derate | ≥ 0 ns | | 0.000 ns | slow and fast Liberty | routed netlist | flow |
 | sequencer hold slack, 5 % derate | ≥ 0 ns | | 0.526 ns | slow and fast Liberty | routed netlist | flow |
 | sequencer routing violations | 0 | | 0 | | routed netlist | flow |
-| core area, reported | none | | 5134 µm² | bounding box | drawn layout | |
+| core area, reported | none | | 5437 µm² | bounding box | drawn layout | |
 
-Read energy misses its limit. Three recorded attempts (runs/read_energy/) brought it from
-6.02 pJ to 3.92 pJ. With the sequencer's kit cells simulated from their extracted layouts, as the
-Liberty estimate requires (runs/dr4_liberty_estimate/), it reads 4.04 pJ, and signoff/pending
-holds it as open. The boosted-over-unboosted stretch misses at nominal too, at every corner but
-sf_cold (section 8).
+Read energy misses its limit. Six recorded attempts (runs/read_energy/) brought it from 6.02 pJ
+to 3.91 pJ, and signoff/pending holds it as open with the breakdown of section 6. The model's
+agreement, met at every corner before the replica, misses at tt (section 9), and the
+boosted-over-unboosted stretch misses at nominal too, at every corner but sf_cold (section 8).
 
 ### 5.2 Rows of the project
 
@@ -239,48 +239,64 @@ in section 8 and those of leakage in section 7.
 | reads without exactly one SAE pulse, writes with any | 0 | 0 | 0 | every corner | extracted core | macro |
 | precharge on while any recorded C1 > 0.3 V | 0 ns | 0 ns | 0 ns | every corner | extracted core | macro |
 | WDEN high while precharge is on | 0 ns | 0 ns | 0 ns | every corner | extracted core | macro |
-| \|BL − BLB\| as the selected WLB crosses 50 % | ≤ 5 mV | 2.18 mV | 2.41 mV | ff_hot | extracted core | macro |
-| smallest \|BL − BLB\| at SAE over every bit read | ≥ 120 mV | 863 mV | 227 mV | sf_cold | extracted core | macro |
-| largest bitline swing of a read | ≤ 0.5 V | 1.20 V (missed) | 1.23 V (missed) | ff_hot | extracted core | macro |
+| \|BL − BLB\| as the selected WLB crosses 50 % | ≤ 5 mV | 2.89 mV | 3.99 mV | ff_hot | extracted core | macro |
+| smallest \|BL − BLB\| at SAE over every bit read | ≥ 120 mV | 168 mV | 133 mV | ff_hot | extracted core | macro |
+| largest \|BL − BLB\| at SAE over every bit read | ≤ 300 mV | 199 mV | 284 mV | sf_cold | extracted core | macro |
+| read access time, budget for energy | ≤ 5.0 ns | 2.21 ns | 3.91 ns | ss_cold | extracted core | macro |
+| largest bitline swing of a read | ≤ 0.5 V | 0.89 V (missed) | 0.99 V (missed) | ss_cold | extracted core | macro |
 | request changes while a word line is open | 0 | 0 | 0 | every corner | extracted core | macro |
-| sense-amplifier offset, sigma of 30 samples | ≤ 15 mV | 12.07 mV | 12.13 mV | fs_hot | schematic | sa_offset |
+| sense-amplifier offset, sigma of 30 samples | ≤ 15 mV | 12.2 mV | 12.4 mV | fs_hot | schematic | sa_offset |
 | written cells not holding the new value after the close | 0 | 0 | 0 | every corner | column schematic | write |
-| every address written, five under masks, all read back, errors | 0 | 0 | 0 | tt only | extracted core | full |
-| accesses that open a word line other than the addressed one | 0 | 0 | 0 | tt only | extracted core | full |
-| highest C1 of rows 0 and 15 in power-down | ≤ 0.1 V | 0.0001 V | 0.0002 V | ss_cold | extracted core | wakeup |
+| every address written, five under masks, all read back, errors | 0 | see below | | tt only | extracted core | full |
+| accesses that open a word line other than the addressed one | 0 | see below | | tt only | extracted core | full |
+| highest C1 of rows 0 and 15 in power-down | ≤ 0.1 V | 0.0001 V | 0.0004 V | ss_cold | extracted core | wakeup |
 | words wrong or missing around power-down and wake-up | 0 | 0 | 0 | every corner | extracted core | wakeup |
-| VDDP as PD falls | ≤ 0.1 V | −0.004 V | −0.003 V | ff_hot | extracted core | wakeup |
-| mean VDD current from PD falling to PDA falling | ≤ 2000 µA | 886 µA | 1362 µA | ff_hot | extracted core | wakeup |
-| highest RDY in power-down against a 1 µA pull-up | ≤ 0.1 V | 0.003 V | 0.005 V | ff_hot | extracted core | wakeup |
+| VDDP as PD falls | ≤ 0.1 V | −0.003 V | −0.0002 V | ff_hot | extracted core | wakeup |
+| mean VDD current from PD falling to PDA falling | ≤ 2000 µA | 894 µA | 1524 µA | ff_hot | extracted core | wakeup |
+| highest RDY in power-down against a 1 µA pull-up | ≤ 0.1 V | 0.003 V | 0.006 V | fs_hot | extracted core | wakeup |
 | words wrong or missing, PD falling while CLK is high | 0 | | 0 | ss_cold and ff_hot | extracted core | wakeup_early |
 | sequencer's share of the read energy, measured only | none | 0.22 pJ | 0.22 pJ | tt only | kit cells, extracted from their layouts | energy |
-| p+ to n-well forward bias, VDD2 first | ≤ 0.3 V | | 0.0115 V | ff_hot | extracted core | powerup_vdd2_first |
-| peak current into VDD with PD high, VDD2 first | ≤ 10 µA | | 7.68 µA | ss_cold | extracted core | powerup_vdd2_first |
+| p+ to n-well forward bias, VDD2 first | ≤ 0.3 V | | 0.0102 V | ff_hot | extracted core | powerup_vdd2_first |
+| peak current into VDD with PD high, VDD2 first | ≤ 10 µA | | 15.5 µA (missed) | ss_cold | extracted core | powerup_vdd2_first |
 | checkerboard errors after power-up, VDD2 first | 0 | | 0 | ss_cold and ff_hot | extracted core | powerup_vdd2_first |
-| p+ to n-well forward bias, rails together | ≤ 0.3 V | | 0.0115 V | ff_hot | extracted core | powerup_together |
-| peak current into VDD with PD high, rails together | ≤ 10 µA | | 5.75 µA | ss_cold | extracted core | powerup_together |
-| checkerboard errors after power-up, rails together | 0 | | 0 | ss_cold and ff_hot | extracted core | powerup_together |
+| p+ to n-well forward bias, rails together | ≤ 0.3 V | | 0.0103 V | ff_hot | extracted core | powerup_together |
+| peak current into VDD with PD high, rails together | ≤ 10 µA | | 20.9 µA (missed) | ss_cold | extracted core | powerup_together |
+| checkerboard errors after power-up, rails together | 0 | | 16 (missed) | ss_cold | extracted core | powerup_together |
 
 The power-up rows and the wake-up row with PD falling in the high phase are run at ss_cold and
-ff_hot only, so they have no typical figure. The bitline swing misses at every corner except
-sf_cold (0.56 V) and stands open in signoff/pending, with three recorded attempts in
-runs/bitline_swing/.
+ff_hot only, so they have no typical figure. The bitline swing misses at every corner and stands
+open in signoff/pending, as do the power-up rows at ss_cold, which were met before the replica:
+after the rails come up together, one read of row 15 returns the word before it, and during the
+VDD ramp the current into VDD alternates in sign from one 1 ns step to the next at VDD = 1.26 V,
+in both rail orders. Neither cause has been run down (doc/design-notes.md, section 1.4). FULL_NOTE
 
 The figures of the macro, wakeup and sa_offset benches at each corner are these.
 
 | figure | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| read access time (ns) | 2.03 | 3.59 | 1.41 | 3.20 | 1.76 |
-| smallest \|BL − BLB\| at SAE (mV) | 863 | 829 | 869 | 227 | 849 |
-| largest read bitline swing (V) | 1.20 | 1.19 | 1.23 | 0.56 | 1.02 |
-| \|BL − BLB\| as WLB crosses 50 % (mV) | 2.18 | 1.44 | 2.41 | 1.82 | 1.20 |
-| wake-up (ns) | 19.8 | 21.3 | 19.2 | 20.9 | 19.5 |
-| sense-amplifier offset sigma (mV) | 12.07 | 11.81 | 12.00 | 11.61 | 12.13 |
+| read access time (ns) | 2.21 | 3.91 | 1.54 | 3.76 | 1.82 |
+| smallest \|BL − BLB\| at SAE (mV) | 168 | 236 | 133 | 230 | 154 |
+| largest \|BL − BLB\| at SAE (mV) | 199 | 276 | 158 | 284 | 178 |
+| largest read bitline swing (V) | 0.89 | 0.99 | 0.80 | 0.85 | 0.85 |
+| CLK falling to PRE rising (ns) | 0.80 | 1.36 | 0.57 | 1.24 | 0.71 |
+| \|BL − BLB\| as WLB crosses 50 % (mV) | 2.89 | 2.27 | 3.99 | 2.56 | 2.60 |
+| wake-up (ns) | 20.0 | 21.6 | 19.3 | 21.4 | 19.6 |
+| sense-amplifier offset sigma (mV) | 12.2 | 11.7 | 12.3 | 11.5 | 12.4 |
+
+The replica_loop bench reads row 15 and prints the loop's own figures at column 15, the
+farthest from the replica.
+
+| figure | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|
+| WLEN high (ns) | 0.87 | 1.55 | 0.61 | 1.54 | 0.72 |
+| far C1 above 0.5 V (ns) | 0.38 | 0.71 | 0.24 | 0.57 | 0.37 |
+| far \|BL − BLB\| at SAE (mV) | 167 | 240 | 136 | 238 | 157 |
+| largest swing of columns 0 and 15 (V) | 0.84 | 0.94 | 0.76 | 0.75 | 0.83 |
 
 ## 6. Read energy
 
-A read costs ENERGY_CI pJ from VDD and VDD2 at tt against the 3 pJ limit (energy bench,
-extracted core with the periphery's wire loads, CI_RUN). The bench writes two words of opposite
+A read costs 3.91 pJ from VDD and VDD2 at tt against the 3 pJ limit (energy bench,
+extracted core with the periphery's wire loads, CI run of 3b59d42). The bench writes two words of opposite
 data and reads them alternately six times, so every read moves every Q, bitline pair and sense
 amplifier, and the energy is taken over the reads' whole clock cycles. The sequencer's
 synthesised netlist runs beside the d_cosim view on its own rail, because d_cosim draws no
@@ -322,25 +338,25 @@ with this breakdown.
 
 ## 7. Leakage
 
-Leakage was run at ff_hot only, the corner of the standby row (CI run of f225b50, extracted
+Leakage was run at ff_hot only, the corner of the standby row (CI run of 3b59d42, extracted
 core). The standby figure is taken from the power-down equilibrium, with VDDP and the bitlines
 discharged at the start, and the active-idle figure with PD low, the clock stopped after one
 pulse, and every CS and WLB high.
 
 | figure | per bit | macro | limit |
 |---|---|---|---|
-| standby leakage, power-down, VDD and VDD2 | 1.06 nA | 270 nA | ≤ 4 nA a bit |
-| active-idle leakage, PD low, clock stopped | 9.42 nA | 2412 nA | measured only |
+| standby leakage, power-down, VDD and VDD2 | 1.14 nA | 292 nA | ≤ 4 nA a bit |
+| active-idle leakage, PD low, clock stopped | 13.35 nA | 3418 nA | measured only |
 | periphery switch current into VDDP in power-down | | 0.44 nA | measured only |
 
 The checks on the two figures are these.
 
 | row | limit | value (ff_hot) |
 |---|---|---|
-| change of the standby current from a window to one 10 times later | ≤ 2 % | 0.021 % |
-| share of the standby figure that VDDP's decay supplies (C dV/dt) | ≤ 1 % | 0.35 % |
-| worst distance from a rail of an always-on input fed from VDDP | ≤ 50 mV | 0 mV |
-| change of the active-idle current from a window to one 10 times later | ≤ 2 % | 0.185 % |
+| change of the standby current from a window to one 10 times later | ≤ 2 % | 0.044 % |
+| share of the standby figure that VDDP's decay supplies (C dV/dt) | ≤ 1 % | 0.29 % |
+| worst distance from a rail of an always-on input fed from VDDP (SAE included) | ≤ 50 mV | 0.41 mV |
+| change of the active-idle current from a window to one 10 times later | ≤ 2 % | 1.17 % |
 
 The figures depend on the model set (section 11). One rbs_cell holding a 1 at ff_hot draws
 1.017 nA from its cell supply on the combined models that signoff loads and 5.365 nA on the
@@ -353,7 +369,7 @@ the ngspice library, over the limit. That is an estimate, not a run.
 ![N-curves of rbs_cell](ncurve.png)
 
 Boosted and unboosted read N-curves of rbs_cell at tt without mismatch (ncurve bench, bit-cell
-schematic, CI run of f225b50, run folder spec/ncurve/tt), plotted by `make plots`. The word line
+schematic, CI run of 3b59d42, run folder spec/ncurve/tt), plotted by `make plots`. The word line
 is on, both bitlines are held at VDD and the node holding 0 is swept from 0 V past the cell
 supply.
 
@@ -416,28 +432,31 @@ The model's differential is compared with a read of row 15 on the extracted core
 periphery and free bitlines (bench/model_column.sp), at column 0. The differential needed for a
 bit-error probability of 1e-12 is 7.03 σ of offset.
 
-The model's figures at each corner are given below (model bench, CI run of f225b50). The
+The model's figures at each corner are given below (model bench, CI run of 3b59d42). The
 differential is column 0's in a read of row 15, the model's from its block simulations and the
-column's from the extracted core.
+column's from the extracted core. Its timing (precharge release, C1 and SAE) comes from the
+read path with the replica column free, so it follows the replica.
 
 | corner | ΔV at SAE, model (mV) | ΔV at SAE, extracted core (mV) | error (%) | offset σ (mV) | leakage term (µV) | coupling term (mV) | ΔV for 1e-12 (mV) | log10 bit error | log10 word error | log10 macro error |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 796.9 | 840.5 | 5.19 | 12.12 | 1.65 | −3.43 | 85.3 | −941.0 | −939.8 | −938.6 |
-| ss_cold | 844.9 | 858.0 | 1.52 | 11.85 | 2.67 | −3.86 | 83.3 | −1106.7 | −1105.5 | −1104.3 |
-| ff_hot | 781.1 | 841.1 | 7.14 | 12.02 | 12.41 | −3.29 | 84.5 | −919.4 | −918.2 | −917.0 |
-| sf_cold | 222.7 | 241.3 | 7.70 | 11.60 | 2.35 | −0.94 | 81.6 | −81.8 | −80.5 | −79.3 |
-| fs_hot | 791.6 | 837.0 | 5.43 | 12.17 | 1.93 | −3.12 | 85.6 | −921.4 | −920.2 | −919.0 |
+| tt | 84.0 | 99.6 | 15.74 | 12.29 | 1.62 | −0.27 | 86.5 | −11.4 | −10.2 | −9.0 |
+| ss_cold | 97.5 | 104.2 | 6.43 | 11.83 | 2.63 | −0.38 | 83.2 | −16.1 | −14.9 | −13.7 |
+| ff_hot | 99.5 | 111.5 | 10.75 | 12.36 | 12.73 | −0.31 | 87.0 | −15.4 | −14.2 | −13.0 |
+| sf_cold | 91.0 | 93.1 | 2.24 | 11.66 | 2.75 | −0.39 | 82.0 | −14.5 | −13.3 | −12.1 |
+| fs_hot | 122.9 | 141.7 | 13.28 | 12.45 | 1.72 | −0.40 | 87.6 | −22.6 | −21.4 | −20.2 |
 
-The model reads 2 to 8 % low at every corner. Its cell current is a DC table, while in the read
-the storage node's own capacitance takes extra current from BL as C1 opens. Leakage is small on
-the combined models (9.6 pA a cell at ff_hot); on the kit's ngspice library it would be about
-five times larger (section 7). Every corner needs about 85 mV at SAE for 1e-12 and has at least
-241 mV, so the bit-error rate of a read is set by sf_cold's short word-line window.
+The model reads 2 to 19 mV low at every corner, and at tt the 15 % row misses (section 1.4 of
+doc/design-notes.md). Its cell current is a DC table, while in the read the storage node's own
+capacitance takes extra current from BL as C1 opens. Note that the model's column deck, the read
+path without the sequencer and power switch, leaves 93 to 142 mV at SAE, less than the macro
+bench's 133 to 284 mV, and that its bit-error figures are that deck's: every corner but tt has
+more than the 82 to 88 mV needed for 1e-12, and tt has 99.6 mV on the extracted column against
+86.5 mV needed.
 
 ![bit-error probability against the differential](bit_error.png)
 
 Bit-error probability of one bit against the differential at SAE, for the offset σ of each
-corner (model, CI run of f225b50, `make plots`). The dashed line is 1e-12.
+corner (model, CI run of 3b59d42, `make plots`). The dashed line is 1e-12.
 
 ## 10. Layout
 
@@ -449,7 +468,7 @@ The drawn core and its top-left corner with the header row, made by `make core-p
 (layout/plot_core.py) from the GDS of layout/rbs_core.py.
 
 The core measures 84.64 µm × 64.24 µm, 5437 µm² for 256 bits and the replica column
-(core_area row, CI_RUN), with a column pitch of 4.72 µm, a row pitch of 3.69 µm and a header
+(core_area row, CI run of 3b59d42), with a column pitch of 4.72 µm, a row pitch of 3.69 µm and a header
 row of 4.6 µm at the top with GLO and GHI. Rows mirror in y and columns repeat unmirrored. Each
 column carries the met2 tracks BL, CSUP, CS, CSUP and BLB, with the CSUP tracks over the storage
 nodes and a VSS shield between BLB and the next column's BL, so that BL and BLB face the same
@@ -462,9 +481,9 @@ replica cells' C1 inverters take their gate from a met2 track in BLB's place, RW
 bitline's wire (11.8 fF against 12.2 fF for BL0 in the extraction).
 
 The core is clean in Magic and KLayout DRC and matches its netlist in netgen LVS (`signoff run
-signoff/core.toml`, CI_RUN). That configuration's own row (core_far_row_dv, bench
+signoff/core.toml`, CI run of 3b59d42). That configuration's own row (core_far_row_dv, bench
 layout/core_read.sp) reads row 15 through the extracted core and takes the smallest bitline
-differential 0.4 ns after each column's C1 rises. It is CORE_ROW.
+differential 0.4 ns after each column's C1 rises. It is 1101 mV at tt, 438 mV at ss_cold and 1458 mV at ff_hot, against at least 120 mV.
 
 ## 11. Simulation set-up and runs
 
@@ -481,12 +500,15 @@ The figures come from the runs below.
 
 | run | command | date (UTC) | record |
 |---|---|---|---|
-| CI run of f225b50 | `.ci/run` on a clean clone of commit f225b50 (unit tests, sequencer benches, flow, `signoff run` on signoff/rinboostsram.toml and signoff/core.toml) | 2026-12-25 17:53 to 18:43 | its run folders (build/signoff/), not kept in the project |
-| energy breakdown | `make energy-breakdown` on commit f225b50 with documentation changes only | 2026-12-25 18:43 | runs/energy_breakdown/2026-12-25-1843.md |
-| Liberty estimate | `make seq-liberty-energy` against the CI run's seq_energy_pj | 2026-12-25 18:37 | runs/dr4_liberty_estimate/README.md |
+| CI run of 3b59d42 | `.ci/run` on a clean clone of commit 3b59d42 (unit tests, sequencer benches, flow, `signoff run` on signoff/rinboostsram.toml and signoff/core.toml) | CI2_DATES | its run folders (build/signoff/), not kept in the project |
+| CI run of f225b50 | the same on commit f225b50, before the replica; source of section 8's bit-cell figures | 2026-12-25 17:53 to 18:43 | its run folders, not kept |
+| energy breakdown | `make energy-breakdown` on tree a4270c6 with documentation changes only | 2026-12-26 00:58 | runs/energy_breakdown/2026-12-26-0058.md |
+| replica loop before drawing | `signoff sim signoff/rinboostsram.toml replica_loop --schematic` at tt, ff_hot and sf_cold | 2026-12-25 22:55 to 23:05 | runs/r3_1_replica_loop/README.md |
+| read energy attempts 4 to 6 | the energy bench and `make energy-breakdown` on the trees each names | 2026-12-25 23:16 to 2026-12-26 00:58 | runs/read_energy/attempt-4.md to attempt-6.md |
+| Liberty estimate | `make seq-liberty-energy` against the CI run of f225b50's seq_energy_pj (the sequencer has not changed since; 0.2195 pJ in the CI run of 3b59d42) | 2026-12-25 18:37 | runs/dr4_liberty_estimate/README.md |
 | PD rise sweep | `make pd-rise-sweep` (runs.csv names each run's commit and command; the circuits are those of f225b50) | 2026-12-25 15:36 to 19:10 | runs/dr7_pd_phase_sweep/ |
 | PD fall sweep | `make pd-fall-sweep` at ss_cold, sf_cold and ff_hot (runs.csv names each run's commit and command) | 2026-12-25 15:57 to 20:00 | runs/dr9_wake_phase_sweep/ |
-| model under the SA fault | the model bench at sf_cold on a copy with tests/faults/sa_pair_minimum.patch | 2026-12-25 15:52 | doc/design_review.rst, section 4 |
+| model under the SA fault | the model bench at sf_cold on a copy with tests/faults/sa_pair_minimum.patch, on the amplifier before Revision 3 | 2026-12-25 15:52 | doc/design_review.rst, section 5 |
 | model sets | `make leakage-models` | 2026-12-25 03:37 | runs/leakage_models/2026-12-25.md |
 | forbidden power-up | `make powerup-forbidden` on the circuits of commit 4967109 | 2026-12-25 11:40 | runs/dr6_forbidden_order/ |
 | sizing tables | `make tables` | 2026-12-25 00:22 | doc/device_tables.csv, doc/fo4_delays.csv, doc/gmid.png |

@@ -103,6 +103,19 @@ first on the schematic core with the drawn core's wiring as estimated loads
   against a real column's 31 fF); which of them accounts for the gap was not run down. Fix: the
   replica's timing is taken only from runs on the extracted core, and the deck was not kept.
 
+### 1.4 Open findings
+
+- **Power-up at ss_cold.** With the replica read, the power-up benches miss at ss_cold (CI run of
+  3b59d42): after the rails come up together, the read of row 15 at 1080 ns returns the word read
+  before it (16 bits), and in both rail orders the current into VDD alternates in sign from one
+  1 ns step to the next at VDD = 1.26 V (+21 and +15 uA at its peaks against 10). Both benches met
+  their rows before Revision 3. A run of the same circuits with Revision 2's boost driver read 32
+  bits wrong and gave the same currents, so the boost driver is not the cause. Not run down.
+- **The model at tt.** The model reads 2 to 19 mV low at every corner against the extracted
+  column; with 93 to 142 mV at SAE in its column deck that is 15.74 % at tt, over the 15 % row
+  (2.24 to 13.28 % at the other corners). An estimate, not a run: the charge that BL gives the
+  cell's 0 node as C1 opens, which a DC cell table leaves out, is of that size.
+
 ## 2. Revision 2
 
 ### 2.1 Launch and request
