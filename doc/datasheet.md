@@ -112,7 +112,7 @@ rises and latch Q. The falling edge of CLK closes the access. CSUP returns to VD
 precharge comes back on, RBL's with the bitlines.
 
 The table gives the edges of one read, measured from the CLK pin's rise at 50 % on the macro
-bench's first read of row 0 (extracted core, CI run of 3b59d42). Edges are at half of VDD except CSUP,
+bench's first read of row 0 (extracted core, CI run of 439ec73). Edges are at half of VDD except CSUP,
 which is at 90 % of its swing to VDD2.
 
 | edge | tt | ss_cold | ff_hot |
@@ -133,7 +133,7 @@ the word line's far end, C1) lies inside the far cell's open time, so the bitlin
 
 ![Read waveforms](read.png)
 
-Read of row 0, column 0, at tt on the extracted core (macro bench, CI run of 3b59d42, run folder
+Read of row 0, column 0, at tt on the extracted core (macro bench, CI run of 439ec73, run folder
 spec/macro/tt), plotted by `make plots` (scripts/plots.py).
 
 ### 4.2 Write
@@ -151,7 +151,7 @@ The pin timing at the slow and fast corners is given below. The request and cloc
 from the sequencer's flow at its own Liberty corners (ss_n40C_1v40 and ff_n40C_1v65, 5 % derate),
 which times the request latches from the pins (setup slack 0.000 ns, hold slack 0.526 ns). The
 macro bench changes the request pins at their hold bound at every corner and counts no change
-under an open word line. The other figures are from the CI run of 3b59d42.
+under an open word line. The other figures are from the CI run of 439ec73.
 
 | parameter | ss_cold | ff_hot | source |
 |---|---|---|---|
@@ -193,7 +193,7 @@ although every word read back correctly once both rails were up.
 
 ## 5. Characteristics
 
-Every figure of this section comes from the CI run of 3b59d42 (section 11), except section 8's,
+Every figure of this section comes from the CI run of 439ec73 (section 11), except section 8's,
 whose bit cell has not changed since the CI run of f225b50. "Extracted core"
 means the whole macro with the drawn core extracted (C only) and the other blocks as schematics.
 "Typical" is the tt figure without mismatch, and "worst" is over every corner, and over every
@@ -268,7 +268,9 @@ ff_hot only, so they have no typical figure. The bitline swing misses at every c
 open in signoff/pending, as do the power-up rows at ss_cold, which were met before the replica:
 after the rails come up together, one read of row 15 returns the word before it, and during the
 VDD ramp the current into VDD alternates in sign from one 1 ns step to the next at VDD = 1.26 V,
-in both rail orders. Neither cause has been run down (doc/design-notes.md, section 1.4). FULL_NOTE
+in both rail orders. Neither cause has been run down (doc/design-notes.md, section 1.4).
+The full-address rows (every address, tt only) are judged by that run, and their figures are not
+quoted here, since it had not reached them when this section was written.
 
 The figures of the macro, wakeup and sa_offset benches at each corner are these.
 
@@ -296,7 +298,7 @@ farthest from the replica.
 ## 6. Read energy
 
 A read costs 3.91 pJ from VDD and VDD2 at tt against the 3 pJ limit (energy bench,
-extracted core with the periphery's wire loads, CI run of 3b59d42). The bench writes two words of opposite
+extracted core with the periphery's wire loads, CI run of 439ec73). The bench writes two words of opposite
 data and reads them alternately six times, so every read moves every Q, bitline pair and sense
 amplifier, and the energy is taken over the reads' whole clock cycles. The sequencer's
 synthesised netlist runs beside the d_cosim view on its own rail, because d_cosim draws no
@@ -338,7 +340,7 @@ with this breakdown.
 
 ## 7. Leakage
 
-Leakage was run at ff_hot only, the corner of the standby row (CI run of 3b59d42, extracted
+Leakage was run at ff_hot only, the corner of the standby row (CI run of 439ec73, extracted
 core). The standby figure is taken from the power-down equilibrium, with VDDP and the bitlines
 discharged at the start, and the active-idle figure with PD low, the clock stopped after one
 pulse, and every CS and WLB high.
@@ -369,7 +371,7 @@ the ngspice library, over the limit. That is an estimate, not a run.
 ![N-curves of rbs_cell](ncurve.png)
 
 Boosted and unboosted read N-curves of rbs_cell at tt without mismatch (ncurve bench, bit-cell
-schematic, CI run of 3b59d42, run folder spec/ncurve/tt), plotted by `make plots`. The word line
+schematic, CI run of 439ec73, run folder spec/ncurve/tt), plotted by `make plots`. The word line
 is on, both bitlines are held at VDD and the node holding 0 is swept from 0 V past the cell
 supply.
 
@@ -432,7 +434,7 @@ The model's differential is compared with a read of row 15 on the extracted core
 periphery and free bitlines (bench/model_column.sp), at column 0. The differential needed for a
 bit-error probability of 1e-12 is 7.03 σ of offset.
 
-The model's figures at each corner are given below (model bench, CI run of 3b59d42). The
+The model's figures at each corner are given below (model bench, CI run of 439ec73). The
 differential is column 0's in a read of row 15, the model's from its block simulations and the
 column's from the extracted core. Its timing (precharge release, C1 and SAE) comes from the
 read path with the replica column free, so it follows the replica.
@@ -456,7 +458,7 @@ more than the 82 to 88 mV needed for 1e-12, and tt has 99.6 mV on the extracted 
 ![bit-error probability against the differential](bit_error.png)
 
 Bit-error probability of one bit against the differential at SAE, for the offset σ of each
-corner (model, CI run of 3b59d42, `make plots`). The dashed line is 1e-12.
+corner (model, CI run of 439ec73, `make plots`). The dashed line is 1e-12.
 
 ## 10. Layout
 
@@ -468,7 +470,7 @@ The drawn core and its top-left corner with the header row, made by `make core-p
 (layout/plot_core.py) from the GDS of layout/rbs_core.py.
 
 The core measures 84.64 µm × 64.24 µm, 5437 µm² for 256 bits and the replica column
-(core_area row, CI run of 3b59d42), with a column pitch of 4.72 µm, a row pitch of 3.69 µm and a header
+(core_area row, CI run of 439ec73), with a column pitch of 4.72 µm, a row pitch of 3.69 µm and a header
 row of 4.6 µm at the top with GLO and GHI. Rows mirror in y and columns repeat unmirrored. Each
 column carries the met2 tracks BL, CSUP, CS, CSUP and BLB, with the CSUP tracks over the storage
 nodes and a VSS shield between BLB and the next column's BL, so that BL and BLB face the same
@@ -481,7 +483,7 @@ replica cells' C1 inverters take their gate from a met2 track in BLB's place, RW
 bitline's wire (11.8 fF against 12.2 fF for BL0 in the extraction).
 
 The core is clean in Magic and KLayout DRC and matches its netlist in netgen LVS (`signoff run
-signoff/core.toml`, CI run of 3b59d42). That configuration's own row (core_far_row_dv, bench
+signoff/core.toml`, CI run of 439ec73). That configuration's own row (core_far_row_dv, bench
 layout/core_read.sp) reads row 15 through the extracted core and takes the smallest bitline
 differential 0.4 ns after each column's C1 rises. It is 1101 mV at tt, 438 mV at ss_cold and 1458 mV at ff_hot, against at least 120 mV.
 
@@ -500,12 +502,12 @@ The figures come from the runs below.
 
 | run | command | date (UTC) | record |
 |---|---|---|---|
-| CI run of 3b59d42 | `.ci/run` on a clean clone of commit 3b59d42 (unit tests, sequencer benches, flow, `signoff run` on signoff/rinboostsram.toml and signoff/core.toml) | CI2_DATES | its run folders (build/signoff/), not kept in the project |
+| CI run of 439ec73 | `.ci/run` on a clean clone of commit 439ec73 (unit tests, sequencer benches, flow, `signoff run` on signoff/rinboostsram.toml and signoff/core.toml) | 2026-12-26, from 02:03 | its run folders (build/signoff/), not kept in the project |
 | CI run of f225b50 | the same on commit f225b50, before the replica; source of section 8's bit-cell figures | 2026-12-25 17:53 to 18:43 | its run folders, not kept |
 | energy breakdown | `make energy-breakdown` on tree a4270c6 with documentation changes only | 2026-12-26 00:58 | runs/energy_breakdown/2026-12-26-0058.md |
 | replica loop before drawing | `signoff sim signoff/rinboostsram.toml replica_loop --schematic` at tt, ff_hot and sf_cold | 2026-12-25 22:55 to 23:05 | runs/r3_1_replica_loop/README.md |
 | read energy attempts 4 to 6 | the energy bench and `make energy-breakdown` on the trees each names | 2026-12-25 23:16 to 2026-12-26 00:58 | runs/read_energy/attempt-4.md to attempt-6.md |
-| Liberty estimate | `make seq-liberty-energy` against the CI run of f225b50's seq_energy_pj (the sequencer has not changed since; 0.2195 pJ in the CI run of 3b59d42) | 2026-12-25 18:37 | runs/dr4_liberty_estimate/README.md |
+| Liberty estimate | `make seq-liberty-energy` against the CI run of f225b50's seq_energy_pj (the sequencer has not changed since; 0.2195 pJ in the CI run of 439ec73) | 2026-12-25 18:37 | runs/dr4_liberty_estimate/README.md |
 | PD rise sweep | `make pd-rise-sweep` (runs.csv names each run's commit and command; the circuits are those of f225b50) | 2026-12-25 15:36 to 19:10 | runs/dr7_pd_phase_sweep/ |
 | PD fall sweep | `make pd-fall-sweep` at ss_cold, sf_cold and ff_hot (runs.csv names each run's commit and command) | 2026-12-25 15:57 to 20:00 | runs/dr9_wake_phase_sweep/ |
 | model under the SA fault | the model bench at sf_cold on a copy with tests/faults/sa_pair_minimum.patch, on the amplifier before Revision 3 | 2026-12-25 15:52 | doc/design_review.rst, section 5 |

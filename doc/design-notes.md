@@ -106,8 +106,12 @@ first on the schematic core with the drawn core's wiring as estimated loads
 ### 1.4 Open findings
 
 - **Power-up at ss_cold.** With the replica read, the power-up benches miss at ss_cold (CI run of
-  3b59d42): after the rails come up together, the read of row 15 at 1080 ns returns the word read
-  before it (16 bits), and in both rail orders the current into VDD alternates in sign from one
+  439ec73): after the rails come up together, the read of row 15 at 1080 ns returns 5555, the data
+  of the write before the one to row 15 (16 bits), while both word lines pulse normally. Likely,
+  not run down: this bench runs the sequencer's kit-cell netlist, whose write data latches open
+  on PRE, and PRE now rises up to 1.36 ns after CLK falls at ss_cold (1.24 ns before the
+  long-channel delay chain), so the second of two writes in a row may take the first one's data.
+  In both rail orders the current into VDD alternates in sign from one
   1 ns step to the next at VDD = 1.26 V (+21 and +15 uA at its peaks against 10). Both benches met
   their rows before Revision 3. A run of the same circuits with Revision 2's boost driver read 32
   bits wrong and gave the same currents, so the boost driver is not the cause. Not run down.
