@@ -247,8 +247,8 @@ in section 8 and those of leakage in section 7.
 | request changes while a word line is open | 0 | 0 | 0 | every corner | extracted core | macro |
 | sense-amplifier offset, sigma of 30 samples | ≤ 15 mV | 12.2 mV | 12.4 mV | fs_hot | schematic | sa_offset |
 | written cells not holding the new value after the close | 0 | 0 | 0 | every corner | column schematic | write |
-| every address written, five under masks, all read back, errors | 0 | see below | | tt only | extracted core | full |
-| accesses that open a word line other than the addressed one | 0 | see below | | tt only | extracted core | full |
+| every address written, five under masks, all read back, errors | 0 | 0 | 0 | tt only | extracted core | full |
+| accesses that open a word line other than the addressed one | 0 | 0 | 0 | tt only | extracted core | full |
 | highest C1 of rows 0 and 15 in power-down | ≤ 0.1 V | 0.0001 V | 0.0004 V | ss_cold | extracted core | wakeup |
 | words wrong or missing around power-down and wake-up | 0 | 0 | 0 | every corner | extracted core | wakeup |
 | VDDP as PD falls | ≤ 0.1 V | −0.003 V | −0.0002 V | ff_hot | extracted core | wakeup |
@@ -269,8 +269,8 @@ open in signoff/pending, as do the power-up rows at ss_cold, which were met befo
 after the rails come up together, one read of row 15 returns the word before it, and during the
 VDD ramp the current into VDD alternates in sign from one 1 ns step to the next at VDD = 1.26 V,
 in both rail orders. Neither cause has been run down (doc/design-notes.md, section 1.4).
-The full-address rows (every address, tt only) are judged by that run, and their figures are not
-quoted here, since it had not reached them when this section was written.
+The full-address bench (every address, tt only) read back every word with 0 errors and opened no
+word line other than the addressed one.
 
 The figures of the macro, wakeup and sa_offset benches at each corner are these.
 
@@ -502,7 +502,7 @@ The figures come from the runs below.
 
 | run | command | date (UTC) | record |
 |---|---|---|---|
-| CI run of 439ec73 | `.ci/run` on a clean clone of commit 439ec73 (unit tests, sequencer benches, flow, `signoff run` on signoff/rinboostsram.toml and signoff/core.toml) | 2026-12-26, from 02:03 | its run folders (build/signoff/), not kept in the project |
+| CI run of 439ec73 | `.ci/run` on a clean clone of commit 439ec73 (unit tests, sequencer benches, flow, `signoff run` on signoff/rinboostsram.toml and signoff/core.toml) | 2026-12-26 02:03 to 02:57 | its run folders (build/signoff/), not kept in the project |
 | CI run of f225b50 | the same on commit f225b50, before the replica; source of section 8's bit-cell figures | 2026-12-25 17:53 to 18:43 | its run folders, not kept |
 | energy breakdown | `make energy-breakdown` on tree a4270c6 with documentation changes only | 2026-12-26 00:58 | runs/energy_breakdown/2026-12-26-0058.md |
 | replica loop before drawing | `signoff sim signoff/rinboostsram.toml replica_loop --schematic` at tt, ff_hot and sf_cold | 2026-12-25 22:55 to 23:05 | runs/r3_1_replica_loop/README.md |
