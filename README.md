@@ -55,7 +55,7 @@ energy bench; the leakage, idle and power-up benches run the kit-cell netlist al
 run signoff/core.toml` holds the drawn core clean in DRC (Magic and KLayout) and matched in LVS (netgen).
 
 The figures below come from `.ci/run` on a clean clone of commit 439ec73 (2026-12-26, 02:03 to
-02:57 UTC), read from its run folders, the same run as the datasheet's. "Worst" is over every
+02:59 UTC), read from its run folders, the same run as the datasheet's. "Worst" is over every
 corner and mismatch sample of the row.
 
 | row | limit | worst | where | from | status |

@@ -502,7 +502,7 @@ The figures come from the runs below.
 
 | run | command | date (UTC) | record |
 |---|---|---|---|
-| CI run of 439ec73 | `.ci/run` on a clean clone of commit 439ec73 (unit tests, sequencer benches, flow, `signoff run` on signoff/rinboostsram.toml and signoff/core.toml) | 2026-12-26 02:03 to 02:57 | its run folders (build/signoff/), not kept in the project |
+| CI run of 439ec73 | `.ci/run` on a clean clone of commit 439ec73 (unit tests, sequencer benches, flow, `signoff run` on signoff/rinboostsram.toml and signoff/core.toml) | 2026-12-26 02:03 to 02:59 | its run folders (build/signoff/), not kept in the project |
 | CI run of f225b50 | the same on commit f225b50, before the replica; source of section 8's bit-cell figures | 2026-12-25 17:53 to 18:43 | its run folders, not kept |
 | energy breakdown | `make energy-breakdown` on tree a4270c6 with documentation changes only | 2026-12-26 00:58 | runs/energy_breakdown/2026-12-26-0058.md |
 | replica loop before drawing | `signoff sim signoff/rinboostsram.toml replica_loop --schematic` at tt, ff_hot and sf_cold | 2026-12-25 22:55 to 23:05 | runs/r3_1_replica_loop/README.md |
