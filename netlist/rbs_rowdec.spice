@@ -65,13 +65,13 @@ XNQ23 pc3 A2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 p
 
 * --- word-line enable: ENB = NAND(WLEN, TRIPB, PDAB) --------------------------------------
 * WLEN enters the last gate before each WLB driver, so that opening and shutting a word line take
-* the same short path and the predecoders settle in the low phase without moving a row. TRIPB,
-* the replica's trip, shuts a read's word line from here, one gate ahead of WLEN.
+* the same short path and the predecoders settle in the low phase without moving a row. RDC
+* shuts a read's row gate directly as the replica trips; TRIPB then holds ENB high.
 * PDAB: always-on, so that ENB reads high through power-down whatever WLEN does
 XPDN PDAB PDA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPDP PDAB PDA VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* ENB drives the row and replica headers (4.0 each) and seventeen row pull-downs, ~45 fF with
-* the decoder's wire. Its rise starts the word line's close.
+* ENB drives the row header (4.0), the replica row's enable device (6.0) and seventeen row
+* pull-downs, ~45 fF with the decoder's wire. Its rise closes every access that RDC does not.
 XPEN0 ENB WLEN VDDP VDDP sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XPEN1 ENB PDAB VDDP VDDP sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPEN2 ENB TRIPB VDDP VDDP sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
