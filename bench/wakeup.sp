@@ -1,4 +1,4 @@
-wakeup: whole rinboostsram, power-down with data kept, wake-up at the worst phase
+wakeup: whole rinboostsram, power-down with data kept, wake-up with PD 2.1 ns after CLK rises
 * ==============================================================================================
 * wakeup.sp  power-down and wake-up, PD late after CLK rise
 * ==============================================================================================

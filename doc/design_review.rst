@@ -103,9 +103,11 @@ C-2    no address settles before the word line     request latches shut at CLK r
                                                    r23_request_still_under_word_line with the
                                                    pins at their hold bound
 C-3    word-line pull-ups fed VDDP backwards       last WLB stage on VDD, its input clamped by PDA  fixed                                     CI
-C-4    no row fails on a small differential        row dr3_dv_at_sae and the sa_offset row; the     133 mV at least (ff_hot); the model       CI
-                                                   model bench (row model_agreement)                misses at tt (15.74 %, pending), log10
-                                                                                                    bit error -11.4 at tt
+C-4    no row fails on a small differential        row dr3_dv_at_sae and the sa_offset row; the     133 mV at least (ff_hot) without          CI
+                                                   model bench (row model_agreement)                mismatch; under mismatch the latch gets
+                                                                                                    a small part of it and reads fail, so
+                                                                                                    the model gives no error rate; model
+                                                                                                    misses at tt (15.74 %, pending)
 C-5    no bench writes every address               full-address bench at tt, row c5_full_address    see the row                               CI
 =====  ==========================================  ===============================================  ========================================  ====
 

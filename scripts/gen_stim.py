@@ -49,9 +49,9 @@ def energy_cycles():
 def wakeup_cycles():
     """Two words written and row 15 read (Q = 0xAAAA); PD rises in the low phase of an idle cycle
     and stays high for 5 cycles (the bench discharges VDDP and the bitlines meanwhile); PD falls
-    2.1 ns after a rising edge, the worst phase. Reads of row 0 (0x5555, so every Q must
-    move) are requested on every edge from then on, then row 15: the first one taken after
-    wake-up gives wakeup_ns."""
+    2.1 ns after a rising edge, one phase and not the slowest. Reads of row 0 (0x5555, so every
+    Q must move) are requested on every edge from then on, then row 15: the first one taken
+    after wake-up gives wakeup_ns."""
     cyc = [W(0, CHECKER), W(15, INV), R(15, INV), IDLE]
     t_pd_up = T0 + len(cyc) * T - T / 2 + 1.0          # low phase of the idle cycle
     cyc += [IDLE] * 5

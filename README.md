@@ -65,13 +65,13 @@ corner and mismatch sample of the row.
 | boosted-read SVNM, 30 samples | at least 180 mV | 512 mV | sf_cold, sample 23 | bit-cell schematic | met |
 | boosted over unboosted SVNM, 30 samples, stretch | at least 1.5 | 0.82 | sf_cold, sample 9 | bit-cell schematic | missed |
 | write time, 20 samples | at most 2 ns | 0.92 ns | sf_cold, sample 2 | column schematic | met |
-| wake-up to first correct read | at most 30 ns | 21.6 ns | ss_cold | extracted core | met |
+| wake-up to first correct read, PD falling 2.1 ns after CLK rises | at most 30 ns | 21.6 ns | ss_cold | extracted core | met at that phase |
 | standby leakage per bit | at most 4 nA | 1.14 nA | ff_hot | extracted core | met |
 | read energy per word | at most 3 pJ | 3.91 pJ | tt | extracted core | missed, pending |
 | model's bitline differential against the extracted core | at most 15 % | 15.74 % | tt | model against extracted core | missed, pending |
-| checkerboard errors | 0 | 0 | every corner | extracted core | met |
+| checkerboard errors, without mismatch | 0 | 0 | every corner | extracted core | met |
 | read bitline swing (project row) | at most 0.5 V | 0.99 V | ss_cold | extracted core | missed, pending |
-| smallest differential at SAE (project row) | at least 120 mV | 133 mV | ff_hot | extracted core | met |
+| smallest differential at SAE, without mismatch (project row) | at least 120 mV | 133 mV | ff_hot | extracted core | met |
 | largest differential at SAE (project row) | at most 300 mV | 284 mV | sf_cold | extracted core | met |
 | access time budget for energy (project row) | at most 5.0 ns | 3.91 ns | ss_cold | extracted core | met |
 | power-up, rails together, errors (project row) | 0 | 16 | ss_cold | extracted core | missed, pending |
@@ -80,9 +80,15 @@ corner and mismatch sample of the row.
 | core area, reported | | 5437 µm² | | drawn layout | |
 
 The access time stays inside the 4 ns stretch, so no access margin was given up for energy. The
-PD sweeps (make pd-rise-sweep, make pd-fall-sweep; runs/dr7_pd_phase_sweep/ and
-runs/dr9_wake_phase_sweep/) were run on the circuits before the replica (90 runs, no failure,
-longest wake-up 24.9 ns) and not again since.
+checkerboard and the differential at SAE are met without mismatch only. A read under mismatch
+fails: at ff_hot a whole-macro run with one fixed-seed mismatch sample reads words wrong, because
+the sense latch's nodes carry only a small part of the bitline differential when SAE rises.
+
+The wake-up figure is one phase's, PD falling 2.1 ns after a rising edge of CLK. PD falling at
+the rising edge itself takes longer at ss_cold. The bound is the PD fall sweep, 24.9 ns over ten
+phases. That sweep and the PD rise sweep (make pd-fall-sweep, make pd-rise-sweep;
+runs/dr9_wake_phase_sweep/ and runs/dr7_pd_phase_sweep/) were run on the circuits before the
+replica (90 runs, no failure) and not again since.
 
 doc/datasheet.md gives every row with its typical figure, the project's own rows and the run
 behind each figure.

@@ -173,8 +173,11 @@ the headers to no-boost (CSUP at VDD), isolates Q and RDY, and only then opens t
 switch. PD falling closes the switch. After t_rst, which covers the recharge of VDDP and the
 bitlines with precharge on, PDA falls and the reset is released through a synchroniser that
 raises RDY on a falling CLK edge. The next rising edge takes an access. The wakeup bench lets PD
-fall 2.1 ns after a rising edge, the worst phase, and a second bench lets it fall 0.5 ns after
-one, so that PDA falls inside a high phase at ff_hot.
+fall 2.1 ns after a rising edge, and a second bench lets it fall 0.5 ns after one, so that PDA
+falls inside a high phase at ff_hot. Neither is the slowest phase. The wake-up time depends on
+where PDA's fall lands against the falling edge that raises RDY, and PD falling at a rising edge
+itself takes longer at ss_cold than the wakeup bench's phase. The PD fall sweep over ten phases
+(section 4.3) bounds it.
 
 With PD low and the clock stopped the macro leaks about twelve times more than in power-down
 (section 7), because every column select idles high and P3 of every cell, the replica column's
@@ -211,17 +214,22 @@ The rows of the specification (signoff/rinboostsram.limits.toml) are given below
 | boosted over unboosted SVNM, 30 samples, stretch | ≥ 1.5 | 1.21 | 0.82 (missed) | sf_cold, sample 9 | bit-cell schematic | ncurve |
 | write time after word-line assertion, 20 samples | ≤ 2 ns | 0.37 ns | 0.92 ns | sf_cold, sample 2 | column schematic | write |
 | standby leakage per bit, VDD and VDD2 | ≤ 4 nA | not run | 1.14 nA | ff_hot, the only corner | extracted core | leakage |
-| wake-up to first correct read | ≤ 30 ns | 20.0 ns | 21.6 ns | ss_cold | extracted core | wakeup |
+| wake-up to first correct read, PD falling 2.1 ns after CLK rises | ≤ 30 ns | 20.0 ns | 21.6 ns | ss_cold, that phase only | extracted core | wakeup |
 | read energy per word, VDD and VDD2 | ≤ 3 pJ | 3.91 pJ (missed) | 3.91 pJ | tt, the only corner | extracted core | energy |
 | model's bitline differential at SAE against the extracted core | ≤ 15 % | 15.74 % (missed) | 15.74 % | tt | model against the extracted core | model |
-| checkerboard errors, rows 0 and 15, at tt | 0 | 0 | 0 | tt | extracted core | macro |
-| checkerboard errors, rows 0 and 15, every corner | 0 | 0 | 0 | every corner | extracted core | macro |
+| checkerboard errors, rows 0 and 15, at tt, without mismatch | 0 | 0 | 0 | tt | extracted core | macro |
+| checkerboard errors, rows 0 and 15, every corner, without mismatch | 0 | 0 | 0 | every corner | extracted core | macro |
 | sequencer bench failures against its reference | 0 | 0 | 0 | Icarus | logic | seqbench |
 | sequencer outputs unknown after reset | 0 | 0 | 0 | Icarus | logic | seqbench |
 | sequencer setup slack, 5 % derate | ≥ 0 ns | | 0.000 ns | slow and fast Liberty | routed netlist | flow |
 | sequencer hold slack, 5 % derate | ≥ 0 ns | | 0.526 ns | slow and fast Liberty | routed netlist | flow |
 | sequencer routing violations | 0 | | 0 | | routed netlist | flow |
 | core area, reported | none | | 5437 µm² | bounding box | drawn layout | |
+
+The wake-up figure is that of one phase of PD. The PD fall sweep (section 4.3) is its bound, 24.9
+ns over ten phases at ss_cold, on the circuits before the replica. The checkerboard rows hold
+without mismatch only. A read under mismatch fails: at ff_hot a whole-macro run with one
+fixed-seed mismatch sample reads words wrong (section 9).
 
 Read energy misses its limit. Six recorded attempts (runs/read_energy/) brought it from 6.02 pJ
 to 3.91 pJ, and signoff/pending holds it as open with the breakdown of section 6. The model's
@@ -240,8 +248,8 @@ in section 8 and those of leakage in section 7.
 | precharge on while any recorded C1 > 0.3 V | 0 ns | 0 ns | 0 ns | every corner | extracted core | macro |
 | WDEN high while precharge is on | 0 ns | 0 ns | 0 ns | every corner | extracted core | macro |
 | \|BL − BLB\| as the selected WLB crosses 50 % | ≤ 5 mV | 2.89 mV | 3.99 mV | ff_hot | extracted core | macro |
-| smallest \|BL − BLB\| at SAE over every bit read | ≥ 120 mV | 168 mV | 133 mV | ff_hot | extracted core | macro |
-| largest \|BL − BLB\| at SAE over every bit read | ≤ 300 mV | 199 mV | 284 mV | sf_cold | extracted core | macro |
+| smallest \|BL − BLB\| at SAE over every bit read, without mismatch | ≥ 120 mV | 168 mV | 133 mV | ff_hot | extracted core | macro |
+| largest \|BL − BLB\| at SAE over every bit read, without mismatch | ≤ 300 mV | 199 mV | 284 mV | sf_cold | extracted core | macro |
 | read access time, budget for energy | ≤ 5.0 ns | 2.21 ns | 3.91 ns | ss_cold | extracted core | macro |
 | largest bitline swing of a read | ≤ 0.5 V | 0.89 V (missed) | 0.99 V (missed) | ss_cold | extracted core | macro |
 | request changes while a word line is open | 0 | 0 | 0 | every corner | extracted core | macro |
@@ -277,12 +285,12 @@ The figures of the macro, wakeup and sa_offset benches at each corner are these.
 | figure | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
 | read access time (ns) | 2.21 | 3.91 | 1.54 | 3.76 | 1.82 |
-| smallest \|BL − BLB\| at SAE (mV) | 168 | 236 | 133 | 230 | 154 |
-| largest \|BL − BLB\| at SAE (mV) | 199 | 276 | 158 | 284 | 178 |
+| smallest \|BL − BLB\| at SAE, without mismatch (mV) | 168 | 236 | 133 | 230 | 154 |
+| largest \|BL − BLB\| at SAE, without mismatch (mV) | 199 | 276 | 158 | 284 | 178 |
 | largest read bitline swing (V) | 0.89 | 0.99 | 0.80 | 0.85 | 0.85 |
 | CLK falling to PRE rising (ns) | 0.80 | 1.36 | 0.57 | 1.24 | 0.71 |
 | \|BL − BLB\| as WLB crosses 50 % (mV) | 2.89 | 2.27 | 3.99 | 2.56 | 2.60 |
-| wake-up (ns) | 20.0 | 21.6 | 19.3 | 21.4 | 19.6 |
+| wake-up, PD falling 2.1 ns after CLK rises (ns) | 20.0 | 21.6 | 19.3 | 21.4 | 19.6 |
 | sense-amplifier offset sigma (mV) | 12.2 | 11.7 | 12.3 | 11.5 | 12.4 |
 
 The replica_loop bench reads row 15 and prints the loop's own figures at column 15, the
@@ -431,34 +439,42 @@ model_agreement) runs at each corner:
 | offset sigma | the sa_offset deck, 20 fixed seeds, over ±409.6 mV | bench/sa_offset.sp |
 
 The model's differential is compared with a read of row 15 on the extracted core with the same
-periphery and free bitlines (bench/model_column.sp), at column 0. The differential needed for a
-bit-error probability of 1e-12 is 7.03 σ of offset.
+periphery and free bitlines (bench/model_column.sp), at column 0. A split of 7.03 σ of offset
+gives a bit-error probability of 1e-12.
 
 The model's figures at each corner are given below (model bench, CI run of 439ec73). The
 differential is column 0's in a read of row 15, the model's from its block simulations and the
 column's from the extracted core. Its timing (precharge release, C1 and SAE) comes from the
 read path with the replica column free, so it follows the replica.
 
-| corner | ΔV at SAE, model (mV) | ΔV at SAE, extracted core (mV) | error (%) | offset σ (mV) | leakage term (µV) | coupling term (mV) | ΔV for 1e-12 (mV) | log10 bit error | log10 word error | log10 macro error |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 84.0 | 99.6 | 15.74 | 12.29 | 1.62 | −0.27 | 86.5 | −11.4 | −10.2 | −9.0 |
-| ss_cold | 97.5 | 104.2 | 6.43 | 11.83 | 2.63 | −0.38 | 83.2 | −16.1 | −14.9 | −13.7 |
-| ff_hot | 99.5 | 111.5 | 10.75 | 12.36 | 12.73 | −0.31 | 87.0 | −15.4 | −14.2 | −13.0 |
-| sf_cold | 91.0 | 93.1 | 2.24 | 11.66 | 2.75 | −0.39 | 82.0 | −14.5 | −13.3 | −12.1 |
-| fs_hot | 122.9 | 141.7 | 13.28 | 12.45 | 1.72 | −0.40 | 87.6 | −22.6 | −21.4 | −20.2 |
+| corner | ΔV at SAE, model (mV) | ΔV at SAE, extracted core (mV) | error (%) | offset σ (mV) | leakage term (µV) | coupling term (mV) | latch split for 1e-12 (mV) |
+|---|---|---|---|---|---|---|---|
+| tt | 84.0 | 99.6 | 15.74 | 12.29 | 1.62 | −0.27 | 86.5 |
+| ss_cold | 97.5 | 104.2 | 6.43 | 11.83 | 2.63 | −0.38 | 83.2 |
+| ff_hot | 99.5 | 111.5 | 10.75 | 12.36 | 12.73 | −0.31 | 87.0 |
+| sf_cold | 91.0 | 93.1 | 2.24 | 11.66 | 2.75 | −0.39 | 82.0 |
+| fs_hot | 122.9 | 141.7 | 13.28 | 12.45 | 1.72 | −0.40 | 87.6 |
 
 The model reads 2 to 19 mV low at every corner, and at tt the 15 % row misses (section 1.4 of
 doc/design-notes.md). Its cell current is a DC table, while in the read the storage node's own
 capacitance takes extra current from BL as C1 opens. Note that the model's column deck, the read
 path without the sequencer and power switch, leaves 93 to 142 mV at SAE, less than the macro
-bench's 133 to 284 mV, and that its bit-error figures are that deck's: every corner but tt has
-more than the 82 to 88 mV needed for 1e-12, and tt has 99.6 mV on the extracted column against
-86.5 mV needed.
+bench's 133 to 284 mV.
+
+The model gives no error rate of the macro at present. Its bit-error figure sets the offset
+against the bitline differential at SAE and so assumes that the sense latch's nodes carry the
+whole of it when the latch starts to regenerate. In a read they do not: the pass devices follow
+only a small part of a split that arrives in the last tens of picoseconds before SAE, and the
+macro misreads under mismatch (at ff_hot a whole-macro run with one fixed-seed mismatch sample
+reads words wrong). The split for 1e-12 in the table is therefore a need of the latch nodes,
+not of the bitlines.
 
 ![bit-error probability against the differential](bit_error.png)
 
-Bit-error probability of one bit against the differential at SAE, for the offset σ of each
-corner (model, CI run of 439ec73, `make plots`). The dashed line is 1e-12.
+Bit-error probability of one bit against the split on the sense latch's nodes as it starts to
+regenerate, for the offset σ of each corner (model, CI run of 439ec73, `make plots`). The dashed
+line is 1e-12. It is not the macro's error rate, whose latch split is not yet known under
+mismatch.
 
 ## 10. Layout
 
