@@ -29,8 +29,9 @@ check-generated:
 	$(PYTHON) scripts/gen_core.py > $$tmp/rbs_core.spice && \
 	cmp netlist/rbs_core.spice $$tmp/rbs_core.spice && \
 	$(PYTHON) scripts/gen_model_decks.py $$tmp && \
-	for deck in read_path.spice model_timing.sp model_column.sp model_bitline.sp replica_read.sp; do \
+	for deck in read_path.spice model_timing.sp model_column.sp model_bitline.sp mismatch_read.sp; do \
 	  cmp bench/$$deck $$tmp/$$deck || exit 1; done && \
+	cmp tests/cases/mismatch_read_accesses.csv $$tmp/mismatch_read_accesses.csv && \
 	cp -r tests/cases $$tmp/cases && $(PYTHON) scripts/gen_stim.py && \
 	diff -r $$tmp/cases tests/cases && rm -rf $$tmp && echo "generated files are current"
 
