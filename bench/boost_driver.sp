@@ -25,7 +25,7 @@ xbrd  vdrv vss vss vdrv vdrv rd  sky130_fd_sc_hd__buf_1
 xbpda apda vss vss vddb vddb pda sky130_fd_sc_hd__buf_1
 
 * --- timer: launch gates, c chain and PREB ----------------------------------------------------
-xtim clk rd vss vddp act boost preb pre csen wden wlen sae tripb rdc vddp vss rbs_timer
+xtim clk rd vss vddp vddp act boost preb pre csen wden wlen sae tripb rdc vddp vss rbs_timer
 csae  sae   0 50f
 ccsen csen  0 40f
 cwden wden  0 30f

@@ -24,7 +24,7 @@ xbrd  ard  vss vss vdrv vdrv rd  sky130_fd_sc_hd__buf_1
 xbwr  awr  vss vss vdrv vdrv wr  sky130_fd_sc_hd__buf_1
 
 * --- timer; row 0's word line follows WLEN through a kit inverter on VDD -----------------------
-xtim clk rd wr vddp act boost preb pre csen wden wlen sae tripb rdc vddp vss rbs_timer
+xtim clk rd wr vddp vddp act boost preb pre csen wden wlen sae tripb rdc vddp vss rbs_timer
 ccsen csen 0 40f
 cpre  pre  0 5f
 cwlen wlen 0 20f

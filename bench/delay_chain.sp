@@ -21,7 +21,7 @@ xbrd  ard  vss vss vdrv vdrv rd  sky130_fd_sc_hd__buf_1
 xbwr  awr  vss vss vdrv vdrv wr  sky130_fd_sc_hd__buf_1
 
 * --- timer and its loads ----------------------------------------------------------------------
-xtim clk rd wr vddp act boost preb pre csen wden wlen sae tripb rdc vddp vss rbs_timer
+xtim clk rd wr vddp vddp act boost preb pre csen wden wlen sae tripb rdc vddp vss rbs_timer
 * PREB: the 16 columns' and the replica column's precharge gates, bitlines held at VDDP
 xpre0  vdrv vdrv preb vdrv rbs_colpre
 xpre1  vdrv vdrv preb vdrv rbs_colpre

@@ -45,6 +45,8 @@ def figures(w, reads, period=10e-9):
         if len(edges) != 1:
             raise ValueError(f"no single CLK edge near {a['clk'] * 1e9:.1f} ns")
         tc = edges[0]
+        if value_at(t, w["pda"], tc) > half:
+            raise ValueError(f"PDA is still high at the read at {tc * 1e9:.1f} ns")
         t_end = min(tc + period, t[-1])
         sae = crossings(t, w["sae"], half, True, tc, t_end)
         if len(sae) != 1:
@@ -74,7 +76,7 @@ def figures(w, reads, period=10e-9):
 
 def main(folder, table):
     reads = read_table(table)
-    need = ["time", "clk", "vdd", "sae"]
+    need = ["time", "clk", "vdd", "pda", "sae"]
     for c in range(BITS):
         need += [f"bl{c}", f"blb{c}", f"xsa{c}.sn", f"xsa{c}.snb", f"q{c}"]
         need += [f"xcore.xr{a['row']}c{c}_c1" for a in reads]

@@ -35,7 +35,7 @@ rpda src_pda in_pda 100
 xbpda in_pda vss vss vdd vdd pda sky130_fd_sc_hd__buf_2
 
 * --- periphery of one column ------------------------------------------------------------------
-xtim clk rd wr rbl act boost preb pre csen wden wlen sae tripb rdc vdd vss rbs_timer
+xtim clk rd wr rbl vdd act boost preb pre csen wden wlen sae tripb rdc vdd vss rbs_timer
 xdec a a a a wlen tripb rdc pda wlb0 wlb1 wlb2 wlb3 wlb4 wlb5 wlb6 wlb7 wlb8 wlb9 wlb10 wlb11 wlb12 wlb13 wlb14 wlb15 enb
 + vdd vdd vss rbs_rowdec
 xrrow enb rd tripb rdc pda rwlb vdd vdd vss rbs_rrow

@@ -21,7 +21,7 @@ xseq CLK RSTB PRE CE WE A0 A1 A2 A3
 + RD WR RDYI VDDP VSS rbs_seq
 
 * launch gates and edge order
-xtim CLK RD WR RBL ACT BOOST PREB PRE CSEN WDEN WLEN SAE TRIPB RDC VDDP VSS rbs_timer
+xtim CLK RD WR RBL RWLB ACT BOOST PREB PRE CSEN WDEN WLEN SAE TRIPB RDC VDDP VSS rbs_timer
 
 * row decoder with the replica row, boost driver and core
 xdec AR0 AR1 AR2 AR3 WLEN TRIPB RDC PDA

@@ -3,10 +3,10 @@
 * ==============================================================================================
 .subckt rbs_rrow ENB RD TRIPB RDC PDA RWLB VDDP VDD VSS
 
-* A decoder row's gate and WLB driver at the same sizes, so that RWLB follows the selected WLB
-* at every corner. xr = NOR(ENB, RDB, TRIP): it fires on reads only, and TRIP shuts it at once
+* A decoder row's gate, wider, and its WLB driver, so that RWLB follows the selected WLB at every
+* corner a little ahead of it. xr = NOR(ENB, RDB, TRIP): it fires on reads only, and TRIP shuts it at once
 * when the replica bitline trips. ENB's device sits next to xr, so the stack above it is charged
-* before ENB falls and RWLB leads the far word line by about the detector's and SAE's delay.
+* before ENB falls and RWLB leads the far word line.
 
 * read and trip
 XPRI RDB RD VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

@@ -1,7 +1,7 @@
 * ==============================================================================================
 * rbs_timer.spice  launch gates and edge order of one access
 * ==============================================================================================
-.subckt rbs_timer CLK RD WR RBL ACT BOOST PREB PRE CSEN WDEN WLEN SAE TRIPB RDC VDDP VSS
+.subckt rbs_timer CLK RD WR RBL RWLB ACT BOOST PREB PRE CSEN WDEN WLEN SAE TRIPB RDC VDDP VSS
 
 * --- launch -----------------------------------------------------------------------------------
 * CLK pin buffer: the only stage between the pin and the launch gates
@@ -131,17 +131,24 @@ XPTB1  trip  TRIPB tb1   VDDP sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.
 XNTB0  trip  TRIPB VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNTB1  trip  hpb   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* --- SAE = actx * (rdt + trip): set once, held until actx falls at t_close1 ------------------
-* SAE follows the detector itself, since the real bitline goes on falling through every stage
-* after the trip; the latch only holds it once RBL stops.
-XPEN0  sp1   rdt   VDDP  VDDP sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XPEN1  saen  trip  sp1   VDDP sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XPEN2  saen  actx  VDDP  VDDP sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-XNEN0  saen  rdt   en1   VSS  sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNEN1  saen  trip  en1   VSS  sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNEN2  en1   actx  VSS   VSS  sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 16 sense amplifiers and the line, ~100 fF: the bitlines go on splitting while SAE rises, so
-* its rise is sized for ~60 ps
+* --- SAE = actx * trip * rwd: set once, held until actx falls at t_close1 --------------------
+* SAE waits for the replica row to shut (RWLB back high) and two stages more, so the word line
+* is shut, the bitlines have stopped and the latch nodes have followed them through the pass
+* devices (a time constant of ~55 ps at sf_cold) before SAE cuts them off. The sense latch then
+* starts from nearly the whole split instead of the part its pass devices could follow on a
+* moving bitline. rwd arrives last and sits next to the output.
+* rwd = RWLB delayed; the long first pull-down sets ~0.1 ns at sf_cold, where the close is slowest
+XPRW1  rw1   RWLB  VDDP  VDDP sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNRW1  rw1   RWLB  VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPRW2  rwd   rw1   VDDP  VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNRW2  rwd   rw1   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPEN0  saen  actx  VDDP  VDDP sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+XPEN1  saen  trip  VDDP  VDDP sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+XPEN2  saen  rwd   VDDP  VDDP sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+XNEN0  saen  rwd   en1   VSS  sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNEN1  en1   trip  en2   VSS  sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNEN2  en2   actx  VSS   VSS  sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 16 sense amplifiers and the line, ~100 fF: SAE's rise is in the access path, ~60 ps
 XPSA   SAE   saen  VDDP  VDDP sky130_fd_pr__pfet_01v8 w=13 l=0.15 ad=3.77 as=3.77 pd=26.58 ps=26.58
 XNSA   SAE   saen  VSS   VSS  sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 .ends rbs_timer

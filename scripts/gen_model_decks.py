@@ -60,7 +60,7 @@ def read_path():
             "xbdr      src_lo vss vss vdd vdd dr   sky130_fd_sc_hd__buf_2",
             "xldpre    pre vss vss vdd vdd ldpre   sky130_fd_sc_hd__inv_1", "",
             "* --- timer, decoder, boost driver " + "-" * 61,
-            "xtim  clk rd wr rbl act boost preb pre csen wden wlen sae tripb rdc vdd vss  rbs_timer",
+            "xtim  clk rd wr rbl rwlb act boost preb pre csen wden wlen sae tripb rdc vdd vss  rbs_timer",
             "xdec  ar0 ar1 ar2 ar3 wlen tripb rdc pda",
             "+ " + " ".join(f"wlb{r}" for r in range(ROWS)) + " enb",
             "+ vdd vdd vss  rbs_rowdec",
@@ -102,7 +102,7 @@ def transient(probes, table):
 def read_of_row(title, name, words, note):
     """A read of row 15 through the read path on the extracted core."""
     return ([title] + banner(name, words) + note +
-            [".param t_stop = 5n", KIT, ".include $ROOT/bench/read_path.spice", ""] +
+            [".param t_stop = 6n", KIT, ".include $ROOT/bench/read_path.spice", ""] +
             core_instance() + [""])
 
 
@@ -160,7 +160,8 @@ def model_bitline():
 # --- mismatch read: rows 0 and 15 through the macro's read path ------------------------------
 
 CHECKER, INVERSE = 0x5555, 0xAAAA
-READS = [(1.0, 0, CHECKER), (11.0, 15, INVERSE)]     # CLK rising edge (ns), row, stored word
+READS = [(10.0, 0, CHECKER), (20.0, 15, INVERSE)]    # CLK rising edge (ns), row, stored word
+WAKE = 1.0                                          # PD falls and RST_N rises (ns)
 BACKGROUND = INVERSE
 
 
@@ -188,6 +189,11 @@ def mismatch_read():
     out += ["* Row 0 holds 5555, row 15 its inverse and rows 1-14 aaaa, so every column reads a 1 and",
             "* a 0 and the fifteen unselected cells of row 0's read hold the opposite data. The request",
             "* latches' outputs are kit buffers on VDDP; the address moves in the low phase.",
+            "* The run starts in power-down with RST_N low, from the state set below rather than an",
+            "* operating point (uic), and wakes up before the first read. Under mismatch at sf_cold the",
+            "* operating point took from 13 to over 20 minutes, awake or in power-down: the periphery's",
+            "* floating nodes carry almost no current at -40 C. In power-down the VDDP domain sits at",
+            "* 0 V, as the deck starts it.",
             f".param t_stop = {t_stop:.1f}n", KIT, "",
             "* --- supplies " + "-" * 81,
             "vvdd   vdd   0  {vdd}", "vvdd2  vdd2  0  {vdd2}", "vvss   vss   0  0", "",
@@ -197,8 +203,10 @@ def mismatch_read():
             "xbclk     drv_clk vss vss vdd vdd clk  sky130_fd_sc_hd__buf_2",
             "vsrc_hi   src_hi   0  {vdd}",
             "vsrc_lo   src_lo   0  0",
-            "xbpd      src_lo vss vss vdd vdd pd     sky130_fd_sc_hd__buf_1",
-            "xbrst     src_hi vss vss vdd vdd rst_n  sky130_fd_sc_hd__buf_1", "",
+            f"vsrc_pd   src_pd   0  {pwl_steps([(WAKE, 0)], 1)}",
+            f"vsrc_rst  src_rst  0  {pwl_steps([(WAKE, 1)], 0)}",
+            "xbpd      src_pd vss vss vdd vdd pd      sky130_fd_sc_hd__buf_1",
+            "xbrst     src_rst vss vss vdd vdd rst_n  sky130_fd_sc_hd__buf_1", "",
             "* --- power-down control and periphery switch " + "-" * 50,
             "xpwr  pd rst_n preb clk rdyi pda rstb rdy vddp vdd vdd2 vss  rbs_pwr",
             "xldrdy    rdy vss vss vdd vdd ldrdy  sky130_fd_sc_hd__inv_1", "",
@@ -212,7 +220,7 @@ def mismatch_read():
             "xbdr      src_lo vss vss vddp vddp dr    sky130_fd_sc_hd__buf_2",
             "xldpre    pre vss vss vddp vddp ldpre  sky130_fd_sc_hd__inv_1", "",
             "* --- timer, decoder, replica row, boost driver " + "-" * 48,
-            "xtim  clk rd wr rbl act boost preb pre csen wden wlen sae tripb rdc vddp vss  rbs_timer",
+            "xtim  clk rd wr rbl rwlb act boost preb pre csen wden wlen sae tripb rdc vddp vss  rbs_timer",
             "xdec  ar0 ar1 ar2 ar3 wlen tripb rdc pda",
             "+ " + " ".join(f"wlb{r}" for r in range(ROWS)) + " enb",
             "+ vddp vdd vss  rbs_rowdec",
@@ -234,14 +242,20 @@ def mismatch_read():
             f"v(xcore.xr{r}c{c}_d)={'{vdd}' if word >> c & 1 else '0'} "
             f"v(xcore.xr{r}c{c}_db)={'0' if word >> c & 1 else '{vdd}'}" for c in range(COLS)))
     first = READS[0][2] ^ 0xFFFF
-    out.append(".ic " + " ".join(f"v(q{c})={'{vdd}' if first >> c & 1 else '0'}"
-                                 for c in range(COLS)))
-    probes = ["v(clk)", "v(vdd)", "v(vddp)", "v(sae)", "v(wlen)", "v(rwlb)"]
+    out.append(".ic " + " ".join(
+        f"v(q{c})={'{vdd}' if first >> c & 1 else '0'} "
+        f"v(xsa{c}.qk)={'0' if first >> c & 1 else '{vdd}'} v(xsa{c}.setb)={{vdd}}"
+        for c in range(COLS)))
+    out += ["* power-down: word lines shut, cell supplies at VDD, headers at no-boost",
+            ".ic " + " ".join(f"v(wlb{r})={{vdd}}" for r in range(ROWS)) + " v(rwlb)={vdd}",
+            ".ic " + " ".join(f"v(xcore.csup{c})={{vdd}}" for c in range(COLS)) +
+            " v(xcore.rcsup)={vdd} v(glo)=0 v(ghi)={vdd2}"]
+    probes = ["v(clk)", "v(vdd)", "v(vddp)", "v(pda)", "v(sae)", "v(wlen)", "v(rwlb)"]
     probes += [f"v(wlb{r})" for _, r, _ in READS]
     for c in range(COLS):
         probes += [f"v(bl{c})", f"v(blb{c})", f"v(xsa{c}.sn)", f"v(xsa{c}.snb)", f"v(q{c})"]
         probes += [f"v(xcore.xr{r}c{c}_c1)" for _, r, _ in READS]
-    return out + ["", ".save " + " ".join(probes), ".tran 20p {t_stop}", ".control",
+    return out + ["", ".save " + " ".join(probes), ".tran 20p {t_stop} uic", ".control",
                   "set wr_singlescale", "set wr_vecnames", "run",
                   "wrdata mismatch_read.txt " + " ".join(probes), ".endc", ".end"]
 

@@ -11,7 +11,7 @@ from waveforms import read_wrdata
 VDD = 1.4
 DT = 10e-12
 NS = 1e-9
-READS = [{"clk": 1 * NS, "row": 0, "word": 0x5555}, {"clk": 11 * NS, "row": 15, "word": 0xAAAA}]
+READS = [{"clk": 10 * NS, "row": 0, "word": 0x5555}, {"clk": 20 * NS, "row": 15, "word": 0xAAAA}]
 T_SAE = 3.0 * NS          # after each CLK edge
 
 
@@ -20,9 +20,9 @@ def synth(latch=None, bitline=None, wrong=None, sae_twice=None, late_split=0.0):
     stored bit at SAE (default 0.2 and 0.4 V); wrong = (read, column) ends that Q wrong; the latch
     nodes move by late_split toward the bit 0.1 ns after SAE (regeneration)."""
     latch, bitline = latch or {}, bitline or {}
-    t = [k * DT for k in range(int(17 * NS / DT))]
-    w = {"time": t, "vdd": [VDD] * len(t)}
-    w["clk"] = [VDD if any(e <= x < e + 5 * NS for e in (1 * NS, 11 * NS)) else 0.0 for x in t]
+    t = [k * DT for k in range(int(26 * NS / DT))]
+    w = {"time": t, "vdd": [VDD] * len(t), "pda": [step(x, 5 * NS, VDD, 0.0) for x in t]}
+    w["clk"] = [VDD if any(e <= x < e + 5 * NS for e in (10 * NS, 20 * NS)) else 0.0 for x in t]
     pulses = [(a["clk"] + T_SAE, a["clk"] + 5.5 * NS) for a in READS]
     if sae_twice is not None:
         start = READS[sae_twice]["clk"] + T_SAE
@@ -33,7 +33,7 @@ def synth(latch=None, bitline=None, wrong=None, sae_twice=None, late_split=0.0):
     for c in range(16):
         sn, snb, bl, blb, q = [], [], [], [], []
         for x in t:
-            n = 1 if x >= 10.5 * NS else 0
+            n = 1 if x >= 19.5 * NS else 0
             a = READS[n]
             bit = a["word"] >> c & 1
             ls = latch.get((n, c), 0.2) + (late_split if x > a["clk"] + T_SAE + 0.1 * NS else 0.0)
@@ -49,12 +49,12 @@ def synth(latch=None, bitline=None, wrong=None, sae_twice=None, late_split=0.0):
                 if wrong == (m, c):
                     want = 1 - want
                 value = step(x, b["clk"] + 3.5 * NS, value, VDD * want)
-            q.append(VDD * (0x5555 >> c & 1 ^ 1) if x < 4.5 * NS else value)
+            q.append(VDD * (0x5555 >> c & 1 ^ 1) if x < 13.5 * NS else value)
         w[f"xsa{c}.sn"], w[f"xsa{c}.snb"] = sn, snb
         w[f"bl{c}"], w[f"blb{c}"], w[f"q{c}"] = bl, blb, q
         for r in (0, 15):
-            w[f"xcore.xr{r}c{c}_c1"] = [step(x, 2.5 * NS, 0.0, 1.2) if x < 6 * NS else
-                                        step(x, 12.5 * NS, 0.0, 1.1) for x in t]
+            w[f"xcore.xr{r}c{c}_c1"] = [step(x, 11.5 * NS, 0.0, 1.2) if x < 15 * NS else
+                                        step(x, 21.5 * NS, 0.0, 1.1) for x in t]
     return w
 
 
@@ -112,5 +112,12 @@ def test_garbled_table_fails(tmp_path):
 def test_no_sae_at_all_fails():
     w = synth()
     w["sae"] = [0.0] * len(w["time"])
+    with pytest.raises(ValueError):
+        mr.figures(w, READS)
+
+
+def test_read_in_power_down_fails():
+    w = synth()
+    w["pda"] = [VDD] * len(w["time"])
     with pytest.raises(ValueError):
         mr.figures(w, READS)
