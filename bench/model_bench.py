@@ -214,8 +214,18 @@ def timing(header, netlist, folder):
             "csup_rise": csup_rise}
 
 
+def pass_tau(header, netlist, folder):
+    """Time constant of a pass device into its latch node (s)."""
+    log_text = simulate("model_pass", compose("model_pass.sp", header, netlist), folder)
+    tau = echoed(log_text, "tau_pass_ps") * 1e-12
+    if not tau > 0:
+        raise ValueError("model_pass: the latch node did not follow its bitline")
+    return tau
+
+
 def offset_sigma(header, folder):
-    """Offset of the sense amplifier over fixed seeds 1..N, by the sa_offset bench's bisection."""
+    """Offset of the sense amplifier on its latch nodes over fixed seeds 1..N, by the sa_offset
+    bench's bisection."""
     with open(header) as f:
         nominal = f.read()
     if ".param MC_MM_SWITCH=0" not in nominal or ".option seed=" not in nominal:
@@ -235,7 +245,7 @@ def offset_sigma(header, folder):
                 raise ValueError(f"sa_offset.sp: '{old}' not found once")
             deck = deck.replace(old, new)
         log_text = simulate(f"sa_offset seed {seed}", deck, run)
-        offsets.append(echoed(log_text, "offset_mv") * 1e-3)
+        offsets.append(echoed(log_text, "offset_latch_mv") * 1e-3)
     return statistics.stdev(offsets), offsets
 
 
@@ -249,10 +259,12 @@ def column(header, netlist, folder):
 
 # --- model against the column ----------------------------------------------------------------
 
-def predict(cell, cell_blb, leak_bl, leak_blb, line, when, caps, vdd):
-    """The model's V_BL, V_BLB and differential at SAE, with its leakage and coupling shares."""
-    v_bl, v_blb = rbs_model.develop(cell, cell_blb, line, when["t"], when["c1"], when["t_release"],
-                                    when["t_sae"], leak_bl, leak_blb)
+def predict(cell, cell_blb, leak_bl, leak_blb, line, when, caps, vdd, tau):
+    """The model's V_BL, V_BLB and differential at SAE, with its leakage and coupling shares, and
+    the split that reaches the latch."""
+    v_bl, v_blb, v_sn, v_snb = rbs_model.develop(cell, cell_blb, line, when["t"], when["c1"],
+                                                 when["t_release"], when["t_sae"], leak_bl,
+                                                 leak_blb, tau=tau)
     quiet_bl, quiet_blb = rbs_model.develop(cell, cell_blb, line, when["t"], when["c1"],
                                             when["t_release"], when["t_sae"], 0.0, 0.0)
     dv_leak = (quiet_blb - quiet_bl) - (v_blb - v_bl)
@@ -265,7 +277,8 @@ def predict(cell, cell_blb, leak_bl, leak_blb, line, when, caps, vdd):
             aggressors.append((c_bl, c_blb, swing["csup"]))
     c_line = line.capacitance(vdd, min(v_bl, vdd - 0.05))
     dv_cpl = rbs_model.coupling(aggressors, c_line)
-    return v_bl, v_blb, (v_blb - v_bl) + dv_cpl, dv_leak, dv_cpl, c_line
+    return {"v_bl": v_bl, "dv": (v_blb - v_bl) + dv_cpl, "dv_latch": (v_snb - v_sn) + dv_cpl,
+            "dv_leak": dv_leak, "dv_cpl": dv_cpl, "c_line": c_line}
 
 
 def main():
@@ -277,22 +290,24 @@ def main():
     cell, cell_blb, leak_bl, leak_blb = cell_currents(header, netlist, os.path.join(folder, "cell"))
     line = bitline(header, netlist, os.path.join(folder, "bitline"))
     when = timing(header, netlist, os.path.join(folder, "timing"))
-    v_bl, v_blb, dv_model, dv_leak, dv_cpl, c_line = predict(cell, cell_blb, leak_bl, leak_blb,
-                                                             line, when, caps, vdd)
+    tau = pass_tau(header, netlist, os.path.join(folder, "pass"))
+    p = predict(cell, cell_blb, leak_bl, leak_blb, line, when, caps, vdd, tau)
     dv_column, t_sae_column = column(header, netlist, os.path.join(folder, "column"))
     sigma, _ = offset_sigma(header, os.path.join(folder, "offset"))
-    rates = rbs_model.error_rates(dv_model, sigma)
+    rates = rbs_model.error_rates(p["dv_latch"], sigma)
 
     print(f"i_read_ua = {cell(vdd, vdd) * 1e6:.3f}")
     print(f"i_leak_pa = {(leak_bl + leak_blb) * 1e12:.3f}")
-    print(f"c_bl_ff = {c_line * 1e15:.2f}")
+    print(f"c_bl_ff = {p['c_line'] * 1e15:.2f}")
     print(f"t_release_ns = {(when['t_release'] - when['t_clk']) * 1e9:.3f}")
     print(f"t_sae_ns = {(when['t_sae'] - when['t_clk']) * 1e9:.3f}")
-    print(f"dv_leak_uv = {dv_leak * 1e6:.2f}")
-    print(f"dv_coupling_mv = {dv_cpl * 1e3:.2f}")
-    print(f"dv_model_mv = {dv_model * 1e3:.1f}")
+    print(f"tau_pass_ps = {tau * 1e12:.1f}")
+    print(f"dv_leak_uv = {p['dv_leak'] * 1e6:.2f}")
+    print(f"dv_coupling_mv = {p['dv_cpl'] * 1e3:.2f}")
+    print(f"dv_model_mv = {p['dv'] * 1e3:.1f}")
+    print(f"dv_latch_model_mv = {p['dv_latch'] * 1e3:.1f}")
     print(f"dv_column_mv = {dv_column * 1e3:.1f}")
-    print(f"dv_error_pct = {abs(dv_model - dv_column) / dv_column * 100:.2f}")
+    print(f"dv_error_pct = {abs(p['dv'] - dv_column) / dv_column * 100:.2f}")
     print(f"sigma_os_mv = {sigma * 1e3:.2f}")
     print(f"dv_needed_mv = {rbs_model.dv_needed(sigma) * 1e3:.1f}")
     print(f"log10_ber_bit = {rates['bit']:.1f}")

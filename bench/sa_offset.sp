@@ -69,12 +69,15 @@ vpda   src_pda  0  0
 rpda   src_pda  drv_pda  100
 xbpda  drv_pda vss vss vdd vdd pda  sky130_fd_sc_hd__buf_2
 
-.save v(q) v(sae) v(bl) v(blb)
+.save v(q) v(sae) v(bl) v(blb) v(xsa.sn) v(xsa.snb)
 
 * --- bisection --------------------------------------------------------------------------------
 * One transient a trial: Q at the end of the run, 2.6 ns after SAE (about the time from SAE to
 * the close of an access at ss_cold), is the decision. Both ends of the range must decide apart
-* before the ten halvings start (0.2 mV resolution); else no figure is printed.
+* before the ten halvings start (0.2 mV resolution); else no figure is printed. Each trial also
+* takes SN - SNB as SAE crosses 50 %, the split on the latch's own nodes as it starts to
+* regenerate, so the offset is printed on the bitlines and on the latch nodes. A read hands the
+* latch the second kind of split, which the mismatch bench measures.
 .control
 let level = @vbl[dc]
 set vcm = $&level
@@ -88,12 +91,22 @@ alter vblb dc = $vcm - $lo / 2
 tran 5p 3n
 let qend = v(q)[length(v(q)) - 1]
 set q_lo = $&qend
+meas tran t_sae when v(sae)=$half rise=1
+meas tran sn_sae find v(xsa.sn) at=$&t_sae
+meas tran snb_sae find v(xsa.snb) at=$&t_sae
+let latch = sn_sae - snb_sae
+set latch_lo = $&latch
 
 alter vbl  dc = $vcm + $hi / 2
 alter vblb dc = $vcm - $hi / 2
 tran 5p 3n
 let qend = v(q)[length(v(q)) - 1]
 set q_hi = $&qend
+meas tran t_sae when v(sae)=$half rise=1
+meas tran sn_sae find v(xsa.sn) at=$&t_sae
+meas tran snb_sae find v(xsa.snb) at=$&t_sae
+let latch = sn_sae - snb_sae
+set latch_hi = $&latch
 
 echo "q at -102.4 mV: $q_lo V, at +102.4 mV: $q_hi V"
 let apart = ($q_lo lt $half) and ($q_hi gt $half)
@@ -106,17 +119,25 @@ if apart
     alter vblb dc = $vcm - $mid / 2
     tran 5p 3n
     let qend = v(q)[length(v(q)) - 1]
-    echo "trial $mid V: q $&qend V"
+    meas tran t_sae when v(sae)=$half rise=1
+    meas tran sn_sae find v(xsa.sn) at=$&t_sae
+    meas tran snb_sae find v(xsa.snb) at=$&t_sae
+    let latch = sn_sae - snb_sae
+    echo "trial $mid V: q $&qend V, latch split $&latch V"
     if qend > $half
       set hi = $mid
+      set latch_hi = $&latch
     else
       set lo = $mid
+      set latch_lo = $&latch
     end
     let next = $step + 1
     set step = $&next
   end
   let offset = 1000 * ($lo + $hi) / 2
   echo "offset_mv = $&offset"
+  let offset = 1000 * ($latch_lo + $latch_hi) / 2
+  echo "offset_latch_mv = $&offset"
 else
   echo "sa_offset: the ends of the range do not decide apart, no offset"
 end

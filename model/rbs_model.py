@@ -19,10 +19,17 @@ Lines that move during the read couple into BL and BLB through the extracted wir
 
     dV_SAE    = dV_dev + dV_cpl
 
-The sense amplifier's offset is normal, N(0, sigma_os), and a bit is read wrong when the offset
-exceeds the differential:
+The sense latch's nodes follow their bitlines through the pass devices until SAE cuts them off,
+with the time constant tau of a pass device into its node, so a line still moving at SAE hands
+the latch less than its own split:
 
-    p_bit     = Q(dV_SAE / sigma_os)
+    dV_SN/dt  = (V_BL - V_SN) / tau,   dV_SNB/dt = (V_BLB - V_SNB) / tau
+    dV_latch  = V_SNB - V_SN + dV_cpl                                at t_SAE
+
+The latch's offset, taken on its own nodes, is normal, N(0, sigma_os), and a bit is read wrong
+when the offset exceeds the split that reaches the latch:
+
+    p_bit     = Q(dV_latch / sigma_os)
     p_word    = 1 - (1 - p_bit)^16
     p_macro   = 1 - (1 - p_bit)^256                                  every bit read once
     dV_needed = sigma_os * Q^-1(p_target)
@@ -99,28 +106,39 @@ class Bitline:
 # --- bitline differential --------------------------------------------------------------------
 
 def develop(cell, cell_blb, bitline, c1_t, c1_v, t_release, t_sae, i_leak_bl, i_leak_blb,
-            unselected=UNSELECTED_CELLS, step=1e-12):
-    """V_BL and V_BLB at t_SAE, by the two line equations (fourth-order Runge-Kutta)."""
+            unselected=UNSELECTED_CELLS, step=1e-12, tau=None):
+    """V_BL and V_BLB at t_SAE, by the two line equations (fourth-order Runge-Kutta); with the
+    pass devices' time constant tau, also the latch nodes V_SN and V_SNB."""
     if not t_sae > t_release:
         raise ValueError("SAE must come after precharge lets go")
+    if tau is not None and not tau > 0:
+        raise ValueError("the pass devices' time constant must be positive")
 
-    def rates(t, q_bl, q_blb):
+    def rates(t, y):
+        q_bl, q_blb, v_sn, v_snb = y
         v_c1 = interpolate(c1_t, c1_v, t)
-        d_bl = cell(bitline.v(q_bl), v_c1) - unselected * i_leak_bl
-        d_blb = cell_blb(bitline.v(q_blb), v_c1) + unselected * i_leak_blb
-        return d_bl, d_blb
+        v_bl, v_blb = bitline.v(q_bl), bitline.v(q_blb)
+        d_bl = cell(v_bl, v_c1) - unselected * i_leak_bl
+        d_blb = cell_blb(v_blb, v_c1) + unselected * i_leak_blb
+        if tau is None:
+            return d_bl, d_blb, 0.0, 0.0
+        return d_bl, d_blb, (v_bl - v_sn) / tau, (v_blb - v_snb) / tau
 
-    t, q_bl, q_blb = t_release, 0.0, 0.0
+    def ahead(y, k, h):
+        return [a + h * b for a, b in zip(y, k)]
+
+    t, y = t_release, [0.0, 0.0, bitline.v(0.0), bitline.v(0.0)]
     while t < t_sae:
         h = min(step, t_sae - t)
-        k1 = rates(t, q_bl, q_blb)
-        k2 = rates(t + h / 2, q_bl + h / 2 * k1[0], q_blb + h / 2 * k1[1])
-        k3 = rates(t + h / 2, q_bl + h / 2 * k2[0], q_blb + h / 2 * k2[1])
-        k4 = rates(t + h, q_bl + h * k3[0], q_blb + h * k3[1])
-        q_bl += h / 6 * (k1[0] + 2 * k2[0] + 2 * k3[0] + k4[0])
-        q_blb += h / 6 * (k1[1] + 2 * k2[1] + 2 * k3[1] + k4[1])
+        k1 = rates(t, y)
+        k2 = rates(t + h / 2, ahead(y, k1, h / 2))
+        k3 = rates(t + h / 2, ahead(y, k2, h / 2))
+        k4 = rates(t + h, ahead(y, k3, h))
+        y = [a + h / 6 * (b1 + 2 * b2 + 2 * b3 + b4) for a, b1, b2, b3, b4 in zip(y, k1, k2, k3, k4)]
         t += h
-    return bitline.v(q_bl), bitline.v(q_blb)
+    if tau is None:
+        return bitline.v(y[0]), bitline.v(y[1])
+    return bitline.v(y[0]), bitline.v(y[1]), y[2], y[3]
 
 
 def coupling(aggressors, c_line):
@@ -159,16 +177,17 @@ def log10_any_of(log_p_bit, bits):
     return math.log10(1 - (1 - p) ** bits)
 
 
-def error_rates(dv_sae, sigma_os):
-    """log10 of the bit, word and macro error probabilities of one read."""
+def error_rates(dv_latch, sigma_os):
+    """log10 of the bit, word and macro error probabilities of one read, from the split that
+    reaches the latch and the latch's offset on its own nodes."""
     if sigma_os <= 0:
         raise ValueError("offset sigma must be positive")
-    log_p = log_q(dv_sae / sigma_os)
+    log_p = log_q(dv_latch / sigma_os)
     return {"bit": log_p / math.log(10),
             "word": log10_any_of(log_p, WORD_BITS),
             "macro": log10_any_of(log_p, MACRO_BITS)}
 
 
 def dv_needed(sigma_os, p_target=1e-12):
-    """Differential at SAE that gives a bit-error probability of p_target."""
+    """Split on the latch nodes at SAE that gives a bit-error probability of p_target."""
     return sigma_os * q_inverse(p_target)

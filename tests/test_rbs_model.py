@@ -136,3 +136,39 @@ def test_cell_table_with_a_short_row_fails():
 def test_bitline_that_rises_with_charge_taken_fails():
     with pytest.raises(ValueError):
         m.Bitline([0.0, 1e-15, 2e-15], [1.5, 1.4, 1.45])
+
+
+# --- latch nodes behind the pass devices -----------------------------------------------------
+
+def latch_read(tau, current=10e-6, t_sae=1e-9):
+    return m.develop(flat_cell(current), flat_cell(0.0), linear_line(), [0.0, 2e-9], [VDD, VDD],
+                     0.0, t_sae, 0.0, 0.0, step=2e-12, tau=tau)
+
+
+def test_latch_node_lags_a_ramp_by_its_time_constant():
+    # BL falls at I/C = 0.5 V/ns; an RC follower of a ramp lags by s * (t - tau (1 - e^-t/tau))
+    tau, t = 100e-12, 1e-9
+    v_bl, v_blb, v_sn, v_snb = latch_read(tau)
+    slope = 10e-6 / C_LINE
+    assert v_bl == pytest.approx(VDD - slope * t, abs=1e-6)
+    assert v_sn == pytest.approx(VDD - slope * (t - tau * (1 - math.exp(-t / tau))), abs=1e-5)
+    assert v_snb == pytest.approx(VDD, abs=1e-9)
+
+
+def test_slower_pass_devices_hand_the_latch_less():
+    fast = latch_read(50e-12)
+    slow = latch_read(200e-12)
+    assert (fast[3] - fast[2]) > (slow[3] - slow[2]) > 0
+
+
+def test_latch_split_on_the_blb_side_has_the_other_sign():
+    v_bl, v_blb, v_sn, v_snb = m.develop(flat_cell(0.0), flat_cell(10e-6), linear_line(),
+                                         [0.0, 2e-9], [VDD, VDD], 0.0, 1e-9, 0.0, 0.0,
+                                         step=2e-12, tau=100e-12)
+    slope, t, tau = 10e-6 / C_LINE, 1e-9, 100e-12
+    assert v_snb - v_sn == pytest.approx(-slope * (t - tau * (1 - math.exp(-t / tau))), abs=1e-5)
+
+
+def test_non_positive_time_constant_fails():
+    with pytest.raises(ValueError):
+        latch_read(0.0)

@@ -26,7 +26,9 @@ def bisect(tmp_path, offset_mv):
 @pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 @pytest.mark.parametrize("offset_mv", [7.3, -41.3])
 def test_known_offset_and_sign(tmp_path, offset_mv):
-    assert float(bisect(tmp_path, offset_mv)["offset_mv"]) == pytest.approx(offset_mv, abs=0.2)
+    figures = bisect(tmp_path, offset_mv)
+    assert float(figures["offset_mv"]) == pytest.approx(offset_mv, abs=0.2)
+    assert float(figures["offset_latch_mv"]) == pytest.approx(0.8 * offset_mv, abs=0.2)
 
 
 @pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
