@@ -52,7 +52,9 @@ sim: build
 # Six runs at a time: a whole-macro transient holds 3.2-4 GB, and eight of them would not fit in
 # the 24 GB of the machines CI runs on.
 signoff: build
-	signoff run -j 6 $(CONFIG)
+	@signoff run -j 6 $(CONFIG); status=$$?; \
+	echo "== wall time of each bench run, $(CONFIG) =="; \
+	$(PYTHON) scripts/bench_times.py build/signoff/rinboostsram; exit $$status
 	signoff run -j 6 signoff/core.toml
 
 pending:

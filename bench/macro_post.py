@@ -13,6 +13,7 @@ from waveforms import crossings, read_wrdata, time_where, value_at  # noqa: E402
 BITS = 16
 ROWS = 16
 C1_ON = 0.3
+C1_OPEN = 0.5
 REQUEST = ([f"xdut.ar{i}" for i in range(4)] + ["xdut.rd", "xdut.wr"] +
            [f"xdut.dr{i}" for i in range(BITS)] + [f"xdut.bmr{i}" for i in range(BITS)])
 
@@ -112,6 +113,38 @@ def figures(w, accesses, period=10e-9):
     return out
 
 
+def loop_figures(w, accesses, half, period, row=ROWS - 1, far=BITS - 1):
+    """The replica loop in the first read of the far row: WLEN's width, how long the far column's
+    C1 stays above C1_OPEN, that column's |BL - BLB| at SAE, and the largest swing of columns 0
+    and far."""
+    t = w["time"]
+    read = next((a for a in accesses if a["op"] == "R" and a["addr"] == row), None)
+    if read is None:
+        raise ValueError(f"no read of row {row}")
+    tc = clock_edge(w, half, read["clk"])
+    t_end = tc + period
+
+    def first(name, level, rising, after):
+        hits = crossings(t, w[name], level, rising, after, t_end)
+        if not hits:
+            raise ValueError(f"{name} does not cross {level:.2f} V in the read at "
+                             f"{tc * 1e9:.1f} ns")
+        return hits[0]
+
+    wlen_up = first("xdut.wlen", half, True, tc)
+    c1 = f"xdut.xcore.xr{row}c{far}_c1"
+    c1_up = first(c1, C1_OPEN, True, tc)
+    sae = first("xdut.sae", half, True, tc)
+    top = value_at(t, w["xdut.vddp"], tc)
+    low = min(w[f"xdut.{line}{c}"][k] for line in ("bl", "blb") for c in (0, far)
+              for k in range(len(t)) if tc <= t[k] <= t_end)
+    return {"wlen_width_ns": 1e9 * (first("xdut.wlen", half, False, wlen_up) - wlen_up),
+            "far_c1_high_ns": 1e9 * (first(c1, C1_OPEN, False, c1_up) - c1_up),
+            "dv_sae_far_mv": 1e3 * abs(value_at(t, w[f"xdut.bl{far}"], sae) -
+                                       value_at(t, w[f"xdut.blb{far}"], sae)),
+            "loop_swing_v": top - low}
+
+
 def pre_latency(w, accesses, half, period):
     """CLK pin falling to PRE rising (the access reported closed), latest and earliest over every
     access: the input delay that the flow's SDC gives PRE."""
@@ -159,19 +192,23 @@ def _index(t, tx):
 
 
 def main(folder, table):
-    need = ["time", "clk", "vdd", "rdy", "xdut.sae", "xdut.preb", "xdut.wden", "xdut.pre"]
+    need = ["time", "clk", "vdd", "rdy", "xdut.sae", "xdut.preb", "xdut.wden", "xdut.pre",
+            "xdut.wlen", "xdut.vddp", f"xdut.xcore.xr{ROWS - 1}c{BITS - 1}_c1"]
     need += [f"q{b}" for b in range(BITS)] + [f"xdut.wlb{r}" for r in range(ROWS)]
     need += [f"xdut.bl{c}" for c in range(BITS)] + [f"xdut.blb{c}" for c in range(BITS)]
     need += REQUEST
     w = read_wrdata(os.path.join(folder, "macro.txt"), need)
-    f = figures(w, read_accesses(table))
+    accesses = read_accesses(table)
+    f = figures(w, accesses)
+    f.update(loop_figures(w, accesses, max(w["vdd"]) / 2, 10e-9))
     for k in ("errors", "access_edges", "wl_pulse_errors", "sae_pulse_errors",
               "req_changes_under_wl"):
         print(f"{k} = {f[k]}")
     for k in ("access_ns", "pre_c1_overlap_ns", "wden_pre_overlap_ns", "bl_swing_max_v",
-              "req_setup_min_ns", "pre_latency_max_ns", "pre_latency_min_ns"):
+              "req_setup_min_ns", "pre_latency_max_ns", "pre_latency_min_ns", "wlen_width_ns",
+              "far_c1_high_ns", "loop_swing_v"):
         print(f"{k} = {f[k]:.4f}")
-    for k in ("bl_diff_at_wl_mv", "dv_sae_min_mv", "dv_sae_max_mv"):
+    for k in ("bl_diff_at_wl_mv", "dv_sae_min_mv", "dv_sae_max_mv", "dv_sae_far_mv"):
         print(f"{k} = {f[k]:.2f}")
 
 

@@ -199,3 +199,49 @@ def test_pre_that_never_rises_fails():
     w["xdut.pre"] = [0.0] * len(w["time"])
     with pytest.raises(ValueError):
         mp.figures(w, ACCESSES)
+
+
+def loop_waves(c1_high=(2.3, 2.7), wlen=(2.0, 2.9), sae=2.8, bl15=1.2, bl0_low=1.0):
+    """The nodes of one read of row 15 at 10 ns: edges in ns after the clock."""
+    t = [k * DT for k in range(int(20 * NS / DT))]
+    c0 = 10 * NS
+    w = {"time": t, "clk": [VDD if c0 <= x < c0 + 5 * NS else 0.0 for x in t],
+         "xdut.vddp": [VDD] * len(t), "xdut.sae": [pulse(x, c0 + sae * NS, c0 + 6 * NS, 0, VDD) for x in t],
+         "xdut.wlen": [pulse(x, c0 + wlen[0] * NS, c0 + wlen[1] * NS, 0, VDD) for x in t],
+         "xdut.xcore.xr15c15_c1": [pulse(x, c0 + c1_high[0] * NS, c0 + c1_high[1] * NS, 0, 1.0)
+                                   for x in t]}
+    for c in range(16):
+        w[f"xdut.bl{c}"] = [VDD] * len(t)
+        w[f"xdut.blb{c}"] = [VDD] * len(t)
+    w["xdut.bl15"] = [pulse(x, c0 + 2.4 * NS, c0 + 6.5 * NS, VDD, bl15) for x in t]
+    w["xdut.blb0"] = [pulse(x, c0 + 2.4 * NS, c0 + 6.5 * NS, VDD, bl0_low) for x in t]
+    return w
+
+
+LOOP_READS = [{"op": "W", "clk": 0.0, "addr": 15, "word": 0}, {"op": "R", "clk": 10 * NS, "addr": 15, "word": 0}]
+
+
+def test_loop_known_answer():
+    f = mp.loop_figures(loop_waves(), LOOP_READS, VDD / 2, 10 * NS)
+    assert f["wlen_width_ns"] == pytest.approx(0.9, abs=0.02)
+    assert f["far_c1_high_ns"] == pytest.approx(0.4, abs=0.02)
+    assert f["dv_sae_far_mv"] == pytest.approx(300, abs=3)
+    assert f["loop_swing_v"] == pytest.approx(0.5, abs=0.01)
+
+
+@pytest.mark.parametrize("bl15, bl0_low, swing", [(0.7, 1.2, 0.8), (1.2, 0.7, 0.8)])
+def test_loop_swing_worst_of_either_column(bl15, bl0_low, swing):
+    f = mp.loop_figures(loop_waves(bl15=bl15, bl0_low=bl0_low), LOOP_READS, VDD / 2, 10 * NS)
+    assert f["loop_swing_v"] == pytest.approx(swing, abs=0.01)
+
+
+def test_loop_without_far_read_fails():
+    with pytest.raises(ValueError):
+        mp.loop_figures(loop_waves(), [LOOP_READS[0]], VDD / 2, 10 * NS)
+
+
+def test_loop_c1_that_never_opens_fails():
+    w = loop_waves()
+    w["xdut.xcore.xr15c15_c1"] = [0.0] * len(w["time"])
+    with pytest.raises(ValueError):
+        mp.loop_figures(w, LOOP_READS, VDD / 2, 10 * NS)
