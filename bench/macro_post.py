@@ -134,15 +134,18 @@ def loop_figures(w, accesses, half, period, row=ROWS - 1, far=BITS - 1):
     wlen_up = first("xdut.wlen", half, True, tc)
     c1 = f"xdut.xcore.xr{row}c{far}_c1"
     c1_up = first(c1, C1_OPEN, True, tc)
-    sae = first("xdut.sae", half, True, tc)
     top = value_at(t, w["xdut.vddp"], tc)
     low = min(w[f"xdut.{line}{c}"][k] for line in ("bl", "blb") for c in (0, far)
               for k in range(len(t)) if tc <= t[k] <= t_end)
-    return {"wlen_width_ns": 1e9 * (first("xdut.wlen", half, False, wlen_up) - wlen_up),
-            "far_c1_high_ns": 1e9 * (first(c1, C1_OPEN, False, c1_up) - c1_up),
-            "dv_sae_far_mv": 1e3 * abs(value_at(t, w[f"xdut.bl{far}"], sae) -
-                                       value_at(t, w[f"xdut.blb{far}"], sae)),
-            "loop_swing_v": top - low}
+    out = {"wlen_width_ns": 1e9 * (first("xdut.wlen", half, False, wlen_up) - wlen_up),
+           "far_c1_high_ns": 1e9 * (first(c1, C1_OPEN, False, c1_up) - c1_up),
+           "loop_swing_v": top - low}
+    # a read without SAE has no differential at SAE; its errors row already counts it
+    sae = crossings(t, w["xdut.sae"], half, True, tc, t_end)
+    if sae:
+        out["dv_sae_far_mv"] = 1e3 * abs(value_at(t, w[f"xdut.bl{far}"], sae[0]) -
+                                         value_at(t, w[f"xdut.blb{far}"], sae[0]))
+    return out
 
 
 def pre_latency(w, accesses, half, period):
@@ -201,6 +204,9 @@ def main(folder, table):
     accesses = read_accesses(table)
     f = figures(w, accesses)
     f.update(loop_figures(w, accesses, max(w["vdd"]) / 2, 10e-9))
+    if "dv_sae_far_mv" not in f:
+        print(f"macro_post: no SAE in the first read of row {ROWS - 1}, so no dv_sae_far_mv",
+              file=sys.stderr)
     for k in ("errors", "access_edges", "wl_pulse_errors", "sae_pulse_errors",
               "req_changes_under_wl"):
         print(f"{k} = {f[k]}")
@@ -209,7 +215,8 @@ def main(folder, table):
               "far_c1_high_ns", "loop_swing_v"):
         print(f"{k} = {f[k]:.4f}")
     for k in ("bl_diff_at_wl_mv", "dv_sae_min_mv", "dv_sae_max_mv", "dv_sae_far_mv"):
-        print(f"{k} = {f[k]:.2f}")
+        if k in f:
+            print(f"{k} = {f[k]:.2f}")
 
 
 if __name__ == "__main__":

@@ -6,8 +6,8 @@ rinboostsram design review
 ==========================
 
 The plan was reviewed before any circuit (findings DR-1 to DR-11), a second time as cases worked
-through the plan (C-1 to C-5), and again after Revisions 2 and 3 of the architecture (R2-1 to
-R2-6, R3-1 to R3-5).
+through the plan (C-1 to C-5), again after Revisions 2 and 3 of the architecture (R2-1 to
+R2-6, R3-1 to R3-5), and by a fixed-seed mismatch run of the read path (R4-6).
 Each line names the test or run that covers the finding and its result. Figures come from the
 extracted core in the whole macro unless the line says schematic.
 
@@ -20,7 +20,7 @@ CI        ``.ci/run`` on a clean clone: the unit tests, the sequencer benches, t
           ``signoff run`` on signoff/rinboostsram.toml and signoff/core.toml (the README names
           its date and commit)
 EB        ``make energy-breakdown`` on the extracted core at tt (runs/energy_breakdown/, the
-          latest 2026-12-26-0058.md)
+          latest 2026-12-26-1653.md)
 LM        ``make leakage-models`` (runs/leakage_models/)
 XR        the crossings, once outside CI (runs/crossings/2026-12-25.md)
 PF        ``make powerup-forbidden``, VDD ahead of VDD2 (runs/dr6_forbidden_order/)
@@ -58,15 +58,15 @@ DR-4   read energy left out the sequencer          energy bench carries the synt
 DR-5   a read that never happened could pass       complement read order, a missing Q edge is an    caught                                    CI
                                                    error; fault tests/faults/dead_sae.patch must
                                                    fail function_tt
-DR-6   two-rail power-up undefined                 VDD-gated defaults in rbs_pwr and rbs_boostdrv,  forward bias 0.01 V; met at ff_hot; at    CI, PF
-                                                   a MOS capacitor from SWG to VDD2; powerup        ss_cold, since the replica, 16 bits
-                                                   benches in both allowed orders                   wrong (rails together) and 15.5 and
-                                                   (bench/powerup_*.sp), rows dr6_* at ss_cold and  20.9 uA into VDD, missed (pending)
+DR-6   two-rail power-up undefined                 VDD-gated defaults in rbs_pwr and rbs_boostdrv,  forward bias 0.01 V; errors 0; met at     CI, PF
+                                                   a MOS capacitor from SWG to VDD2; powerup        ff_hot; at ss_cold, since the replica,
+                                                   benches in both allowed orders                   15.5 and 20.9 uA into VDD, missed
+                                                   (bench/powerup_*.sp), rows dr6_* at ss_cold and  (pending)
                                                    ff_hot; forbidden order: make powerup-forbidden
 DR-7   power-down not ordered against an access    rbs_pwr takes PD in CLK's low phase once         C1 in power-down met; sweep: 60 runs, 0   CI, PR
-                                                   precharge is on; row dr7_c1_in_power_down;       failed, highest C1 4 mV; PD rising 0.5 ns
-                                                   make pd-rise-sweep, ten phases of a read and of  before CLK drops the access with RDY high
-                                                   a write at ss_cold, sf_cold and ff_hot
+                                                   precharge is on; row dr7_c1_in_power_down;       failed, highest C1 4 mV; PD rising
+                                                   make pd-rise-sweep, ten phases of a read and of  0.5 ns before CLK drops the access with
+                                                   a write at ss_cold, sf_cold and ff_hot           RDY high
                                                    (runs/dr7_pd_phase_sweep/)
 DR-8   no isolation between VDDP and always-on     isolation gates; rows                            met                                       CI
                                                    dr8_always_on_inputs_at_rail and
@@ -103,11 +103,9 @@ C-2    no address settles before the word line     request latches shut at CLK r
                                                    r23_request_still_under_word_line with the
                                                    pins at their hold bound
 C-3    word-line pull-ups fed VDDP backwards       last WLB stage on VDD, its input clamped by PDA  fixed                                     CI
-C-4    no row fails on a small differential        row dr3_dv_at_sae and the sa_offset row; the     133 mV at least (ff_hot) without          CI
-                                                   model bench (row model_agreement)                mismatch; under mismatch the latch gets
-                                                                                                    a small part of it and reads fail, so
-                                                                                                    the model gives no error rate; model
-                                                                                                    misses at tt (15.74 %, pending)
+C-4    no row fails on a small differential        row dr3_dv_at_sae and the sa_offset row; the     578 mV at least (ff_hot) without          CI
+                                                   model bench (row model_agreement); under         mismatch; latch split 126 mV at least
+                                                   mismatch, row mismatch_latch_split_min           under it; model within 11.24 %
 C-5    no bench writes every address               full-address bench at tt, row c5_full_address    see the row                               CI
 =====  ==========================================  ===============================================  ========================================  ====
 
@@ -125,7 +123,7 @@ R2-1   clock gate with no reset opens row 0 on     ACT and BOOST are transistor 
                                                    r2_1_wakeup_in_clock_high; the Icarus reset
                                                    test asserts reset in the high phase and in
                                                    an access
-R2-2   bitline swings fully                        word line shut from the SAE chain before SAE;    missed, about 1.2 V (signoff/pending)     CI
+R2-2   bitline swings fully                        word line shut from the SAE chain before SAE;    missed, 0.61 to 0.87 V (pending)          CI
                                                    row r22_read_bitline_swing (0.5 V)
 R2-3   launch through the flow's clock tree; low   launch gates in rbs_timer; pins change at the    met                                       CI
        phase too short for PRE                     hold bound in the macro bench; row r23; flow
@@ -147,27 +145,38 @@ The review of Revision 3 found these faults.
 =====  ==========================================  ===============================================  ========================================  ====
 #      finding                                     test or run                                      result                                    run
 =====  ==========================================  ===============================================  ========================================  ====
-R3-1   a replica at the far end puts the whole     replica column beside the decoder, its row a     differential at SAE 133 to 284 mV over    RL, CI
-       open path inside its loop                   decoder row's gate that leads the far word       the five corners; far C1 open 0.24 to
-                                                   line; WLEN in the row gate; RDC shuts the        0.71 ns; swing 0.80 to 0.99 V, so the
-                                                   selected row gate directly; replica_loop and     swing row stays missed (signoff/pending)
-                                                   macro benches at every corner, row
-                                                   r3_dv_at_sae_ceiling
+R3-1   a replica at the far end puts the whole     replica column beside the decoder, its row a     far C1 open 0.22 to 0.70 ns; swing        RL, CI
+       open path inside its loop                   decoder row's gate that leads the far word       0.61 to 0.87 V, so the swing row stays
+                                                   line; WLEN in the row gate; RDC shuts the        missed (signoff/pending)
+                                                   selected row gate directly; the macro bench's
+                                                   first read of row 15 at every corner
 R3-2   replica and load-set lines booked below     replica row, RBL precharge and the replica       replica row 0.17 pJ, RBL precharge        EB
        their floors                                column's CS as families of their own in the      0.07 pJ; the replica column's header
                                                    energy breakdown                                 stays in the core family (listed)
-R3-3   Q latch energy is its keeper                minimum keeper cut while Q is driven; SAE in     16 amplifiers and Q latches 0.59 pJ       EB, CI
-                                                   the Q latch's stacks; rows sa_offset_sigma,      (1.15 before); offset sigma 11.5 to
-                                                   sa_sae_to_q (30 samples, ss_cold and             12.4 mV; SAE to Q at most 0.65 ns
+R3-3   Q latch energy is its keeper                minimum keeper cut while Q is driven; SAE in     16 amplifiers and Q latches 0.54 pJ       EB, CI
+                                                   the Q latch's stacks; rows sa_offset_sigma,      (1.15 before); offset sigma 11.7 to
+                                                   sa_sae_to_q (30 samples, ss_cold and             12.6 mV; SAE to Q at most 0.65 ns
                                                    sf_cold) and sa_energy_16                        (ss_cold)
-R3-4   wire loads lengthen the close; PRE typed    rbs_wires in every whole-macro bench; the        0.57 to 1.36 ns; 0.5 and 1.4 ns in        CI
+R3-4   wire loads lengthen the close; PRE typed    rbs_wires in every whole-macro bench; the        0.57 to 1.34 ns; 0.5 and 1.4 ns in        CI
                                                    macro bench prints CLK falling to PRE rising;    rtl/rbs_seq_delays.spice, read by the
                                                    the SDC reads PRE's latency from the constants   SDC; DR-2 and flow rows met
 R3-5   energy bench runs the synthesised           see signoff/pending (r3_5_routed_sequencer)      not built
        sequencer, not the routed block
 =====  ==========================================  ===============================================  ========================================  ====
 
-5. Planted faults
+5. Reads under mismatch
+-----------------------
+
+A fixed-seed mismatch run of the read path found this fault.
+
+=====  ==========================================  ===============================================  ========================================  ====
+#      finding                                     test or run                                      result                                    run
+=====  ==========================================  ===============================================  ========================================  ====
+R4-6   SAE fired as the bitlines split; the        SAE after the replica row shuts; rows            met, latch split 126 mV or more           CI
+       latch got a tenth of the split              mismatch_read_errors, mismatch_latch_split_min
+=====  ==========================================  ===============================================  ========================================  ====
+
+6. Planted faults
 -----------------
 
 Each planted fault is a patch in tests/faults/ that ``signoff run`` applies to a copy of the

@@ -132,12 +132,9 @@ XNTB0  trip  TRIPB VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as
 XNTB1  trip  hpb   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * --- SAE = actx * trip * rwd: set once, held until actx falls at t_close1 --------------------
-* SAE waits for the replica row to shut (RWLB back high) and two stages more, so the word line
-* is shut, the bitlines have stopped and the latch nodes have followed them through the pass
-* devices (a time constant of ~55 ps at sf_cold) before SAE cuts them off. The sense latch then
-* starts from nearly the whole split instead of the part its pass devices could follow on a
-* moving bitline. rwd arrives last and sits next to the output.
-* rwd = RWLB delayed; the long first pull-down sets ~0.1 ns at sf_cold, where the close is slowest
+* SAE waits until the replica row has shut and two stages more, so that each sense latch's
+* nodes have followed their stopped bitlines through the pass devices (50 to 120 ps) before SAE
+* cuts them off. rwd, RWLB delayed about 0.2 ns at sf_cold by the long pull-down, arrives last.
 XPRW1  rw1   RWLB  VDDP  VDDP sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNRW1  rw1   RWLB  VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPRW2  rwd   rw1   VDDP  VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

@@ -58,13 +58,21 @@ def read_path():
     out += ["xbpda     src_lo vss vss vdd vdd pda  sky130_fd_sc_hd__buf_1",
             "xbbmr     src_hi vss vss vdd vdd bmr  sky130_fd_sc_hd__buf_2",
             "xbdr      src_lo vss vss vdd vdd dr   sky130_fd_sc_hd__buf_2",
-            "xldpre    pre vss vss vdd vdd ldpre   sky130_fd_sc_hd__inv_1", "",
-            "* --- timer, decoder, boost driver " + "-" * 61,
-            "xtim  clk rd wr rbl rwlb act boost preb pre csen wden wlen sae tripb rdc vdd vss  rbs_timer",
+            "xldpre    pre vss vss vdd vdd ldpre   sky130_fd_sc_hd__inv_1", ""]
+    out += read_periphery("vdd") + ["", "* --- column periphery " + "-" * 73]
+    return out + column_periphery("vdd")
+
+
+def read_periphery(vddp):
+    """Timer, decoder, replica row, boost driver, wire loads and the replica column's precharge
+    and column select, the periphery on VDDP fed from vddp."""
+    return ["* --- timer, decoder, replica row, boost driver " + "-" * 48,
+            f"xtim  clk rd wr rbl rwlb act boost preb pre csen wden wlen sae tripb rdc {vddp} vss"
+            "  rbs_timer",
             "xdec  ar0 ar1 ar2 ar3 wlen tripb rdc pda",
             "+ " + " ".join(f"wlb{r}" for r in range(ROWS)) + " enb",
-            "+ vdd vdd vss  rbs_rowdec",
-            "xrrow enb rd tripb rdc pda rwlb vdd vdd vss  rbs_rrow",
+            f"+ {vddp} vdd vss  rbs_rowdec",
+            f"xrrow enb rd tripb rdc pda rwlb {vddp} vdd vss  rbs_rrow",
             "xbst  boost pda glo ghi vdd vdd2 vss  rbs_boostdrv", "",
             "* --- wire loads; every column's DR and BMR on the one shared line " + "-" * 29,
             "xwires preb sae csen wden pda glo ghi rbl wlen tripb rdc rd pre boost rwlb ar0 ar1 ar2 ar3",
@@ -72,13 +80,8 @@ def read_path():
             "+ " + " ".join(["bmr"] * COLS),
             "+ " + " ".join(f"q{c}" for c in range(COLS)) + " vss  rbs_wires", "",
             "* --- replica column's precharge and CS " + "-" * 56,
-            "xprer  rbl vdd preb vdd  rbs_colpre",
-            "xcsr0  csen vdd pda rcs vdd vss  rbs_csdrv",
-            "xcsr1  csen vdd pda rcs vdd vss  rbs_csdrv",
-            "xcsr2  csen vdd pda rcs vdd vss  rbs_csdrv",
-            "xcsr3  csen vdd pda rcs vdd vss  rbs_csdrv", "",
-            "* --- column periphery " + "-" * 73]
-    return out + column_periphery("vdd")
+            f"xprer  rbl {vddp} preb {vddp}  rbs_colpre"] + \
+        [f"xcsr{k}  csen {vddp} pda rcs {vddp} vss  rbs_csdrv" for k in range(4)]
 
 
 def column_periphery(vddp):
@@ -218,22 +221,8 @@ def mismatch_read():
     out += [f"xba{k}      src_row vss vss vddp vddp ar{k}   sky130_fd_sc_hd__buf_1" for k in range(4)]
     out += ["xbbmr     src_hi vss vss vddp vddp bmr   sky130_fd_sc_hd__buf_2",
             "xbdr      src_lo vss vss vddp vddp dr    sky130_fd_sc_hd__buf_2",
-            "xldpre    pre vss vss vddp vddp ldpre  sky130_fd_sc_hd__inv_1", "",
-            "* --- timer, decoder, replica row, boost driver " + "-" * 48,
-            "xtim  clk rd wr rbl rwlb act boost preb pre csen wden wlen sae tripb rdc vddp vss  rbs_timer",
-            "xdec  ar0 ar1 ar2 ar3 wlen tripb rdc pda",
-            "+ " + " ".join(f"wlb{r}" for r in range(ROWS)) + " enb",
-            "+ vddp vdd vss  rbs_rowdec",
-            "xrrow enb rd tripb rdc pda rwlb vddp vdd vss  rbs_rrow",
-            "xbst  boost pda glo ghi vdd vdd2 vss  rbs_boostdrv", "",
-            "* --- wire loads; every column's DR and BMR on the one shared line " + "-" * 29,
-            "xwires preb sae csen wden pda glo ghi rbl wlen tripb rdc rd pre boost rwlb ar0 ar1 ar2 ar3",
-            "+ " + " ".join(["dr"] * COLS),
-            "+ " + " ".join(["bmr"] * COLS),
-            "+ " + " ".join(f"q{c}" for c in range(COLS)) + " vss  rbs_wires", "",
-            "* --- replica column's precharge and CS " + "-" * 56,
-            "xprer  rbl vddp preb vddp  rbs_colpre"]
-    out += [f"xcsr{k}  csen vddp pda rcs vddp vss  rbs_csdrv" for k in range(4)]
+            "xldpre    pre vss vss vddp vddp ldpre  sky130_fd_sc_hd__inv_1", ""]
+    out += read_periphery("vddp")
     out += ["", "* --- core and column periphery " + "-" * 64] + core_instance()
     out += column_periphery("vddp") + [""]
     for r in range(ROWS):

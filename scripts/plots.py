@@ -98,7 +98,7 @@ def error_rate(run, out):
         ax.plot(dv_mv, log10_p, lw=1.2, label=f"{corner}, sigma {sigma_mv:.1f} mV")
     ax.axhline(-12, color="grey", lw=0.6, ls="--")
     ax.set_ylim(-16, 0)
-    ax.set_xlabel("bitline differential at SAE (mV)")
+    ax.set_xlabel("split on the latch nodes at SAE (mV)")
     ax.set_ylabel("log10 bit-error probability")
     ax.set_title("read bit-error probability, model", fontsize=10)
     ax.legend(fontsize=7)

@@ -245,3 +245,11 @@ def test_loop_c1_that_never_opens_fails():
     w["xdut.xcore.xr15c15_c1"] = [0.0] * len(w["time"])
     with pytest.raises(ValueError):
         mp.loop_figures(w, LOOP_READS, VDD / 2, 10 * NS)
+
+
+def test_loop_without_sae_leaves_out_only_the_differential():
+    w = loop_waves()
+    w["xdut.sae"] = [0.0] * len(w["time"])
+    f = mp.loop_figures(w, LOOP_READS, VDD / 2, 10 * NS)
+    assert "dv_sae_far_mv" not in f
+    assert f["wlen_width_ns"] == pytest.approx(0.9, abs=0.02)

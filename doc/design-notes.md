@@ -9,11 +9,45 @@ extracted, 30 samples where a range is given), and of bench/replica_loop.sp and 
 "Revision 2" come from `signoff sim` runs of the whole macro (first on the schematic core, then
 on the extracted core) and from the sequencer's flow, 2026-12-25; the run folders were under
 build/ and are not kept, and the records under runs/ name them. Entries under "First cut" come
-from the first cut's run R1 and its block benches.
+from the first cut's run R1 and its block benches. Entries under "Reads under mismatch" come
+from `signoff sim` runs of bench/mismatch_read.sp (the read path with the extracted core, two
+fixed-seed mismatch samples a corner) and of the whole macro, 2026-12-26 15:10 to 16:50 UTC,
+and from the CI run of 6313f5b; the run folders were under /tmp and are not kept.
 
-## 1. Revision 3
+## 1. Reads under mismatch
 
-### 1.1 Boost driver, delay chain and precharge
+- **The sense latch got a tenth of the split.** With every device under fixed-seed mismatch,
+  reads of rows 0 and 15 returned one or two wrong words at tt, ss_cold, ff_hot and sf_cold. As
+  SAE crossed 50 % the latch nodes held 0.4 mV (sf_cold) to 17 mV (fs_hot) of a bitline split of
+  12 to 97 mV, against an offset sigma of 11.5 to 12.4 mV. Cause: SAE rose one gate after the
+  replica's trip, while the far cells were still opening and the bitlines still splitting. The
+  pass devices (0.42/0.15 PMOS, a time constant of 119 ps into SN at sf_cold) followed little of
+  that last part, and SAE's own edge lifted both nodes. No row saw it: the macro bench runs
+  without mismatch, the offset bench held its bitlines static, and the budget and the model set
+  the offset against the bitline differential. Fix: SAE = actx·trip·rwd, with rwd RWLB delayed
+  by two stages, so SAE waits until the replica row has shut and the latch nodes have followed
+  their bitlines. The smallest latch split under mismatch is now 126 mV at sf_cold and 329 to
+  410 mV at the other corners, every word reads right, and the read access at ss_cold rose from
+  3.91 to 4.47 ns. The bitlines swing less (0.72 V against 0.89 V at tt), likely because the
+  latch no longer regenerates while its pass devices still join it to the bitlines.
+- **SAE straight from RWLB was not enough at sf_cold.** Without the two stages the weakest
+  column's latch held about two thirds of its bitline split at sf_cold, 88 to 114 mV of 132 to
+  169 mV over four samples, on the 90 mV line: SN was still about 60 mV behind BL as SAE began
+  to rise, and SAE's edge turned the lower line's pass device off first.
+- **Partial C1 at sf_cold.** The weakest column at sf_cold is now limited by its bitline split
+  (126 mV), not by the latch. Some read cells' C1 peaks at 0.96 to 1.0 V against CS = 1.4 V:
+  RWLB leads the selected word line by about 0.4 ns there, because the row gate's shared enable
+  header and group device charge their nodes only after ENB falls while the replica row's stack
+  is charged ahead, and at -40 C P3 takes about 0.4 ns to raise C1. Not changed here.
+- **Operating point of the mismatch deck.** Started awake with the array's state set, the deck's
+  operating point under mismatch took 13 to over 20 minutes at sf_cold, or ran out of time, in
+  gmin stepping; started from power-down, up to 10 minutes. The deck now starts in power-down
+  from a set state (uic) and wakes up before the first read: 2.3 minutes a run at sf_cold, with
+  the same splits as the runs from an operating point to within 1.5 mV.
+
+## 2. Revision 3
+
+### 2.1 Boost driver, delay chain and precharge
 - **Precharge released ahead of the boost.** The c4 tap is meant to release precharge once CSUP
   reaches 90 % of its boost. On the drawn core it never did: with Revision 2's boost driver and
   chain, PREB rises 0.27 ns (ss_cold), 0.34 ns (sf_cold), 0.41 ns (ff_hot), 0.42 ns (tt) and
@@ -36,7 +70,7 @@ from the first cut's run R1 and its block benches.
   ss_cold (1.71 ns), is the slowest restore. Fix: 0.55 µm pull-ups, 1.43 ns and 0.94 ns of margin
   at sf_cold (run cp2).
 
-### 1.2 Sense amplifier and Q latch
+### 2.2 Sense amplifier and Q latch
 
 - **Q pull-up too weak at the cold corners.** With the keeper cut while a driver conducts and
   the set path still a NOR with SAEB into a NAND, a 1.26 µm pull-up took 0.81 ns from SAE to Q
@@ -65,7 +99,7 @@ from the first cut's run R1 and its block benches.
   bench. The rest of the 0.5 ns goal needs a faster SAE edge from the timer or a wider Q
   pull-up, at about 1 fJ a read for each 10 ps.
 
-### 1.3 Replica read loop
+### 2.3 Replica read loop
 
 Figures in this section are from bench/replica_loop.sp (a read of row 15; "far" is column 15),
 first on the schematic core with the drawn core's wiring as estimated loads
@@ -103,26 +137,25 @@ first on the schematic core with the drawn core's wiring as estimated loads
   against a real column's 31 fF); which of them accounts for the gap was not run down. Fix: the
   replica's timing is taken only from runs on the extracted core, and the deck was not kept.
 
-### 1.4 Open findings
+### 2.4 Open findings
 
-- **Power-up at ss_cold.** With the replica read, the power-up benches miss at ss_cold (CI run of
-  439ec73): after the rails come up together, the read of row 15 at 1080 ns returns 5555, the data
-  of the write before the one to row 15 (16 bits), while both word lines pulse normally. Likely,
-  not run down: this bench runs the sequencer's kit-cell netlist, whose write data latches open
-  on PRE, and PRE now rises up to 1.36 ns after CLK falls at ss_cold (1.24 ns before the
-  long-channel delay chain), so the second of two writes in a row may take the first one's data.
-  In both rail orders the current into VDD alternates in sign from one
-  1 ns step to the next at VDD = 1.26 V (+21 and +15 uA at its peaks against 10). Both benches met
-  their rows before Revision 3. A run of the same circuits with Revision 2's boost driver read 32
-  bits wrong and gave the same currents, so the boost driver is not the cause. Not run down.
-- **The model at tt.** The model reads 2 to 19 mV low at every corner against the extracted
-  column; with 93 to 142 mV at SAE in its column deck that is 15.74 % at tt, over the 15 % row
-  (2.24 to 13.28 % at the other corners). An estimate, not a run: the charge that BL gives the
-  cell's 0 node as C1 opens, which a DC cell table leaves out, is of that size.
+- **Power-up at ss_cold.** With the replica read, the power-up benches missed at ss_cold (CI run
+  of 439ec73): after the rails came up together, the read of row 15 at 1080 ns returned 5555,
+  the data of the write before the one to row 15 (16 bits), while both word lines pulsed
+  normally. Since SAE waits for the replica row that read is right (CI run of 6313f5b); why it
+  failed was not run down. In both rail orders the current into VDD alternates in sign from one
+  1 ns step to the next at VDD = 1.26 V (+21 and +15 uA at its peaks against 10, the same in
+  both CI runs). Both benches met their rows before Revision 3. A run of the same circuits with
+  Revision 2's boost driver gave the same currents, so the boost driver is not the cause. Not
+  run down.
+- **The model at tt.** With SAE at the replica's trip the model read 2 to 19 mV low against the
+  extracted column, and with 93 to 142 mV at SAE in its column deck that was 15.74 % at tt, over
+  the 15 % row. With SAE after the replica row has shut it reads 18 to 45 mV high on 402 to
+  639 mV, 2.97 to 11.24 % (CI run of 6313f5b), and the row is met.
 
-## 2. Revision 2
+## 3. Revision 2
 
-### 2.1 Launch and request
+### 3.1 Launch and request
 
 - **Request latches opened late by PRE.** With every request latch gated by PRE (the access
   closed), the path PRE → enable gate → the flow's clock tree → latch → RD took about 4.2 ns at
@@ -141,7 +174,7 @@ first on the schematic core with the drawn core's wiring as estimated loads
   missed the 0.1 ns before CLK rising by 0.07 ns at the slow corner. Fix: RD and WR are latched
   whole.
 
-### 2.2 Read timing on the drawn core
+### 3.2 Read timing on the drawn core
 
 - **Interim runs without wire loads.** Once gen_core.py stopped writing the estimated wiring
   (for LVS), the schematic core carried no wire load until the drawn core went in; runs in that
@@ -177,7 +210,7 @@ first on the schematic core with the drawn core's wiring as estimated loads
   boost only at 1.18 ns (macro bench, CI run of 2285875, extracted core). The track order keeps
   the resulting split within its row. Open.
 
-### 2.3 Energy
+### 3.3 Energy
 
 - **Read energy.** 6.02 pJ in the first cut, 3.92 pJ on the extracted core in the CI run of
   2285875 against 3 pJ (3.47 pJ with a shorter word-line pulse that failed at sf_cold): the
@@ -195,7 +228,7 @@ first on the schematic core with the drawn core's wiring as estimated loads
   two contacts 0.34 µm apart, under Magic's mcon.2 spacing. Fix: one mcon where the row is too
   short for two.
 
-### 2.4 Power-up and power-down
+### 3.4 Power-up and power-down
 
 - **Power-up window end.** powerup_post.py takes CLK's dip to about -0.1 V from its driver as
   still low, so the rails-together figure at ss_cold (5.75 µA in the CI run of f225b50) is the
@@ -256,7 +289,7 @@ first on the schematic core with the drawn core's wiring as estimated loads
   every word at both corners (signoff sim runs g2, p1, p3 and p4 in a separate clone, extracted
   core, not kept).
 
-### 2.5 Bitline model
+### 3.5 Bitline model
 
 - **Model timing from a schematic row.** The first model took C1 from the timer and decoder
   driving a row of sixteen schematic cells with the extracted wire capacitance lumped. Its C1
@@ -266,14 +299,14 @@ first on the schematic core with the drawn core's wiring as estimated loads
   core itself with every bitline held at VDD; the model is then within 7.7 % at every corner
   (model bench runs of 15:10 to 15:45 UTC, CI run of f225b50).
 
-### 2.6 Model sets
+### 3.6 Model sets
 
 - **Hold leakage on the two model sets** (`make leakage-models`, runs/leakage_models/): rbs_cell
   holding a 1 at ff_hot draws 1.017 nA from its cell supply on the combined models that signoff
   loads and 5.365 nA on the kit's ngspice library (ratio 5.3). The standby row is judged on the
   former; on the latter the macro would read about 5.5 nA a bit against the 4 nA limit.
 
-### 2.7 Output latch and benches
+### 3.7 Output latch and benches
 
 - **Q keeper against its driver at sf_cold.** With the feedback inverter of the Q latch at
   L = 1 µm, its NMOS sank 43 µA against the 44 µA of the Q pull-up at sf_cold (slow PMOS, fast
@@ -289,7 +322,7 @@ first on the schematic core with the drawn core's wiring as estimated loads
   the leakage bench now takes under 5 min at ff_hot, and the sequencer's leakage is that of the
   real gates on VDDP rather than a shadow copy beside a view whose outputs sat at VDD.
 
-### 2.8 Power-down phases
+### 3.8 Power-down phases
 
 - **Access dropped while RDY is high.** With PD rising 0.4 ns before CLK rising, power-down is
   taken in that low phase: PDA rises about 0.2 ns after the edge, RSTB clears the request
@@ -310,7 +343,7 @@ first on the schematic core with the drawn core's wiring as estimated loads
   wakeup bench at ss_cold on the same circuits). Open: the wakeup bench's PD fall moves to just
   after the ss_cold step, so that its row holds the worst phase.
 
-## 3. First cut
+## 4. First cut
 
 - **Timer.** Minimum-inverter chains set SAE 1 ns late at ss_cold; NOR/NAND gating with a large
   final inverter and PMOS-limited stages fixed it. Precharge release and return came from one
