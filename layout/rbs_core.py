@@ -58,6 +58,8 @@ Y_CS      = 2.52                  # CS jumper
 Y_C1      = 0.52                  # C1 poly under the n diffusion
 Y_SD      = 3.38                  # psdm / nsdm boundary
 LICON_HALF = 0.085
+SD_ENC     = 0.125                # nsd.5a, psd.5a
+RAIL_IMPLANT = 0.17 + SD_ENC      # tap rail's implant half-height
 
 # Tracks sit over the latch strip's contacts, so that BL and BLB mirror each other about CS. Each
 # bitline drops straight onto its own contact, and CSUP covers the storage nodes: a track over a
@@ -98,7 +100,7 @@ def via(cell, x, y):
 def rail(cell, implant, y, x0, x1, pitch=0.47):
     """tap strip with li, mcon and met1 on it, contacted along its length"""
     box(cell, TAP, x0, y - 0.17, x1, y + 0.17)
-    box(cell, implant, x0, y - 0.295, x1, y + 0.295)
+    box(cell, implant, x0, y - RAIL_IMPLANT, x1, y + RAIL_IMPLANT)
     box(cell, LI, x0, y - 0.17, x1, y + 0.17)
     box(cell, MET1, x0, y - 0.17, x1, y + 0.17)
     x = x0 + 0.3
@@ -373,11 +375,16 @@ def array():
         box(top, MET2, x - TRACK / 2, rwl_y(K) - 0.16, x + TRACK / 2, y_vdd + 0.16)
         via(top, x, y_vdd)
 
-    # well and tap ends past the outer columns
+    # well, tap and implant ends past the outer columns
     for r in range(1, ROWS, 2):
         box(top, NWELL, X_LEFT - 0.3, r * H - (H - Y_P + 0.18), width + 0.3,
             r * H + (H - Y_P + 0.18))
     box(top, NWELL, X_LEFT - 0.3, y_head + 0.31, width + 0.3, y_head + HEAD)
+    taps = [(PSDM, r * H) for r in range(0, ROWS + 1, 2)] + \
+           [(NSDM, r * H) for r in range(1, ROWS, 2)] + [(NSDM, y_head + H_TAP)]
+    for implant, y in taps:
+        for x0, x1 in ((X_LEFT - SD_ENC, X_LEFT), (width, width + SD_ENC)):
+            box(top, implant, x0, y - RAIL_IMPLANT, x1, y + RAIL_IMPLANT)
 
     # supply rails out to the edge straps
     x_vss = (X_LEFT - EDGE_VSS, width + EDGE_VSS)

@@ -224,6 +224,10 @@ first on the schematic core with the drawn core's wiring as estimated loads
   seq-liberty-energy). Cause: the kit's SPICE netlists carry no junction areas and no wiring.
   Fix: the six kit cells of the sequencer's gate netlist are listed with their extracted layouts,
   which gives 0.219 pJ and a read energy of 4.04 pJ at tt (signoff sim energy, 16:03 UTC).
+- **Tap implants at the array's ends.** The tap rails stopped at the outer columns' edges with
+  their nsdm and psdm, so no implant enclosed the rails' ends (nsd.5a, psd.5a: 18 of each), a
+  rule the kit's KLayout deck as signoff runs it does not hold. Fix: the rails' implants run on
+  0.125 µm past the array's edges.
 - **Header change broke DRC.** With the VDD2 header at two 0.75 µm fingers its CSUP rows hold
   two contacts 0.34 µm apart, under Magic's mcon.2 spacing. Fix: one mcon where the row is too
   short for two.
