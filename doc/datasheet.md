@@ -527,12 +527,12 @@ replica cells' C1 inverters take their gate from a met2 track in BLB's place, RW
 bitline's wire (11.8 fF against 12.2 fF for BL0 in the extraction).
 
 The core is clean in Magic and KLayout DRC and matches its netlist in netgen LVS (`signoff run
-signoff/core.toml`, CI run of 439ec73). The kit's KLayout deck as signoff runs it holds no rule
+signoff/core.toml`, CI run of a59d719). The kit's KLayout deck as signoff runs it holds no rule
 on the implants' enclosure of diffusion and tap (nsd.5a, psd.5a, 0.125 µm); the tap rails' nsdm
 and psdm run 0.125 µm past the array's outer columns for them, and a KLayout run of those two
 rules alone on the GDS of layout/rbs_core.py found none (2026-12-27, outside CI). That
 configuration's own row (core_far_row_dv, bench layout/core_read.sp) reads row 15 through the extracted core and takes the smallest bitline
-differential 0.4 ns after each column's C1 rises. It is 1101 mV at tt, 438 mV at ss_cold and 1458 mV at ff_hot, against at least 120 mV.
+differential 0.4 ns after each column's C1 rises. It is 1101 mV at tt, 438 mV at ss_cold and 1458 mV at ff_hot in that run, against at least 120 mV.
 
 ## 11. Simulation set-up and runs
 
