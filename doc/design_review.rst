@@ -6,8 +6,9 @@ rinboostsram design review
 ==========================
 
 The plan was reviewed before any circuit (findings DR-1 to DR-11), a second time as cases worked
-through the plan (C-1 to C-5), again after Revisions 2 and 3 of the architecture (R2-1 to
-R2-6, R3-1 to R3-5), and by a fixed-seed mismatch run of the read path (R4-6).
+through the plan (C-1 to C-5), again after Revisions 2, 3 and 4 of the architecture (R2-1 to
+R2-6, R3-1 to R3-5, R4-1 to R4-5, R4-7 to R4-11), and by a fixed-seed mismatch run of the read
+path (R4-6).
 Each line names the test or run that covers the finding and its result. Figures come from the
 extracted core in the whole macro unless the line says schematic.
 
@@ -164,16 +165,42 @@ R3-5   energy bench runs the synthesised           see signoff/pending (r3_5_rou
        sequencer, not the routed block
 =====  ==========================================  ===============================================  ========================================  ====
 
-5. Reads under mismatch
+5. Review of Revision 4
 -----------------------
 
-A fixed-seed mismatch run of the read path found this fault.
+The review of Revision 4 found these faults (R4-1 to R4-5, R4-7 to R4-11), and a fixed-seed
+mismatch run of the read path found R4-6.
 
 =====  ==========================================  ===============================================  ========================================  ====
 #      finding                                     test or run                                      result                                    run
 =====  ==========================================  ===============================================  ========================================  ====
+R4-1   minimum CLK low phase left out the trip     see signoff/pending (r4_1_clock_low_phase)       not built
+       latch and precharge
+R4-2   2.0 ns request setup against a 2.5 ns       see signoff/pending (r4_2_request_setup)         not built
+       request path
+R4-3   power-up miss put down to a clock tree the  power-up benches' error rows; the recorded       errors met; VDD-current rows missed       CI
+       bench lacks                                 rerun that runs the cause down: see              (pending); rerun not built
+                                                   signoff/pending (r4_3_powerup_rerun)
+R4-4   periphery leaves drawn alone check no seam  see signoff/pending (r4_4_drawn_periphery)       not built
+R4-5   CI runs past its 30-minute aim              scripts/bench_times.py prints each bench's wall  missed: about 90 min, 321.5 run-minutes   CI
+                                                   time in the CI log                               (pending r4_5_ci_time)
 R4-6   SAE fired as the bitlines split; the        SAE after the replica row shuts; rows            met, latch split 126 mV or more           CI
        latch got a tenth of the split              mismatch_read_errors, mismatch_latch_split_min
+R4-7   RDC and SAE get round a qualified trip      SAE = actx·trip·rwd with no rdt term; row        one SAE a read; qualifier not built       CI
+                                                   mismatch_read_sae_pulses; the qualifier on RDC
+                                                   and rdt: see signoff/pending
+                                                   (r4_7_qualified_trip)
+R4-8   a qualifier on the replica C1 cannot be     see signoff/pending (r4_8_c1_qualifier)          not built
+       built
+R4-9   a later trip at every corner charges tt     see signoff/pending (r4_9_open_edge)             not built
+R4-10  the ss_cold access margin is spent twice    row access_time (5.0 ns); the ledger and         access 4.47 ns at ss_cold, met; ledger    CI
+                                                   precharge from the replica column's CSUP: see    not built
+                                                   signoff/pending (r4_10_access_ledger)
+R4-11  the mismatch deck cannot tell a small       bench/mismatch_read.sp: split per column signed  built; planted sign swap and recorded     CI
+       split from a wrong one                      by the stored bit, rows 0 and 15 holding a word  30-sample run not built (pending
+                                                   and its inverse, Q compared, SAE pulses          r4_11_sign_swap_fault, r3_mismatch_read)
+                                                   counted, rbs_pwr in the deck;
+                                                   tests/test_mismatch_read_post.py
 =====  ==========================================  ===============================================  ========================================  ====
 
 6. Planted faults
